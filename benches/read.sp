@@ -32,16 +32,11 @@ CQ1 q1 0 10f
 CQ2 q2 0 10f
 CQ3 q3 0 10f
 
-* defined start (review R3 + O5): each written cell holds the opposite of what it is written,
-* and every output latch holds 1, the opposite of the first read's 0
-.ic v(xdut.xs0.xc15_3.q)=0 v(xdut.xs0.xc15_3.qb)={vdd} v(xdut.xs0.xc15_0.q)={vdd} v(xdut.xs0.xc15_0.qb)=0
-.ic v(xdut.xs1.xc15_3.q)=0 v(xdut.xs1.xc15_3.qb)={vdd} v(xdut.xs1.xc15_0.q)={vdd} v(xdut.xs1.xc15_0.qb)=0
-.ic v(xdut.xs2.xc15_3.q)=0 v(xdut.xs2.xc15_3.qb)={vdd} v(xdut.xs2.xc15_0.q)={vdd} v(xdut.xs2.xc15_0.qb)=0
-.ic v(xdut.xs3.xc15_3.q)=0 v(xdut.xs3.xc15_3.qb)={vdd} v(xdut.xs3.xc15_0.q)={vdd} v(xdut.xs3.xc15_0.qb)=0
-.ic v(xdut.xs0.xdo.x)={vdd} v(xdut.xs0.xdo.xb)=0 v(xdut.xs1.xdo.x)={vdd} v(xdut.xs1.xdo.xb)=0
-.ic v(xdut.xs2.xdo.x)={vdd} v(xdut.xs2.xdo.xb)=0 v(xdut.xs3.xdo.x)={vdd} v(xdut.xs3.xdo.xb)=0
+* defined start (review R3 + O5): each written cell holds the opposite of what it is written, the
+* rest of the array a checkerboard, and every output latch holds 1, the opposite of the first read's 0
+.include $ROOT/benches/ic_read.sp
 
-.tran 2p {t0 + 5*per}
+.tran 20p {t0 + 5*per}
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.wl15) v(xdut.rwl) i(vdd)

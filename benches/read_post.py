@@ -1,1 +1,85 @@
-print("post")
+#!/usr/bin/env python3
+"""Figures of the GAVSA read bench (benches/read.sp), from the waveform that the deck writes.
+
+The deck writes words 63 (1111) and 60 (0000) of the farthest row, then reads 60, 63, 60, so every
+Q toggles on each read. For each read this prints, from read_wave.txt in $SIGNOFF_DIR:
+  t_access_ns   CLK rising 50 % to Q's 50 % crossing, worst bit and read (access-time extractor)
+  split_mv      |BL - BLB| of the read column at SAE rising 50 %, least over slices and reads
+  split_sa_mv   |SAT - SAC| of the latch at SAE rising 30 % of VDD, the instant just before the tail
+                conducts and the latch starts to regenerate on what the read path has passed to it
+  split_ratio   least split_sa / split of one slice and read (review O4 + B3)
+  t_wl_sae_ps   WL 50 % rise to SAE 50 % rise, least over the reads (review O3 + B1, R5)
+  e_read_pj     energy from the supply over one whole read cycle (access and precharge), worst read
+with counts beside them. Any read that cannot be measured (Q not at a rail at the edge, Q never
+moving, a missing edge) stops the script with an error: never a number.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gavsa_wave as wv  # noqa: E402
+
+READS = [(2, 0, 0), (3, 3, 1), (4, 0, 0)]  # (cycle, column, value read) of the deck's cycles
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = wv.read_wrdata(run / "read_wave.txt")
+    t = d["time"]
+    edges = wv.crossings(t, d["v(clk)"], 0.5 * vdd, True)
+    edges = edges[edges < t[-1] - 0.5e-9]  # the stop time may fall on a sixth edge
+    if edges.size != 5:
+        raise ValueError(f"expected 5 rising CLK edges, found {edges.size}")
+    per = float(np.median(np.diff(edges)))
+    i_vdd = d["i(vdd)"]
+    acc, spl, spl_sa, ratio, wlsae, energy = [], [], [], [], [], []
+    correct = 0
+    for cyc, col, val in READS:
+        te = edges[cyc]
+        lo, hi = te - 0.1 * per, te + 0.98 * per
+        for b in range(4):
+            q = d[f"v(q{b})"]
+            acc.append(wv.access_time(t, d["v(clk)"], q, vdd, lo, hi))
+            if abs(wv.value_at(t, q, hi) - val * vdd) <= 0.1 * vdd:
+                correct += 1
+        sae = wv.crossings(t, d["v(xdut.sae)"], 0.5 * vdd, True)
+        sae = sae[(sae > te) & (sae < hi)]
+        sae30 = wv.crossings(t, d["v(xdut.sae)"], 0.3 * vdd, True)
+        sae30 = sae30[(sae30 > te) & (sae30 < hi)]
+        wl = wv.crossings(t, d["v(xdut.wl15)"], 0.5 * vdd, True)
+        wl = wl[(wl > te) & (wl < hi)]
+        if sae.size != 1 or sae30.size != 1 or wl.size != 1:
+            raise ValueError(f"read at {te:g} s: {sae.size} SAE and {wl.size} WL rising edges, "
+                             "expected one each")
+        wlsae.append(sae[0] - wl[0])
+        for b in range(4):
+            s = wv.split_at(t, d[f"v(xdut.xs{b}.bl{col})"], d[f"v(xdut.xs{b}.blb{col})"], sae[0])
+            ssa = wv.split_at(t, d[f"v(xdut.xs{b}.sat)"], d[f"v(xdut.xs{b}.sac)"], sae30[0])
+            spl.append(s)
+            spl_sa.append(ssa)
+            ratio.append(ssa / s if s > 0 else 0.0)
+        m = (t >= te) & (t <= te + per)
+        if m.sum() < 10:
+            raise ValueError("too few samples in the read cycle for the energy")
+        tm, im = t[m], i_vdd[m]
+        energy.append(-vdd * float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm))))
+    print(f"reads_measured = {len(acc)}")
+    print(f"reads_correct = {correct}")
+    print(f"t_access_ns = {max(acc) * 1e9:.4f}")
+    print(f"split_mv = {min(spl) * 1e3:.2f}")
+    print(f"split_sa_mv = {min(spl_sa) * 1e3:.2f}")
+    print(f"split_ratio = {min(ratio):.4f}")
+    print(f"t_wl_sae_ps = {min(wlsae) * 1e12:.2f}")
+    print(f"e_read_pj = {max(energy) * 1e12:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError) as e:
+        print(f"read_post: error: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -3,8 +3,9 @@
 *  - CE is latched transparent while CLK is low; GCLK = CLK AND latched CE.
 *  - LOPEN = NOR(GCLK, RWL): high only while the clock gate is low AND the replica row is closed.
 *    WE, A and D are latched transparent while LOPEN is high (review O1); PRE_B = NOT LOPEN.
-*  - ACT = GCLK AND PRE_B: nothing of an access starts before precharge is off.
-*    WLEN = ACT AND NOT DONE; WDEN = ACT AND WE; RDEN = ACT AND NOT WE.
+*  - An access starts only once precharge is off: WLEN = GCLK AND PRE_B AND NOT DONE,
+*    WDEN = GCLK AND PRE_B AND WE, RDEN = GCLK AND PRE_B AND NOT WE (NAND3 and inverter each).
+*    WLEN is two stages behind PRE_B, so no row opens onto a bitline still being precharged.
 *  - WSEL[c] = WDEN AND column c; RSEL_B[c] = NOT (RDEN AND column c): the read path opens in reads only.
 *  - CHIN = RWL AND RDEN starts the sense-enable chain; its output SAIN sets the SAE latch (DONE), which
 *    holds until GCLK falls; DONE drops WLEN, so the row closes once a read has been sensed.
@@ -15,17 +16,19 @@
 * ---- clock gate: CE latch open while CLK low; minimum gates, they drive one gate each
 XCKB CLK CLKB VDD VSS gavsa_ctrl_inv wn=0.3u wp=0.6u
 XLCE CE CLKB CLK CEL CELB VDD VSS gavsa_ctrl_latch
-* GCLK drives four gates: a 1.0/2.0 inverter after a 0.6 NAND, CLK to GCLK ~2 gate delays
-XGCB CLK CEL GCLKB VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
-XGC GCLKB GCLK VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
-* ---- LOPEN and precharge. The NOR drives the latch enables' buffers only
-XLO GCLK RWL LOPEN VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=2.4u
+* GCLKB: NAND 1.0/1.0 drives the GCLK inverter and the SAE latch's clear input (~6 fF)
+XGCB CLK CEL GCLKB VDD VSS gavsa_ctrl_nand2 wn=1.0u wp=1.0u
+* GCLK drives the LOPEN NOR and three NAND3 inputs (~12 fF): 1.5/3.0
+XGC GCLKB GCLK VDD VSS gavsa_ctrl_inv wn=1.5u wp=3.0u
+* ---- LOPEN and precharge. The NOR drives PRE_B's driver and the latch-enable buffer (~15 fF):
+* N 1.0, series P 4.0 (two in series act as 2.0, twice N for equal edges)
+XLO GCLK RWL LOPEN VDD VSS gavsa_ctrl_nor2 wn=1.0u wp=4.0u
+* PRE_B drives 24 precharge cells (72 PMOS gates of 0.6 um, ~90 fF with wire) one stage after LOPEN:
+* 3.0/6.0, fan-out ~6; one stage keeps CLK to WL short
+XPR LOPEN PRE_B VDD VSS gavsa_ctrl_inv wn=3.0u wp=6.0u
 * LOPENB and LEN: each drives the 11 input latches' transmission gates (~15 fF), 1.0/2.0
 XLOB LOPEN LOPENB VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
 XLEN LOPENB LEN VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
-* PRE_B drives 24 precharge cells (72 PMOS gates, ~90 fF with wire): taper 0.6 -> 3.0 (fan-out ~5)
-XPR1 LOPENB PRX VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
-XPR2 PRX PRE_B VDD VSS gavsa_ctrl_inv wn=3.0u wp=6.0u
 * ---- input latches, transparent while LOPEN is high
 XLWE WE LEN LOPENB WEL WELB VDD VSS gavsa_ctrl_latch
 XLA0 A0 LEN LOPENB AL0 AL0B VDD VSS gavsa_ctrl_latch
@@ -38,16 +41,15 @@ XLD0 D0 LEN LOPENB DL0 DL0B VDD VSS gavsa_ctrl_latch
 XLD1 D1 LEN LOPENB DL1 DL1B VDD VSS gavsa_ctrl_latch
 XLD2 D2 LEN LOPENB DL2 DL2B VDD VSS gavsa_ctrl_latch
 XLD3 D3 LEN LOPENB DL3 DL3B VDD VSS gavsa_ctrl_latch
-* ---- access enables: minimum NANDs into inverters sized for their loads
-XACB GCLK PRE_B ACTB VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
-XAC ACTB ACT VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
-* WLEN drives eight NAND3 inputs of the predecoders (~20 fF): 1.0/2.0
-XWLB ACT SAEQB WLENB VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
-XWL WLENB WLEN VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
+* ---- access enables: NAND3 (N 0.9 in series of three, P 0.6) into inverters sized for their loads
+* WLEN drives eight NAND3 inputs of the predecoders (~20 fF): 1.5/3.0
+XWLB GCLK PRE_B SAEQB WLENB VDD VSS gavsa_ctrl_nand3 wn=0.9u wp=0.9u
+XWL WLENB WLEN VDD VSS gavsa_ctrl_inv wn=1.5u wp=3.0u
 * WDEN drives four write drivers (4 x 2 um gates, ~12 fF) and the WSEL NANDs: 1.0/2.0
-XWDB ACT WEL WDENB VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
+XWDB GCLK PRE_B WEL WDENB VDD VSS gavsa_ctrl_nand3 wn=0.9u wp=0.6u
 XWD WDENB WDEN VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
-XRDB ACT WELB RDENB VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
+* RDEN drives the four RSEL NORs through RDENB and the chain's start gate: 0.6/1.2
+XRDB GCLK PRE_B WELB RDENB VDD VSS gavsa_ctrl_nand3 wn=0.9u wp=0.6u
 XRD RDENB RDEN VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
 * ---- column decode (active-low CSB<c> = NAND of the latched A[1:0])
 XCS0 AL0B AL1B CSB0 VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
@@ -90,7 +92,7 @@ XSE2 SAEX SAE VDD VSS gavsa_ctrl_inv wn=2.5u wp=5.0u
 .ends gavsa_ctrl
 
 * Gates of the control block. P twice N in an inverter for equal edges; in a NAND2 the N stack is
-* the same width as each P (two in series), in a NOR2 each series P is four times N.
+* the same width as each P (two in series; a NAND3's N is 1.5 times its P), in a NOR2 each series P is four times N.
 .subckt gavsa_ctrl_inv A Y VDD VSS wn=0.3u wp=0.6u
 XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
@@ -102,6 +104,15 @@ XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={
 XNA Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
 XNB n1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
 .ends gavsa_ctrl_nand2
+
+.subckt gavsa_ctrl_nand3 A B C Y VDD VSS wn=0.9u wp=0.6u
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+XPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+XNA Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+XNB n1 B n2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+XNC n2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+.ends gavsa_ctrl_nand3
 
 .subckt gavsa_ctrl_nor2 A B Y VDD VSS wn=0.3u wp=1.2u
 XPA p1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}

@@ -1,4 +1,4 @@
-"""Tests of the read bench's waveform measurements (benches/wave.py).
+"""Tests of the read bench's waveform measurements (benches/gavsa_wave.py).
 
 Every waveform is built here from piecewise-linear corners, so each known
 answer follows from the ramp arithmetic written beside the case.
@@ -14,7 +14,7 @@ import pytest
 # module, which a plain import could pick up instead.
 _spec = importlib.util.spec_from_file_location(
     "gavsa_wave",
-    os.path.join(os.path.dirname(__file__), "..", "benches", "wave.py"))
+    os.path.join(os.path.dirname(__file__), "..", "benches", "gavsa_wave.py"))
 wave = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(wave)
 
