@@ -34,6 +34,9 @@ def write_ic(name, q_of, x_of, why):
     for b in range(BITS):
         x = x_of(b)
         lines.append(f".ic v(xdut.xs{b}.xdo.x)={{{x}*vdd}} v(xdut.xs{b}.xdo.xb)={{{1 - x}*vdd}}\n")
+    # the replica row holds Q = 0: its BL is tied to VSS and its BLB to VDD in the macro
+    for c in range(ROWS):
+        lines.append(f".ic v(xdut.xrc{c}.q)=0 v(xdut.xrc{c}.qb)={{vdd}}\n")
     (HERE / f"ic_{name}.sp").write_text("".join(lines))
 
 
@@ -46,6 +49,24 @@ def read_q(b, r, c):
     return checker(b, r, c)
 
 
+def hold_q(b, r, c):
+    # the hold bench reads word 21 (row 5, column 1; checkerboard 0000) and writes 1111 to word 17
+    # (row 4, column 1; checkerboard 1111): word 17 starts 0000, so the write flips it
+    if (r, c) == (4, 1):
+        return 0
+    return checker(b, r, c)
+
+
+def write_q(b, r, c):
+    # the write bench writes word 63 (row 15, column 3) <- D = 0101 (D0 = 1) and then word 60 (row 15,
+    # column 0) <- D = 1010 (D0 = 0); each cell starts opposite, so every slice has a 0->1 and a 1->0 flip
+    if (r, c) == (15, 3):
+        return b % 2
+    if (r, c) == (15, 0):
+        return 1 - b % 2
+    return checker(b, r, c)
+
+
 if __name__ == "__main__":
     write_ic("read", read_q, lambda b: 1,
              "words 63 and 60 opposite to what is written, the rest a checkerboard; Q = 1, the "
@@ -53,3 +74,11 @@ if __name__ == "__main__":
     # pattern: every cell starts as the inverse of the checkerboard that is written first
     write_ic("pattern", lambda b, r, c: 1 - checker(b, r, c), lambda b: 1 - checker(b, 0, 0),
              "every cell the inverse of the checkerboard written to it; Q the inverse of word 0's data")
+    # write: words 63 and 60 opposite to what is written, the rest a checkerboard; the read-back of
+    # word 63 returns Q = 0101 (Q0 = 1), so each output latch starts opposite: Q_b = b mod 2
+    write_ic("write", write_q, lambda b: b % 2,
+             "word 63 starts 1010 and word 60 0101 (D3..D0), opposite to what is written, the rest a "
+             "checkerboard; Q = 1010, the opposite of the read-back of word 63")
+    write_ic("hold", hold_q, lambda b: 1,
+             "word 17 0000, opposite to the 1111 written, the rest a checkerboard; Q = 1, the "
+             "opposite of the first read (word 21 = 0000)")

@@ -9,7 +9,6 @@ GAVSA offset bench: signed input offset and resolve time of gavsa_sa with its re
 .param dvin = 0
 * time plan: split ramps 50..250 ps, lines float from 300 ps, SAE 0 -> VDD from 350 ps in 30 ps
 .param tsplit0 = 50p tsplit1 = 250p trel = 300p tsae = 350p trsae = 30p
-.csparam tsae_c = {tsae}
 
 VDD vdd 0 {vdd}
 * the line that loses the split falls by |dvin|; the other stays at VDD (common mode VDD - |dvin|/2)
@@ -68,6 +67,7 @@ let t_resolve_ps = 0
 let win1_v = 0
 let win0_v = 0
 let win_min_v = 0
+let resolve_ok = 0
 
 * --- start state, at dvin = 0: both latch nodes within 10 % of VDD of VDD at t = 0 and just
 * before SAE (precharged by the isolation devices from the read lines)
@@ -221,10 +221,26 @@ let win_min_v = win1_v
 if win0_v < win1_v
   let win_min_v = win0_v
 end
-echo "t_resolve1_ps = $&t_resolve1_ps"
-echo "t_resolve0_ps = $&t_resolve0_ps"
-echo "t_resolve_ps = $&t_resolve_ps"
+* both losing edges found after SAE, and both winning nodes still within 10 % of VDD of VDD
+let resolve_ok = 1
+if t_resolve1_ps <= 0
+  let resolve_ok = 0
+end
+if t_resolve0_ps <= 0
+  let resolve_ok = 0
+end
+if win_min_v < 0.9 * vdd
+  let resolve_ok = 0
+end
+echo "resolve_ok = $&resolve_ok"
 echo "resolve_win_min_v = $&win_min_v"
+if resolve_ok > 0
+  echo "t_resolve1_ps = $&t_resolve1_ps"
+  echo "t_resolve0_ps = $&t_resolve0_ps"
+  echo "t_resolve_ps = $&t_resolve_ps"
+else
+  echo "t_resolve_ps = nan"
+end
 echo "vdd_v = $&vdd"
 .endc
 .end

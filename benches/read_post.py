@@ -10,8 +10,12 @@ Q toggles on each read. For each read this prints, from read_wave.txt in $SIGNOF
   split_ratio   least split_sa / split of one slice and read (review O4 + B3)
   t_wl_sae_ps   WL 50 % rise to SAE 50 % rise, least over the reads (review O3 + B1, R5)
   e_read_pj     energy from the supply over one whole read cycle (access and precharge), worst read
-with counts beside them. Any read that cannot be measured (Q not at a rail at the edge, Q never
-moving, a missing edge) stops the script with an error: never a number.
+with counts beside them: n_start_ok (of 4: each Q within 10 % of VDD of the rail opposite to the
+first read at t = 0, review R3 + O5), reads_timed (of 12: reads whose Q moved rail to rail) and
+reads_correct (of 12). A read whose Q does not move (a preset output, a dead read path) is counted
+out of reads_timed and its reason goes to stderr; t_access_ns is printed only when all 12 reads are
+timed, so the row has no figure otherwise. A missing edge or an unreadable file stops the script
+with an error: never a number.
 """
 import os
 import sys
@@ -38,12 +42,16 @@ def main():
     i_vdd = d["i(vdd)"]
     acc, spl, spl_sa, ratio, wlsae, energy = [], [], [], [], [], []
     correct = 0
+    start_ok = sum(abs(d[f"v(q{b})"][0] - (1 - READS[0][2]) * vdd) <= 0.1 * vdd for b in range(4))
     for cyc, col, val in READS:
         te = edges[cyc]
         lo, hi = te - 0.1 * per, te + 0.98 * per
         for b in range(4):
             q = d[f"v(q{b})"]
-            acc.append(wv.access_time(t, d["v(clk)"], q, vdd, lo, hi))
+            try:
+                acc.append(wv.access_time(t, d["v(clk)"], q, vdd, lo, hi))
+            except ValueError as e:
+                print(f"read of cycle {cyc}, Q{b}: not timed: {e}", file=sys.stderr)
             if abs(wv.value_at(t, q, hi) - val * vdd) <= 0.1 * vdd:
                 correct += 1
         sae = wv.crossings(t, d["v(xdut.sae)"], 0.5 * vdd, True)
@@ -67,9 +75,11 @@ def main():
             raise ValueError("too few samples in the read cycle for the energy")
         tm, im = t[m], i_vdd[m]
         energy.append(-vdd * float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm))))
-    print(f"reads_measured = {len(acc)}")
+    print(f"n_start_ok = {start_ok}")
+    print(f"reads_timed = {len(acc)}")
     print(f"reads_correct = {correct}")
-    print(f"t_access_ns = {max(acc) * 1e9:.4f}")
+    if len(acc) == 4 * len(READS):
+        print(f"t_access_ns = {max(acc) * 1e9:.4f}")
     print(f"split_mv = {min(spl) * 1e3:.2f}")
     print(f"split_sa_mv = {min(spl_sa) * 1e3:.2f}")
     print(f"split_ratio = {min(ratio):.4f}")

@@ -91,9 +91,11 @@ def macro():
     for b in range(BITS):
         s.append(f"XS{b} {wl} PRE_B RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3\n"
                  f"+ WDEN DL{b} SAE Q{b} VDD VSS gavsa_slice\n")
-    s.append("* replica row: 16 cells on RWL, bitlines held at VDD, the same gate load as a real row\n")
+    s.append("* replica row: 16 cells on RWL, the same gate load as a real row. BL is tied to VSS and BLB\n"
+             "* to VDD, so every cell holds Q = 0 and no read current flows while RWL is high (with both\n"
+             "* bitlines at VDD each cell drew its read current for the whole wordline pulse: ~1.4 pJ a read)\n")
     for c in range(ROWS):
-        s.append(f"XRC{c} VDD VDD RWL VDD VSS gavsa_bitcell\n")
+        s.append(f"XRC{c} VSS VDD RWL VDD VSS gavsa_bitcell\n")
     wl_um = BITS * COLS * CELL_W_UM
     s.append(f"* wordline wire across 16 cells, {wl_um:.0f} um each, the replica's too\n")
     for r in range(ROWS):
