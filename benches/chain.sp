@@ -4,9 +4,11 @@ GAVSA chain bench: gavsa_dchain with its SAE load, all eight trim codes side by 
 * by the 0.6/1.2 inverter that drives CHIN in gavsa_ctrl; each OUT drives what SAIN drives there: one
 * input of the SAE latch's NOR2 (N 0.3, top P 1.2 of the series stack, other input low as it is before
 * SAE sets) and ~2 fF of wire. IN is low from t=0 (driver input high), rises at t_r, falls at t_f.
-* Prints t_sae_ps_c0..c7 (IN 50 % rise to OUT 50 % rise), n_measured (of 8), min_step_ps (least of
-* code k+1 minus code k), t_reset_ps_max (IN 50 % fall to OUT 50 % fall, worst code) with n_reset (of 8),
-* n_start_ok (of 9: IN and OUT within 10 % of VSS before the edge), trim_code and t_wl_sae_ps.
+* Prints t_sae_ps_c0..c7 (IN 50 % rise to OUT 50 % rise) with n_measured (of 8), min_step_ps and
+* max_step_ps (least and largest of code k+1 minus code k, only when all 8 are measured), t_reset_ps_max
+* (IN 50 % fall to OUT 50 % fall, worst code) with n_reset (of 8), n_start_ok (of 9: IN and OUT within
+* 10 % of VSS before the edge; a sample that can't be read counts as not ok), trim_code, and t_wl_sae_ps
+* (the committed code's copy) with n_wl_sae (of 1).
 .include $ROOT/trim/codes.sp
 .csparam trim_code_c = {trim_code}
 .csparam vhalf = {vdd/2}
@@ -57,6 +59,8 @@ echo "trim_code = $&trim_code_c"
 * start state: IN and OUT of every copy within 10 % of VSS just before the rising edge
 let n_start = 0
 foreach k 0 1 2 3 4 5 6 7 tc
+  let vin0_$k = 1e3
+  let vout0_$k = 1e3
   meas tran vin0_$k find v(in$k) at=$&t_pre
   meas tran vout0_$k find v(out$k) at=$&t_pre
   if vin0_$k < $&vtenth
@@ -81,13 +85,16 @@ foreach k 0 1 2 3 4 5 6 7
   end
 end
 let dr_tc = -1
+let n_tc = 0
 meas tran dr_tc trig v(intc) val=$&vhalf rise=1 targ v(outtc) val=$&vhalf rise=1
 if dr_tc > 0
+  let n_tc = 1
   let ps_tc = dr_tc * 1e12
   echo "t_wl_sae_ps = $&ps_tc"
 else
   echo "chain copy at the committed code: rising delay not measured"
 end
+echo "n_wl_sae = $&n_tc"
 echo "n_measured = $&n_meas"
 if n_meas = 8
   let st = vector(7)

@@ -21,8 +21,9 @@ XGCB CLK CEL GCLKB VDD VSS gavsa_ctrl_nand2 wn=1.0u wp=1.0u
 * GCLK drives the LOPEN NOR and three NAND3 inputs (~12 fF): 1.5/3.0
 XGC GCLKB GCLK VDD VSS gavsa_ctrl_inv wn=1.5u wp=3.0u
 * ---- LOPEN and precharge. The NOR drives PRE_B's driver and the latch-enable buffer (~15 fF):
-* N 1.0, series P 4.0 (two in series act as 2.0, twice N for equal edges)
-XLO GCLK RWL LOPEN VDD VSS gavsa_ctrl_nor2 wn=1.0u wp=4.0u
+* N 2.0, since its fall (GCLK rising) is on the CLK-to-WL path; series P 4.0, its rise (precharge
+* on) has the whole low phase
+XLO GCLK RWL LOPEN VDD VSS gavsa_ctrl_nor2 wn=2.0u wp=4.0u
 * PRE_B drives 24 precharge cells (72 PMOS gates of 0.6 um, ~90 fF with wire) one stage after LOPEN:
 * 3.0/6.0, fan-out ~6; one stage keeps CLK to WL short
 XPR LOPEN PRE_B VDD VSS gavsa_ctrl_inv wn=3.0u wp=6.0u
@@ -42,9 +43,10 @@ XLD1 D1 LEN LOPENB DL1 DL1B VDD VSS gavsa_ctrl_latch
 XLD2 D2 LEN LOPENB DL2 DL2B VDD VSS gavsa_ctrl_latch
 XLD3 D3 LEN LOPENB DL3 DL3B VDD VSS gavsa_ctrl_latch
 * ---- access enables: NAND3 (N 0.9 in series of three, P 0.6) into inverters sized for their loads
-* WLEN drives eight NAND3 inputs of the predecoders (~20 fF): 1.5/3.0
-XWLB GCLK PRE_B SAEQB WLENB VDD VSS gavsa_ctrl_nand3 wn=0.9u wp=0.9u
-XWL WLENB WLEN VDD VSS gavsa_ctrl_inv wn=1.5u wp=3.0u
+* WLEN drives eight NAND3 inputs of the predecoders (~20 fF): 2.0/4.0; its NAND3 (N 1.8 in series
+* of three, ~0.6 effective) drives that inverter's 6 um at fan-out ~4 on the CLK-to-WL path
+XWLB GCLK PRE_B SAEQB WLENB VDD VSS gavsa_ctrl_nand3 wn=1.8u wp=1.2u
+XWL WLENB WLEN VDD VSS gavsa_ctrl_inv wn=2.0u wp=4.0u
 * WDEN drives four write drivers (4 x 2 um gates, ~12 fF) and the WSEL NANDs: 1.0/2.0
 XWDB GCLK PRE_B WEL WDENB VDD VSS gavsa_ctrl_nand3 wn=0.9u wp=0.6u
 XWD WDENB WDEN VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
@@ -84,11 +86,13 @@ XCHB RWL RDEN CHINB VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
 XCH CHINB CHIN VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
 * ---- SAE latch (DONE): set by SAIN, cleared while GCLK is low
 XSN1 SAIN SAEQ SN1 VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=1.2u
-XSN2 SN1 GCLKB SAEQ VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=2.4u
+* SAEQ rises through the NOR's series P on the SAIN-to-SAE path: P 3.6 (two in series act as 1.8)
+XSN2 SN1 GCLKB SAEQ VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=3.6u
 XSQB SAEQ SAEQB VDD VSS gavsa_ctrl_inv wn=0.3u wp=0.6u
-* SAE drives four sense amplifiers and output latches (~10 um of gate each, ~50 fF): 0.6 -> 2.5
-XSE1 SAEQ SAEX VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
-XSE2 SAEX SAE VDD VSS gavsa_ctrl_inv wn=2.5u wp=5.0u
+* SAE drives four sense amplifiers and output latches (~10 um of gate each, ~50 fF): 1.0 -> 4.0,
+* fan-out ~4 a stage
+XSE1 SAEQ SAEX VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
+XSE2 SAEX SAE VDD VSS gavsa_ctrl_inv wn=4.0u wp=8.0u
 .ends gavsa_ctrl
 
 * Gates of the control block. P twice N in an inverter for equal edges; in a NAND2 the N stack is

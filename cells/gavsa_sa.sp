@@ -14,6 +14,7 @@ XNC SAC SAT TAIL VSS sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3
 * is set mostly by the NMOS, and long for the same matching reason
 XPT SAT SAC VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPC SAC SAT VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* tail 2.0/0.13: resolves 100 mV within ~0.15 ns at ss
-XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail 3.0/0.13: at 2.0 it resolved 100 mV in 153 to 168 ps at ss, 105 C (offset bench), over the
+* 0.15 ns budget of the GAVSA architecture; half as wide again for margin
+XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends gavsa_sa

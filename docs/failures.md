@@ -1,0 +1,43 @@
+# Design failures
+
+Each failure met while building GAVSA: what failed, its cause, its fix. Figures are from the
+schematic (no block is drawn yet) and name the run that showed them.
+
+## Benches and simulation
+
+- **The macro benches took many minutes for a few cycles.** Cause: a 2 ps print step; ngspice caps
+  its internal step at the print step, so every quiet nanosecond took 500 steps. Fix: a 20 ps print
+  step for the short benches and 50 ps for the pattern bench; the internal step still follows every
+  edge. (read bench, tt, before and after: ~27 ns of simulated time went from tens of minutes to
+  80-115 s.)
+- **Cells left to the operating point sat metastable.** The first read bench drew 2.1 mA of idle
+  current at tt: cells with no defined state settle near VDD/2 with both sides half on. Cause: a
+  symmetric latch has a metastable operating point that the solver can land on. Fix: every bench
+  through the macro starts each cell, output latch and replica cell from an explicit state
+  (benches/gen_ic.py), the opposite of what the bench writes or reads (review R3 + O5).
+- **The operating point with 532 .ic nodes hung for minutes in gmin stepping.** Cause: ngspice's
+  default operating-point path (a direct Newton iteration, then dynamic gmin stepping) struggles
+  with hundreds of clamped latch nodes. `.nodeset` instead of `.ic` hung as well; `uic` was fast but
+  left the wordlines to glitch from a 0 V start. Fix: the options `noopiter gminsteps=0` in
+  signoff/gavsa.toml; the read bench's figures at tt were the same with and without them
+  (t_access 1.9985 ns both).
+- **numpy 2 has no np.trapz.** The energy figure of read_post.py failed under the project's
+  python3. Fix: the trapezoid written out by hand.
+- **The read bench's post script found six clock edges.** Cause: the stop time fell exactly on a
+  sixth rising edge. Fix: edges within 0.5 ns of the stop time are not counted.
+
+## Circuits
+
+- **CLK to WL took 0.73 ns at tt.** Cause: precharge-off went through three inverters after LOPEN
+  and the wordline enable through three more stages behind it. Fix: PRE_B is one 3.0/6.0 inverter
+  from LOPEN, WLEN is NAND3(GCLK, PRE_B, not DONE) and one inverter (cells/gavsa_ctrl.sp).
+- **The first sense-enable chain was far too slow.** Code 3 put SAE 0.88 ns after the wordline at
+  tt and 1.44 ns at ss (read bench, runs gavsa.sim.read tt and ss), so the bitlines discharged fully
+  (split ~1.1 V) and the read cost 3.5 pJ. Cause: starving devices of 0.15/0.5 (N) and 0.3/0.5 (P)
+  passed only a few microamps. Fix: see the chain entry below.
+- **A read cost 3.47 pJ at tt, over the 2 pJ limit.** Cause: the replica row's bitlines were tied
+  to VDD, so each of its 16 cells drew its read current from VDD for the whole replica wordline
+  pulse (split supplies in a copy of the read deck: 1.7 of the 3.39 pJ came from no block at all,
+  that is from the replica cells). Fix: the replica cells' BL tied to VSS and BLB to VDD, so each
+  holds Q = 0 with no current through its pass gates (cells/levels.py); the read at ss then cost
+  1.40 pJ (run gavsa.sim.read, ss).
