@@ -1,9 +1,9 @@
 GAVSA chain bench: gavsa_dchain with its SAE load, all eight trim codes side by side, plus the corner's code
 * Nine copies of the chain, each with static TRIM pins: copy k (0..7) at code k, copy tc at the committed
-* code of trim/codes.sp (through trim_b0..2, the same path that the macro benches use). Each IN is driven
-* by the 0.6/1.2 inverter that drives CHIN in gavsa_ctrl; each OUT drives what SAIN drives there: one
-* input of the SAE latch's NOR2 (N 0.3, top P 1.2 of the series stack, other input low as it is before
-* SAE sets) and ~2 fF of wire. IN is low from t=0 (driver input high), rises at t_r, falls at t_f.
+* code of trim/codes.sp (through trim_b0..2, the same path that the macro benches use). Each IN is the
+* replica wordline RWL, driven as the wordline driver drives it and loaded as a row; each OUT drives
+* what SAIN drives in gavsa_ctrl: the SAIN input of the AOI21 SN1 (RDEN high, SAEQ low, as before SAE
+* sets) and ~2 fF of wire. IN is low from t=0 (driver input high), rises at t_r, falls at t_f.
 * Prints t_sae_ps_c0..c7 (IN 50 % rise to OUT 50 % rise) with n_measured (of 8), min_step_ps and
 * max_step_ps (least and largest of code k+1 minus code k, only when all 8 are measured), t_reset_ps_max
 * (IN 50 % fall to OUT 50 % fall, worst code) with n_reset (of 8), n_start_ok (of 9: IN and OUT within
@@ -24,18 +24,24 @@ VT0 tc0 0 {vdd * trim_b0}
 VT1 tc1 0 {vdd * trim_b1}
 VT2 tc2 0 {vdd * trim_b2}
 
-* one copy: driver, chain, SAE-latch NOR input and wire
+* one copy: the replica wordline's driver and load, the chain, the SAE AOI21's input and wire
 .subckt chain_cell INB T0 T1 T2 IN OUT VDD VSS
-XDP IN INB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XDN IN INB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* RWL: the wordline driver's output inverter (P 3.0, N 1.5) into 16 cells' pass gates and 8 fF of wire
+XDP IN INB VDD VDD sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XDN IN INB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+CRW IN VSS 20f
 XCH IN T0 T1 T2 OUT VDD VSS gavsa_dchain
-XLPA p1 OUT VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XLPB Y VSS p1 VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XLNA Y OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XLNB Y VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* the NOR's output drives the other NOR of the latch (0.6/2.4, ~3 fF of gate)
-CY Y VSS 3f
-* wire from the chain to the control block's latch
+* AOI21 SN1 = NOT((SAIN AND RDEN) OR SAEQ) with RDEN high and SAEQ low, as before SAE sets:
+* P 4.0 on SAIN (and on RDEN, off) in series with P 4.0 on SAEQ; N 2.0 on SAIN over N 2.0 on RDEN
+XLPA p1 OUT VDD VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLPB p1 VDD VDD VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLPC Y VSS p1 VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLNA Y OUT n1 VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLNB n1 VDD VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLNC Y VSS VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* SN1 drives the SAE inverter (4.0/8.0) and the latch's NOR (0.6/3.6): ~16 fF
+CY Y VSS 16f
+* wire from the chain to the control block
 CW OUT VSS 2f
 .ends chain_cell
 

@@ -61,8 +61,8 @@ foreach k 0 1 2 3 4 5 6 7
   let dt = (tsae - twl) * 1e12
   let spl = 10
   foreach b 0 1 2 3
-    meas tran bl find v(xdut.xs$b.bl3) at=tsae
-    meas tran blb find v(xdut.xs$b.blb3) at=tsae
+    meas tran bl find v(xdut.xs$b.bl3) at=$&tsae
+    meas tran blb find v(xdut.xs$b.blb3) at=$&tsae
     if abs(bl - blb) < spl
       let spl = abs(bl - blb)
     end

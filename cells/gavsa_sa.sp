@@ -3,9 +3,10 @@
 * bitline split reaches the latch; SAE high cuts them off (the latch then sees only its own small load)
 * and turns on the tail, which fires the latch. Read of a 1 (BL high): SAC falls, SAT stays high.
 .subckt gavsa_sa RDL RDLB SAT SAC SAE VDD VSS
-* isolation PMOS 3.0/0.13: with the mux PMOS, tau <= 30 ps from bitline to latch (review O4 + B3)
-XIT RDL  SAE SAT VDD sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XIC RDLB SAE SAC VDD sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* isolation PMOS 5.0/0.13: with the 5.0 mux PMOS the latch lags the bitline by ~35 ps at tt (review
+* O4 + B3; at 3.0 and 3.0, ~55 ps)
+XIT RDL  SAE SAT VDD sg13_lv_pmos w=5.0u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XIC RDLB SAE SAC VDD sg13_lv_pmos w=5.0u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * NMOS pair 1.5/0.26, two separate devices: area W L = 0.39 um2 each puts the kit's Vt mismatch near
 * 8 to 10 mV sigma for the pair; the longer L also lowers its sensitivity to the tail's common mode
 XNT SAT SAC TAIL VSS sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -85,9 +85,9 @@ def macro():
          ".subckt gavsa CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 VDD VSS\n",
          "XCTL CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RWL SAIN\n"
          "+ AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B DL0 DL1 DL2 DL3\n"
-         "+ WLEN PRE_B WDEN WSEL0 WSEL1 WSEL2 WSEL3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 CHIN SAE VDD VSS gavsa_ctrl\n",
+         "+ WLEN PRE_B WDEN WSEL0 WSEL1 WSEL2 WSEL3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 SAE VDD VSS gavsa_ctrl\n",
          f"XRD AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN {wl} RWL VDD VSS gavsa_rowdec\n",
-         "XCH CHIN TRIM0 TRIM1 TRIM2 SAIN VDD VSS gavsa_dchain\n"]
+         "XCH RWL TRIM0 TRIM1 TRIM2 SAIN VDD VSS gavsa_dchain\n"]
     for b in range(BITS):
         s.append(f"XS{b} {wl} PRE_B RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3\n"
                  f"+ WDEN DL{b} SAE Q{b} VDD VSS gavsa_slice\n")
