@@ -59,13 +59,23 @@ foreach k 0 1 2 3 4 5 6 7
   meas tran twl when v(xdut.wl15)=$&vhalf rise=1
   meas tran tsae when v(xdut.sae)=$&vhalf rise=1
   let dt = (tsae - twl) * 1e12
-  let spl = 10
-  foreach b 0 1 2 3
-    meas tran bl find v(xdut.xs$b.bl3) at=$&tsae
-    meas tran blb find v(xdut.xs$b.blb3) at=$&tsae
-    if abs(bl - blb) < spl
-      let spl = abs(bl - blb)
-    end
+  meas tran bl0 find v(xdut.xs0.bl3) at=$&tsae
+  meas tran blb0 find v(xdut.xs0.blb3) at=$&tsae
+  meas tran bl1 find v(xdut.xs1.bl3) at=$&tsae
+  meas tran blb1 find v(xdut.xs1.blb3) at=$&tsae
+  meas tran bl2 find v(xdut.xs2.bl3) at=$&tsae
+  meas tran blb2 find v(xdut.xs2.blb3) at=$&tsae
+  meas tran bl3 find v(xdut.xs3.bl3) at=$&tsae
+  meas tran blb3 find v(xdut.xs3.blb3) at=$&tsae
+  let spl = abs(bl0 - blb0)
+  if abs(bl1 - blb1) < spl
+    let spl = abs(bl1 - blb1)
+  end
+  if abs(bl2 - blb2) < spl
+    let spl = abs(bl2 - blb2)
+  end
+  if abs(bl3 - blb3) < spl
+    let spl = abs(bl3 - blb3)
   end
   let spl_mv = spl * 1000
   let qok = 1
