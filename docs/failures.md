@@ -41,3 +41,30 @@ schematic (no block is drawn yet) and name the run that showed them.
   that is from the replica cells). Fix: the replica cells' BL tied to VSS and BLB to VDD, so each
   holds Q = 0 with no current through its pass gates (cells/levels.py); the read at ss then cost
   1.40 pJ (run gavsa.sim.read, ss).
+- **The chain first fell back to a slow path around it.** With the load-trimmed chain the read at tt
+  still put SAE 433 ps after the wordline at code 3 (read bench, tt): RWL was gated with the read
+  enable by a NAND2 and an inverter before the chain, and SAIN reached SAE through four gates.
+  Fix: the chain takes RWL directly; SAIN is gated with the read enable inside an AOI21 that is also
+  the DONE latch's first gate, so SAE rises two gates after SAIN (365 ps at code 3, 298 ps at code 0,
+  read and code-sweep benches, tt). The fixed part of WL to SAE is still large: code 0 gives 257 to
+  389 mV of split at the five corners (code-sweep bench), so every corner uses code 0 and the codes
+  above it are unused. Shortening it is the next step of the design.
+- **Read energy sat at 2.00 pJ at tt.** Split supplies in a trial deck (tt, code 3) put 0.87 pJ in
+  the control block, 0.27 pJ of it in the SAE group and 0.14 pJ in the PRE_B driver, most of it
+  crowbar current in large inverters driven by slow edges (SN1 rises through the AOI's series P,
+  LOPEN through the NOR's). Fix: the drivers whose second edge is off the access path (SAE, PRE_B,
+  WLEN, GCLK, RSEL_B) are skewed with a small N or P; the read then cost 1.966 pJ (read bench, tt).
+- **The sense amplifier saw a late copy of the bitline split** (review O4 + B3). With 3.0/0.13 read
+  pass PMOS and isolation, the latch split lagged the bitline split by ~55 ps at tt (trial deck). Three
+  attempts on the row split_ratio (latch split at SAE 30 % over bitline split at SAE 50 %, at least
+  0.8): (1) 3.0 and 3.0, ratio 0.43 to 0.61 (read bench, ss and tt); (2) 5.0 and 5.0, lag ~35 ps,
+  ratio 0.61 at tt; (3) WL to SAE shortened from 433 to 355 ps, ratio 0.63 at tt. Cause: while SAE
+  rises from 10 to 50 % (~50 ps) the isolation devices already close and the bitlines go on
+  splitting, and at 300-400 mV of split the read PMOS pass the falling line poorly. Still open: the
+  row is on signoff/pending with its figure.
+- **The code-sweep bench printed a split of 10 V.** `v(xdut.xs$b.bl3)` inside a foreach was read
+  as the variable `b.bl3`; the measure failed and the least split kept its start value. Fix: the
+  four slices are measured by name, without a loop variable.
+- **The pattern bench ran twice a corner, once without its period.** The project row pattern_start
+  had no `at`, so signoff also ran the deck without {period_ns}, and that run stopped on an undefined
+  parameter. Fix: the row has at = {period_ns = 5}, as the locked pattern row has.
