@@ -18,9 +18,13 @@ schematic (no block is drawn yet) and name the run that showed them.
 - **The operating point with 532 .ic nodes hung for minutes in gmin stepping.** Cause: ngspice's
   default operating-point path (a direct Newton iteration, then dynamic gmin stepping) struggles
   with hundreds of clamped latch nodes. `.nodeset` instead of `.ic` hung as well; `uic` was fast but
-  left the wordlines to glitch from a 0 V start. Fix: the options `noopiter gminsteps=0` in
+  left the wordlines to glitch from a 0 V start. First fix: the options `noopiter gminsteps=0` in
   signoff/gavsa.toml; the read bench's figures at tt were the same with and without them
-  (t_access 1.9985 ns both).
+  (t_access 1.9985 ns both). That failed at ss, -40 C: source stepping, the only path left, did not
+  converge, and the transient operating point stopped on "timestep too small" (read bench, run
+  ss_temp_-40). Fix: `noopiter` alone, so the operating point goes straight to dynamic gmin
+  stepping; in trial decks of the read bench's operating point it converged at tt, ss, ff, sf, fs
+  and ss at -40 C in 20 to 54 s each.
 - **numpy 2 has no np.trapz.** The energy figure of read_post.py failed under the project's
   python3. Fix: the trapezoid written out by hand.
 - **The read bench's post script found six clock edges.** Cause: the stop time fell exactly on a
@@ -68,3 +72,10 @@ schematic (no block is drawn yet) and name the run that showed them.
 - **The pattern bench ran twice a corner, once without its period.** The project row pattern_start
   had no `at`, so signoff also ran the deck without {period_ns}, and that run stopped on an undefined
   parameter. Fix: the row has at = {period_ns = 5}, as the locked pattern row has.
+- **The write driver misses its architecture budget.** The GAVSA architecture asks for the selected
+  bitline below 0.1 V before the wordline is half up; with the faster WLEN path the wordline now
+  leads the write enable, and the bitline is still at 0.70-0.74 V at WL 50 % (write bench, five
+  corners, 1.08 V; 0.25-0.30 V before that change). Cause: WDEN and WSEL take as many gates as the
+  decoder but drive heavier lines. The specification's row holds with margin (flip 0.12-0.19 ns
+  against 0.8 ns), so the budget is left for the next pass; with this margin the planted quarter-width
+  driver is not caught (signoff/pending).
