@@ -79,3 +79,9 @@ schematic (no block is drawn yet) and name the run that showed them.
   decoder but drive heavier lines. The specification's row holds with margin (flip 0.12-0.19 ns
   against 0.8 ns), so the budget is left for the next pass; with this margin the planted quarter-width
   driver is not caught (signoff/pending).
+- **The sense amplifier resolves slower than its architecture budget at ss.** The GAVSA architecture
+  gives gavsa_sa 0.15 ns to resolve 100 mV at ss; with a 2.0/0.13 tail it took 153-168 ps (offset
+  bench, ss, two seeds). A 3.0/0.13 tail did not bring it under: 148-171 ps over 30 seeds (make mc,
+  run mc_ss), because the wider isolation devices chosen for review O4 + B3 load the latch nodes.
+  Not a row of the specification; the access row holds (2.15 ns at ss, read bench). Left for the
+  sense-path pass.
