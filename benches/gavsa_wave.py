@@ -1,4 +1,4 @@
-"""Waveform measurements for the GAVSA read bench.
+"""Waveform measurements for the GAVSA benches.
 
 Reads the table that ngspice's `wrdata` writes (with `set wr_singlescale`
 and `set wr_vecnames`) and extracts the read access time (CLK rising 50 %
@@ -14,6 +14,25 @@ import numpy as np
 
 MID = 0.5    # fraction of vdd at which edges are timed
 RAIL = 0.1   # fraction of vdd within which a node counts as at a rail
+
+
+def load_run(name, n_edges=None):
+    """The wave file NAME that a bench deck wrote in $SIGNOFF_DIR, with VDD and the CLK edges.
+
+    Returns (waves, time, vdd, edges): waves as read_wrdata gives them, vdd from $SIGNOFF_VDD and
+    the rising 50 % crossings of v(clk). An edge within 0.5 ns of the stop time is dropped (a run
+    may stop on an edge). With n_edges, any other count of edges is an error.
+    """
+    from pathlib import Path
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = read_wrdata(run / name)
+    t = d["time"]
+    edges = crossings(t, d["v(clk)"], MID * vdd, True)
+    edges = edges[edges < t[-1] - 0.5e-9]
+    if n_edges is not None and edges.size != n_edges:
+        raise ValueError(f"{name}: expected {n_edges} rising CLK edges, found {edges.size}")
+    return d, t, vdd, edges
 
 
 def read_wrdata(path):

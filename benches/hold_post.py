@@ -6,7 +6,6 @@ word 17 (1111). Prints q_hold_pct, rdl_hold_pct, wl_unaddr_pct (each % of VDD), 
 12), n_start_ok (of 20: four Q at 1 and sixteen wordlines at 0 at t = 0) and t_wl_sae_ps (least WL
 to SAE of the three reads). A missing edge or file stops it with an error, never a number.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -20,14 +19,7 @@ CYCLES = [(5, 0), (4, None), (5, 0), (None, None), (None, None), (4, 1)]
 
 
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    d = wv.read_wrdata(run / "hold_wave.txt")
-    t = d["time"]
-    edges = wv.crossings(t, d["v(clk)"], 0.5 * vdd, True)
-    edges = edges[edges < t[-1] - 0.5e-9]
-    if edges.size != len(CYCLES):
-        raise ValueError(f"expected {len(CYCLES)} rising CLK edges, found {edges.size}")
+    d, t, vdd, edges = wv.load_run("hold_wave.txt", len(CYCLES))
     per = float(np.median(np.diff(edges)))
     ends = list(edges[1:]) + [edges[-1] + per]
     start = sum(abs(d[f"v(q{b})"][0] - vdd) <= 0.1 * vdd for b in range(4))

@@ -10,7 +10,6 @@ A bit is correct when it lies within 20 % of VDD of the expected rail. Prints:
   bits_correct   bits read as written
 and the addresses of the wrong words on stderr. A missing edge or file stops it with an error.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -32,11 +31,7 @@ def expected():
 
 
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    d = wv.read_wrdata(run / "pattern_wave.txt")
-    t = d["time"]
-    edges = wv.crossings(t, d["v(clk)"], 0.5 * vdd, True)
+    d, t, vdd, edges = wv.load_run("pattern_wave.txt")
     exp = expected()
     last = max(k for k, _, _ in exp)
     if edges.size < last + 1:

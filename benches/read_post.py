@@ -17,7 +17,6 @@ out of reads_timed and its reason goes to stderr; t_access_ns is printed only wh
 timed, so the row has no figure otherwise. A missing edge or an unreadable file stops the script
 with an error: never a number.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -30,14 +29,7 @@ READS = [(2, 0, 0), (3, 3, 1), (4, 0, 0)]  # (cycle, column, value read) of the 
 
 
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    d = wv.read_wrdata(run / "read_wave.txt")
-    t = d["time"]
-    edges = wv.crossings(t, d["v(clk)"], 0.5 * vdd, True)
-    edges = edges[edges < t[-1] - 0.5e-9]  # the stop time may fall on a sixth edge
-    if edges.size != 5:
-        raise ValueError(f"expected 5 rising CLK edges, found {edges.size}")
+    d, t, vdd, edges = wv.load_run("read_wave.txt", 5)
     per = float(np.median(np.diff(edges)))
     i_vdd = d["i(vdd)"]
     acc, spl, spl_sa, ratio, wlsae, energy = [], [], [], [], [], []

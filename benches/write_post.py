@@ -19,7 +19,6 @@ t_flip_ns is printed only when all 8 flips are ok and all 16 start nodes are on 
 that does not happen gives no number, so the row has no figure and fails. A wave file that cannot be
 read, or a clock that is not there, stops the script with an error (a voided run, never a pass).
 """
-import os
 import sys
 from pathlib import Path
 
@@ -46,14 +45,7 @@ def at_rails(t, q, qb, val, when, vdd):
 
 
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    d = wv.read_wrdata(run / "write_wave.txt")
-    t = d["time"]
-    edges = wv.crossings(t, d["v(clk)"], 0.5 * vdd, True)
-    edges = edges[edges < t[-1] - 0.5e-9]  # the stop time may fall on a fourth edge
-    if edges.size != 3:
-        raise ValueError(f"expected 3 rising CLK edges, found {edges.size}")
+    d, t, vdd, edges = wv.load_run("write_wave.txt", 3)
     per = (edges[2] - edges[0]) / 2
     wl = d["v(xdut.wl15)"]
     wl_up = wv.crossings(t, wl, 0.5 * vdd, True)

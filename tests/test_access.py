@@ -267,3 +267,19 @@ def test_wrdata_header_checks(tmp_path):
     p.write_text("time v(a) time v(b)\n0 0 0 0\n")
     with pytest.raises(ValueError, match="wr_singlescale"):
         wave.read_wrdata(str(p))
+
+
+def test_load_run_edges(tmp_path, monkeypatch):
+    # Two clock edges: 50 % at 1.025 ns (as CLK above) and at 4.9995 ns, 0.5 ps before the 5 ns
+    # stop time; the second lies within 0.5 ns of the stop and is dropped, as a run that stops on
+    # an edge needs.
+    clk = pwl([(0, 0), (1.0 * NS, 0), (1.05 * NS, VDD), (2.5 * NS, VDD), (2.55 * NS, 0),
+               (4.999 * NS, 0), (5.0 * NS, VDD)])
+    write_wrdata(tmp_path / "x_wave.txt", ["time", "v(clk)"], np.column_stack([T, clk]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    d, t, vdd, edges = wave.load_run("x_wave.txt", 1)
+    assert vdd == VDD
+    assert edges == pytest.approx([1.025 * NS], abs=1e-15)
+    with pytest.raises(ValueError):
+        wave.load_run("x_wave.txt", 2)

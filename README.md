@@ -30,6 +30,10 @@ levels above (gavsa_rowdec, gavsa_slice, gavsa) with their estimated wire loads.
 
 RESULTS_TABLE
 
+Mismatch of the sense path (`make mc`: the offset bench, 30 fixed seeds at each corner, schematic,
+runs mc_tt to mc_fs of 2026-12-24): offset sigma 12.23 mV at tt, 11.84 at ss, 11.52 at ff, 12.16 at
+sf and 12.20 at fs; the specification's row asks for at most 15 mV at tt.
+
 ## Pins
 
 | pin | dir | meaning | setup before CLK rise | hold after CLK rise |

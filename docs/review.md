@@ -67,8 +67,12 @@ Not yet built: the Cpk extractor and its pytest (the model's issue); on signoff/
 
 ## B4. The compute does not fit without a budget
 Ten pattern cycles at ss took 185 s (schematic, reltol 1e-4, three other simulations running),
-so the 132 cycles take ~40 minutes a corner; the pattern bench has minutes = 80. No fault is aimed
-at the pattern bench. The README gives each bench's run time at each corner from the CI run.
+so the 132 cycles take ~40 minutes a corner: the whole pattern then took 43 minutes at tt (make typ)
+and 41 minutes at ss (signoff sim, run pat_ss), each beside two or three other simulations. The
+pattern bench has minutes = 80. With reltol 1e-3, ten cycles at tt took 122 s instead of over 240 s,
+but the known traps of this kit record "timestep too small" stops that reltol 1e-4 avoided, so the
+sign-off keeps 1e-4. No fault is aimed at the pattern bench. The README gives each bench's run time
+at each corner from the CI run.
 
 ## Second review of the plan
 
