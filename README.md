@@ -28,7 +28,41 @@ levels above (gavsa_rowdec, gavsa_slice, gavsa) with their estimated wire loads.
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of commit d9851da (`bash .ci/run` on a clean clone, empty HOME, 2026-12-24/25;
+`signoff run signoff/gavsa.toml -j 8`, verdict SIGNOFF OPEN: everything that failed is on
+signoff/pending). Every figure is from the schematic with estimated wire loads: no block is drawn
+yet, so the rows that the specification wants extracted (access, split) are not yet extracted
+figures, and cpk and model_split wait for the Python model. "figure" is the worst over the row's
+corners, "corner" where it occurs; rows from access to trim_monotonic are the specification's
+(locked), the rest the project's own (review findings).
+
+| row | limit | figure (worst) | corner | source | status | run |
+|---|---|---|---|---|---|---|
+| access | <= 3.5 ns | 2.154 | ss temp=105 | schematic | met | CI run, d9851da |
+| pattern | >= 256 bits | 256 | tt period_ns=5 | schematic | met | CI run, d9851da |
+| split | >= 100 mV | 261.2 | sf | schematic | met | CI run, d9851da |
+| offset | <= 15 mV | 12.23 | tt, sigma of 30 samples | schematic | met | CI run, d9851da |
+| cpk | >= 2.0 | not measured |  |  | **not measured** (pending) | CI run, d9851da |
+| model_split | <= 15 % | not measured |  |  | **not measured** (pending) | CI run, d9851da |
+| write | <= 0.8 ns | 0.1869 | ss vdd=1.08 | schematic | met | CI run, d9851da |
+| energy | <= 2.0 pJ | 1.953 | tt | schematic | met | CI run, d9851da |
+| access_stretch | <= 2.5 ns (stretch) | 2.154 | ss temp=105 | schematic | met, stretch | CI run, d9851da |
+| trim_monotonic | >= 1 ps (stretch) | 11.89 | ff | schematic | met, stretch | CI run, d9851da |
+| read_start | >= 4 of 4 | 4 | tt | schematic | met | CI run, d9851da |
+| read_reads | >= 12 of 12 | 12 | tt | schematic | met | CI run, d9851da |
+| split_ratio | >= 0.8 | 0.6266 | tt | schematic | **unmet** (pending) | CI run, d9851da |
+| pattern_start | >= 1 | 1 | tt period_ns=5 | schematic | met | CI run, d9851da |
+| write_start | >= 16 of 16 | 16 | tt vdd=1.08 | schematic | met | CI run, d9851da |
+| write_readback | >= 1 | 1 | tt vdd=1.08 | schematic | met | CI run, d9851da |
+| q_hold | <= 10 % of VDD | 0.022 | ff | schematic | met | CI run, d9851da |
+| read_lines_shut | <= 10 % of VDD | 0.361 | ff | schematic | met | CI run, d9851da |
+| wl_unaddressed | <= 10 % of VDD | 0.782 | ff | schematic | met | CI run, d9851da |
+| hold_reads | >= 12 of 12 | 12 | tt | schematic | met | CI run, d9851da |
+| sense_after_wl | >= 40 ps | 200 | ff | schematic | met | CI run, d9851da |
+
+Planted faults (tests/faults/, same CI run): write_pu_strong, read_q_preset, hold_rsel_ungated and
+chain_from_gclk are caught; write_wdrv_quarter is not (the write has about four times margin) and
+read_pass_minwidth has no passing row to turn (split_ratio is unmet); both are on signoff/pending.
 
 Mismatch of the sense path (`make mc`: the offset bench, 30 fixed seeds at each corner, schematic,
 runs mc_tt to mc_fs of 2026-12-24): offset sigma 12.23 mV at tt, 11.84 at ss, 11.52 at ff, 12.16 at
@@ -70,7 +104,22 @@ not yet met and every part of the specification not yet built, with its reason; 
 
 ## Bench run times
 
-RUN_TIMES
+Minutes from each run's deck being written to its log's last line in the CI run of commit d9851da
+(`signoff run -j 8` on 8 cores, run folders build/signoff/gavsa/spec/): each run shared the machine
+with up to seven others, and a run may have waited for a free core within that time (the long tt
+sweep and ff write most likely did).
+The whole .ci/run took 90 min 39 s: the spec check 50 minutes (3009 s), the planted faults 40
+minutes (2417 s), over the 90 minutes that review B4 asks for (on signoff/pending).
+
+| bench | tt | ss | ff | sf | fs | other runs |
+|---|---|---|---|---|---|---|
+| read | 2.3 | 2.0 | 2.4 | 3.9 | 3.0 | ss_temp_-40 2.0, ss_temp_105 1.9 |
+| pattern | 48.6 | 43.8 | 50.1 | 49.0 | 46.2 |  |
+| write | 1.6 | 1.5 | 8.0 | 5.2 | 1.5 |  |
+| hold | 5.1 | 2.3 | 3.0 | 3.2 | 5.4 |  |
+| sweep | 28.9 | 6.8 | 6.4 | 9.2 | 12.4 |  |
+| chain | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |  |
+| offset |  |  |  |  |  | 30 mismatch samples at tt, 0.15 at most |
 
 ## Tree
 

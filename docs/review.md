@@ -22,7 +22,11 @@ pattern_start), the hold bench n_start_ok, the write bench n_start_ok and the ch
 n_start_ok. Planted faults: write_pu_strong (pull-up 1.0/0.13) and write_wdrv_quarter (write
 driver at a quarter width) must fail the write row; read_q_preset (output latches preset to the
 value read) must fail the access row.
-Last result: see the README's results table and the faults of the CI run.
+Last result (CI run of d9851da): read_start 4 of 4, pattern_start 1, write_start 16 of 16 at every
+corner. Faults: write_pu_strong caught (no flip, so no t_flip_ns, at 4 of 5 corners);
+read_q_preset caught (no t_access_ns at ss, both temperatures); write_wdrv_quarter not caught: every
+cell still flips, worst 0.51 ns at sf against 0.8 ns (the write has about four times margin; a listed
+miss on signoff/pending).
 
 ## R4 + O2. Q is not held through a write or an idle cycle
 Test: the hold bench (benches/hold.sp) at every corner reads 0 from word 21, writes 1111 to word 17
@@ -30,6 +34,8 @@ in the same column, reads word 21 again, runs two CE-low cycles with write-like 
 word 17. Rows q_hold (largest Q excursion, at most 10 % of VDD) and read_lines_shut (largest dip of
 a read line in the write and CE-low cycles, at most 10 % of VDD). Planted fault hold_rsel_ungated
 (RSEL_B not gated by read) must fail read_lines_shut.
+Last result (CI run of d9851da): q_hold at most 0.022 % of VDD, read_lines_shut at most 0.361 %
+(both at ff), at every corner. Fault: hold_rsel_ungated caught: read lines fell by 57 to 66 % of VDD.
 Found while building it: with RSEL_B ungated the read lines fell by 61 % of VDD in the write (hold
 bench, tt, on a patched copy), but Q itself moved by only 0.016 % of VDD, because gavsa_dout takes
 the sense amplifier's nodes only while SAE is high and SAE never rises in a write. The row on Q
@@ -46,12 +52,16 @@ Test: the hold bench writes row 4 (word 17) then reads row 5 (word 21), with A, 
 the hold limit of the pins table (0.5 ns after CLK rises); row wl_unaddressed holds the largest
 unaddressed wordline under 10 % of VDD, and row hold_reads checks that row 5 still reads 0000.
 make typ's inverse row is row 2 (benches/gen_pattern.py).
+Last result (CI run of d9851da): wl_unaddressed at most 0.782 % of VDD (ff), hold_reads 12 of 12,
+at every corner.
 
 ## O3 + B1. Sense enable races the decoder, and the trim range is narrow and uneven
 Test: the code-sweep bench (benches/sweep.sp) reads through the macro at all eight codes at every
 corner and prints t_SAE - t_WL and the bitline split per code; row sense_after_wl holds t_SAE - t_WL
 at code 0 to at least 40 ps at every corner. Planted fault chain_from_gclk (the chain started from
 WLEN, in parallel with the decoder) must fail it. The chain bench checks the steps (trim_monotonic).
+Last result (CI run of d9851da): t_SAE - t_WL at code 0 from 200 ps (ff) to 475 ps (ss);
+trim_monotonic least step 11.9 ps (ff). Fault: chain_from_gclk caught: t_SAE - t_WL 11.6 to 21.1 ps at code 0.
 Note: the chain now trims by binary-weighted load on one node, not by starving devices (see
 docs/failures.md); the specification's block list names starving devices, so the cell is on
 signoff/pending until that is settled.
@@ -61,6 +71,9 @@ Test: the read bench prints split_mv (bitline split at SAE 50 %) and split_sa_mv
 30 % of VDD, before the tail conducts); row split_ratio holds split_sa_mv >= 0.8 x split_mv.
 Planted fault read_pass_minwidth (read pass PMOS at the least width) must fail it. The model's
 intercept fit is not yet built (the model's issue).
+Last result (CI run of d9851da): split_ratio 0.63 to 0.64 at the five corners, unmet (pending, three
+attempts in docs/failures.md); the fault therefore has no passing item to turn (pending), though
+planted it drops the ratio to 0.28 at tt (read bench on a patched copy).
 
 ## B2. The Cpk leaves out the split's own spread
 Not yet built: the Cpk extractor and its pytest (the model's issue); on signoff/pending.
@@ -73,6 +86,9 @@ pattern bench has minutes = 80. With reltol 1e-3, ten cycles at tt took 122 s in
 but the known traps of this kit record "timestep too small" stops that reltol 1e-4 avoided, so the
 sign-off keeps 1e-4. No fault is aimed at the pattern bench. The README gives each bench's run time
 at each corner from the CI run.
+Last result: the CI run of d9851da took 90 min 39 s in all (spec check 50 min, faults 40 min),
+39 s over the 90 minutes this finding asks for (signoff/pending: ci_time). The faults took most of
+their time in chain_from_gclk, which reruns the eight-code sweep at every corner one after another.
 
 ## Second review of the plan
 
