@@ -28,7 +28,8 @@ XT2N TB2 TRIM2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u 
 * stage A. N 0.6: its current and the unit's load set the step (~16 ps at tt, ~25 ps at ss, ~10 ps at
 * ff); a wider N shortens code 0 only a little (SD's fixed load is B's gate and the idle units) and
 * loads IN more. P 1.4: recharges SD with all seven units engaged within the low phase (the reset),
-* kept at 1.4 so that IN, driven by the 0.6/1.2 inverter in gavsa_ctrl, still rises fast.
+* kept at 1.4 so that IN, the replica wordline RWL (16 cells' gates and 8 fF of wire on the wordline
+* driver's 3.0/1.5 inverter), is loaded little more than a real row.
 XAP SD IN VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XAN SD IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * trim units, NMOS gate capacitors 0.6/0.8: long L so the overlap (present in both states) is small
@@ -40,8 +41,8 @@ XC3 TB2 SD TB2 VSS sg13_lv_nmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.
 XC4 TB2 SD TB2 VSS sg13_lv_nmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XC5 TB2 SD TB2 VSS sg13_lv_nmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XC6 TB2 SD TB2 VSS sg13_lv_nmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* stage B, output. P 1.4: drives SAIN (the SAE latch's NOR input, top P 1.2 and N 0.3, plus wire)
-* and trips early on SD's falling ramp. N 0.6: pulls OUT low in the reset.
+* stage B, output. P 1.4: drives SAIN (the SAIN input of the AOI21 SN1 in gavsa_ctrl, P 4.0 and
+* N 2.0, plus wire) and trips early on SD's falling ramp. N 0.6: pulls OUT low in the reset.
 XBP OUT SD VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XBN OUT SD VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends gavsa_dchain

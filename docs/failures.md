@@ -39,6 +39,20 @@ schematic (no block is drawn yet) and name the run that showed them.
   tt and 1.44 ns at ss (read bench, runs gavsa.sim.read tt and ss), so the bitlines discharged fully
   (split ~1.1 V) and the read cost 3.5 pJ. Cause: starving devices of 0.15/0.5 (N) and 0.3/0.5 (P)
   passed only a few microamps. Fix: see the chain entry below.
+- **A starved chain could not be both short and monotonic** (chain bench and trial decks, schematic).
+  (1) The seven-stage chain with one starved stage per code unit: code 0 274 ps, steps 63-127 ps and
+  reset 929 ps at tt (443 ps, 114-204 ps, 1524 ps at ss); cause: eight inversions of 30-40 ps each,
+  every stage starved on both edges. (2) Starving one edge per stage brought the reset to 232 ps, but
+  code 0 stayed at 264 ps at tt; cause: eight inversions. (3) Two starved inverters with series
+  stacks of 1, 2 and 4 starving units, each with a bypass: steps of +53, -11, +56 and -83 ps at tt,
+  not monotonic; cause: the output shares charge with the stack's bypassed nodes, in amounts that
+  depend on which groups are bypassed. (4) The load-trimmed chain with one minimum driver per group
+  line: the 3-to-4 step was 9 ps at tt against ~24 ps for the others; cause: TRIM2's four units drew
+  their channel charge through one small driver. Fix: two inverters with seven identical gate
+  capacitors on their middle node, switched in groups of 1, 2 and 4 by drivers sized 1 : 2 : 4:
+  code 0 97 ps, steps 15.6-16.4 ps at tt and 24.8-26.0 ps at ss, reset at most 239 ps (chain bench,
+  five corners). It trims by load, not by the starving devices that the specification's block list
+  names, so gavsa_dchain is on signoff/pending until that is settled.
 - **A read cost 3.47 pJ at tt, over the 2 pJ limit.** Cause: the replica row's bitlines were tied
   to VDD, so each of its 16 cells drew its read current from VDD for the whole replica wordline
   pulse (split supplies in a copy of the read deck: 1.7 of the 3.39 pJ came from no block at all,
