@@ -16,6 +16,17 @@ MID = 0.5    # fraction of vdd at which edges are timed
 RAIL = 0.1   # fraction of vdd within which a node counts as at a rail
 
 
+def run_post(main, name):
+    """Run a bench's post script: an unreadable file or a failed measurement prints one line on
+    stderr and exits 1 (the run is void), never a number."""
+    import sys
+    try:
+        main()
+    except (ValueError, KeyError) as e:
+        print(f"{name}: error: {e}", file=sys.stderr)
+        sys.exit(1)
+
+
 def load_run(name, n_edges=None):
     """The wave file NAME that a bench deck wrote in $SIGNOFF_DIR, with VDD and the CLK edges.
 

@@ -67,4 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    wv.run_post(main, "pattern_post")

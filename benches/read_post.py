@@ -80,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as e:
-        print(f"read_post: error: {e}", file=sys.stderr)
-        sys.exit(1)
+    wv.run_post(main, "read_post")

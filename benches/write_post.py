@@ -130,8 +130,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as e:
-        print(f"write_post: error: {e}", file=sys.stderr)
-        sys.exit(1)
+    wv.run_post(main, "write_post")
