@@ -1,26 +1,44 @@
-# GAVSA: the main job, the tests, and the generated netlists and stimuli.
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= 8
+SIGMA_MV ?= 15
 
-.PHONY: typ corners mc test pytest signoff gen
+.PHONY: typ corners mc sweep codes energy crossings layout test pytest signoff gen
 
-# The main job: checkerboard to all 64 words, its inverse to row 2, all 64 read back at 200 MHz, tt.
+# checkerboard, inverse row 2, all 64 words read back at 200 MHz, tt
 typ:
 	$(SIGNOFF) sim signoff/gavsa.toml pattern --corner tt
 
-# The main job at every corner (each with its own trim code).
 corners:
 	$(SIGNOFF) sim signoff/gavsa.toml pattern -j $(JOBS)
 
-# Fixed-seed mismatch of the sense path: the offset bench, 30 seeds, at each corner.
+# 30 fixed seeds of the offset bench and of the column's split at every corner
 mc:
 	for c in tt ss ff sf fs; do \
-	  $(SIGNOFF) sim signoff/gavsa.toml offset --corner $$c --samples 30 -j $(JOBS) --out build/signoff/mc_$$c || exit 1; \
+	  $(SIGNOFF) sim signoff/gavsa.toml offset --corner $$c --samples 30 -j $(JOBS) --out build/mc/offset_$$c || exit 1; \
+	  $(SIGNOFF) sim signoff/gavsa.toml colsplit --corner $$c --samples 30 -j $(JOBS) --out build/mc/colsplit_$$c || exit 1; \
 	done
 
-# The tests: pytest, then the whole sign-off (every bench at every corner, the planted faults).
-test: pytest signoff
+# the read bench at all eight codes at every corner, then the trim table from it
+sweep:
+	$(SIGNOFF) sim signoff/gavsa.toml read --at code_sel=0,1,2,3,4,5,6,7 -j $(JOBS) --out build/sweep
+
+codes:
+	$(PYTHON) trim/gen_codes.py build/sweep/spec/read $(SIGMA_MV)
+
+# read energy split by block, tt
+energy:
+	$(SIGNOFF) sim signoff/gavsa.toml energy --corner tt --out build/energy
+
+# each block's shortest bench at slow and cold, and at fast and hot at low supply
+crossings:
+	$(SIGNOFF) sim signoff/gavsa.toml read chain offset write --corner ss --at temp=-40 -j $(JOBS) --out build/crossings/ss_cold
+	$(SIGNOFF) sim signoff/gavsa.toml read chain offset write --corner ff --at vdd=1.08 --at temp=105 -j $(JOBS) --out build/crossings/ff_hot_low
+
+# draws the slice, then DRC, LVS, extraction and its own rows (signoff/slice.toml)
+include layout/layout.mk
+
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -28,8 +46,8 @@ pytest:
 signoff:
 	$(SIGNOFF) run signoff/gavsa.toml -j $(JOBS)
 
-# Regenerate the generated files (each says so in its first line) from their generators.
 gen:
 	$(PYTHON) cells/levels.py
 	$(PYTHON) benches/gen_ic.py
 	$(PYTHON) benches/gen_pattern.py
+	$(PYTHON) benches/gen_energy.py

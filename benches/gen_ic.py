@@ -4,7 +4,9 @@
 Every cell of the array and every output latch starts from a defined state (GAVSA design review,
 R3 + O5): a cell left to the operating point sits metastable near VDD/2 and draws crowbar current.
 A cell that a bench writes starts opposite to the value written; an output latch starts opposite to
-the first value read. Run from the project root: python3 benches/gen_ic.py
+the first value read. Nodes inside a slice carry the extracted slice's flat names (xc0_0_q): the
+macro benches run the drawn slice, and a --schematic run of them stops on these lines. Run from the project root:
+python3 benches/gen_ic.py
 """
 from pathlib import Path
 
@@ -29,11 +31,11 @@ def write_ic(name, q_of, x_of, why):
         for r in range(ROWS):
             for c in range(COLS):
                 q = q_of(b, r, c)
-                lines.append(f".ic v(xdut.xs{b}.xc{r}_{c}.q)={{{q}*vdd}} "
-                             f"v(xdut.xs{b}.xc{r}_{c}.qb)={{{1 - q}*vdd}}\n")
+                lines.append(f".ic v(xdut.xs{b}.xc{r}_{c}_q)={{{q}*vdd}} "
+                             f"v(xdut.xs{b}.xc{r}_{c}_qb)={{{1 - q}*vdd}}\n")
     for b in range(BITS):
         x = x_of(b)
-        lines.append(f".ic v(xdut.xs{b}.xdo.x)={{{x}*vdd}} v(xdut.xs{b}.xdo.xb)={{{1 - x}*vdd}}\n")
+        lines.append(f".ic v(xdut.xs{b}.xdo_x)={{{x}*vdd}} v(xdut.xs{b}.xdo_xb)={{{1 - x}*vdd}}\n")
     # the replica row holds Q = 0: its BL is tied to VSS and its BLB to VDD in the macro
     for c in range(ROWS):
         lines.append(f".ic v(xdut.xrc{c}.q)=0 v(xdut.xrc{c}.qb)={{vdd}}\n")
@@ -41,11 +43,11 @@ def write_ic(name, q_of, x_of, why):
 
 
 def read_q(b, r, c):
-    # word 63 (row 15, column 3) is written 1111 and word 60 (row 15, column 0) 0000: start opposite
+    # the read bench reads word 0 (row 0, column 0) = 0000 and word 63 (row 15, column 3) = 1111
     if (r, c) == (15, 3):
-        return 0
-    if (r, c) == (15, 0):
         return 1
+    if (r, c) == (0, 0):
+        return 0
     return checker(b, r, c)
 
 
@@ -69,8 +71,8 @@ def write_q(b, r, c):
 
 if __name__ == "__main__":
     write_ic("read", read_q, lambda b: 1,
-             "words 63 and 60 opposite to what is written, the rest a checkerboard; Q = 1, the "
-             "opposite of the first read (word 60 = 0000)")
+             "word 0 0000 and word 63 1111, the rest a checkerboard; Q = 1, the "
+             "opposite of the first read (word 0)")
     # pattern: every cell starts as the inverse of the checkerboard that is written first
     write_ic("pattern", lambda b, r, c: 1 - checker(b, r, c), lambda b: 1 - checker(b, 0, 0),
              "every cell the inverse of the checkerboard written to it; Q the inverse of word 0's data")

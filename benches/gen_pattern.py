@@ -55,7 +55,7 @@ def pwl(name, node, values, garbage):
         else:
             pts.append(f"{{{e}+th}} {{{v}*vdd}}")
     body = "\n".join("+ " + " ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
-    return f"V{name} {node} 0 PWL(\n{body})\n"
+    return f"V{name} s_{node} 0 PWL(\n{body})\n"
 
 
 def main():

@@ -1,51 +1,54 @@
 GAVSA hold bench: Q and the read lines held through a write and idle cycles; no stray wordline
-* Review R4 + O2 and O1 (GAVSA design review). Column 1 of every slice, rows 4 and 5:
-*   cycle 0  read word 21 (row 5) = 0000; Q starts 1111 (.ic), so Q falls to 0000
-*   1  write word 17 (row 4, the same column) <- 1111; the cells start 0000, so the write flips them
-*   2  read word 21 again: still 0000 (no stray write onto row 5), Q stays 0000
-*   3  CE low, with WE, A and D set as for another write of 1111 to word 17: nothing may happen
-*   4  CE low, inputs as for a read of word 21
-*   5  read word 17 = 1111: the write of cycle 1 took place (Q rises)
-* Each input holds its cycle-k value from th after edge k-1 to th after edge k, so A, WE and D move
-* right after the hold limit of the pins table (README, Pins), the case of review O1.
-* Figures (benches/hold_post.py, from hold_wave.txt):
-*   q_hold_pct      largest |Q - 0| of any bit from edge 1 to edge 5, % of VDD (Q held at the 0 read)
-*   rdl_hold_pct    largest dip of any read line (RDL, RDLB of the four slices) below VDD in the
-*                   write and the two CE-low cycles, % of VDD: the read path stays shut (RSEL_B only
-*                   in reads)
-*   wl_unaddr_pct   largest unaddressed wordline in any cycle, % of VDD (review O1)
-*   reads_correct   of 12 (three reads of four bits), n_start_ok, trim_code and t_wl_sae_ps (R5)
 .include $ROOT/cells/gavsa_rowdec.sp
-.include $ROOT/cells/gavsa_slice.sp
 .include $ROOT/cells/gavsa.sp
 .include $ROOT/trim/codes.sp
+.include $ROOT/benches/pindrv.sp
 .csparam vdd_c = {vdd}
 .csparam trim_code = {trim_code}
 * th: the hold limit of the pins table
 .param per = 5n t0 = 2n th = 0.5n tr = 50p
 
 VDD vdd 0 {vdd}
-VCLK clk 0 PULSE(0 {vdd} {t0 - tr/2} {tr} {tr} {per/2 - tr} {per})
+VDRV vdrv 0 {vdd}
+VCLK s_clk 0 PULSE(0 {vdd} {t0 - tr/2} {tr} {tr} {per/2 - tr} {per})
 * CE: 1 1 1 0 0 1
-VCE ce 0 PWL(0 {vdd} {t0+2*per+th-tr/2} {vdd} {t0+2*per+th+tr/2} 0 {t0+4*per+th-tr/2} 0 {t0+4*per+th+tr/2} {vdd})
+VCE s_ce 0 PWL(0 {vdd} {t0+2*per+th-tr/2} {vdd} {t0+2*per+th+tr/2} 0 {t0+4*per+th-tr/2} 0 {t0+4*per+th+tr/2} {vdd})
 * WE and D: 0 1 0 1 0 0
-VWE we 0 PWL(0 0 {t0+th-tr/2} 0 {t0+th+tr/2} {vdd} {t0+per+th-tr/2} {vdd} {t0+per+th+tr/2} 0
+VWE s_we 0 PWL(0 0 {t0+th-tr/2} 0 {t0+th+tr/2} {vdd} {t0+per+th-tr/2} {vdd} {t0+per+th+tr/2} 0
 + {t0+2*per+th-tr/2} 0 {t0+2*per+th+tr/2} {vdd} {t0+3*per+th-tr/2} {vdd} {t0+3*per+th+tr/2} 0)
-VD d 0 PWL(0 0 {t0+th-tr/2} 0 {t0+th+tr/2} {vdd} {t0+per+th-tr/2} {vdd} {t0+per+th+tr/2} 0
+VD s_d 0 PWL(0 0 {t0+th-tr/2} 0 {t0+th+tr/2} {vdd} {t0+per+th-tr/2} {vdd} {t0+per+th+tr/2} 0
 + {t0+2*per+th-tr/2} 0 {t0+2*per+th+tr/2} {vdd} {t0+3*per+th-tr/2} {vdd} {t0+3*per+th+tr/2} 0)
 * A = 21, 17, 21, 17, 21, 17: only A2 moves (A0 = 1, A1 = 0, A3 = 0, A4 = 1, A5 = 0)
-VA2 a2 0 PWL(0 {vdd} {t0+th-tr/2} {vdd} {t0+th+tr/2} 0 {t0+per+th-tr/2} 0 {t0+per+th+tr/2} {vdd}
+VA2 s_a2 0 PWL(0 {vdd} {t0+th-tr/2} {vdd} {t0+th+tr/2} 0 {t0+per+th-tr/2} 0 {t0+per+th+tr/2} {vdd}
 + {t0+2*per+th-tr/2} {vdd} {t0+2*per+th+tr/2} 0 {t0+3*per+th-tr/2} 0 {t0+3*per+th+tr/2} {vdd}
 + {t0+4*per+th-tr/2} {vdd} {t0+4*per+th+tr/2} 0)
-VA0 a0 0 {vdd}
-VA1 a1 0 0
-VA3 a3 0 0
-VA4 a4 0 {vdd}
-VA5 a5 0 0
-VT0 trim0 0 {vdd * trim_b0}
-VT1 trim1 0 {vdd * trim_b1}
-VT2 trim2 0 {vdd * trim_b2}
-XDUT clk ce we a0 a1 a2 a3 a4 a5 d d d d trim0 trim1 trim2 q0 q1 q2 q3 vdd 0 gavsa
+VA0 s_a0 0 {vdd}
+VA1 s_a1 0 0
+VA3 s_a3 0 0
+VA4 s_a4 0 {vdd}
+VA5 s_a5 0 0
+VT0 s_trim0 0 {vdd * trim_b0}
+VT1 s_trim1 0 {vdd * trim_b1}
+VT2 s_trim2 0 {vdd * trim_b2}
+* every pin through its own driver
+XDCLK s_clk clk vdrv 0 bench_drv
+XDCE s_ce ce vdrv 0 bench_drv
+XDWE s_we we vdrv 0 bench_drv
+XDA0 s_a0 a0 vdrv 0 bench_drv
+XDA1 s_a1 a1 vdrv 0 bench_drv
+XDA2 s_a2 a2 vdrv 0 bench_drv
+XDA3 s_a3 a3 vdrv 0 bench_drv
+XDA4 s_a4 a4 vdrv 0 bench_drv
+XDA5 s_a5 a5 vdrv 0 bench_drv
+XDD0 s_d d0 vdrv 0 bench_drv
+XDD1 s_d d1 vdrv 0 bench_drv
+XDD2 s_d d2 vdrv 0 bench_drv
+XDD3 s_d d3 vdrv 0 bench_drv
+XDTRIM0 s_trim0 trim0 vdrv 0 bench_drv
+XDTRIM1 s_trim1 trim1 vdrv 0 bench_drv
+XDTRIM2 s_trim2 trim2 vdrv 0 bench_drv
+
+XDUT clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 vdd 0 gavsa
 CQ0 q0 0 10f
 CQ1 q1 0 10f
 CQ2 q2 0 10f

@@ -1,246 +1,193 @@
-GAVSA offset bench: signed input offset and resolve time of gavsa_sa with its read-line and output-latch load
-* The read lines RDL/RDLB start precharged at VDD; one of them falls by |dvin| as a bitline would
-* (dvin = V(RDL) - V(RDLB) > 0 is a read of 1, RDLB falls), the split settles, both lines are let go
-* to float on their ~25 fF, then SAE rises in ~30 ps as in the macro. A binary search over dvin,
-* one sample of mismatch for the whole run (alterparam and reset keep it), finds the split at which
-* the latch flips: offset_mv. A positive offset means RDL must be that much above RDLB to read a 1.
-* signoff supplies the leaf cells (gavsa_sa, gavsa_dout), the models, the seed and {vdd}.
+GAVSA offset bench: gavsa_sa behind its column, input split found by bisection
+.include $ROOT/cells/gavsa_ctrl.sp
+.include $ROOT/trim/codes.sp
 .csparam vdd_c = {vdd}
-.param dvin = 0
-* time plan: split ramps 50..250 ps, lines float from 300 ps, SAE 0 -> VDD from 350 ps in 30 ps
-.param tsplit0 = 50p tsplit1 = 250p trel = 300p tsae = 350p trsae = 30p
+.csparam trim_code_c = {trim_code}
+.param dv = 0
+.param t_pre = 0.2n t_col = 0.35n t_rwl = 0.6n t_edge = 50p t_stop = 1.6n
+.csparam t_stop_c = {t_stop}
+.csparam t_open_c = {t_col - 20p}
 
 VDD vdd 0 {vdd}
-* the line that loses the split falls by |dvin|; the other stays at VDD (common mode VDD - |dvin|/2)
-VRL vrl 0 PWL(0 {vdd} {tsplit0} {vdd} {tsplit1} {vdd - (abs(dvin) - dvin) / 2})
-VRLB vrlb 0 PWL(0 {vdd} {tsplit0} {vdd} {tsplit1} {vdd - (abs(dvin) + dvin) / 2})
-* ideal release switches: the lines follow the sources until trel, then float on their load
-VREL rel 0 PWL(0 1 {trel} 1 {trel + 5p} 0)
-SRL vrl rdl rel 0 swrel
-SRLB vrlb rdlb rel 0 swrel
-.model swrel sw vt=0.5 vh=0 ron=10 roff=1e12
-* read-line load, each line: 4 bitline pairs' mux junctions, the read-line precharge and wire (~25 fF)
-CRL rdl 0 25f
-CRLB rdlb 0 25f
-VSAE sae 0 PWL(0 0 {tsae} 0 {tsae + trsae} {vdd})
 
-XSA rdl rdlb sat sac sae vdd 0 gavsa_sa
-* the output latch of the slice: its detector gates (0.3u P + 0.6u N) are the load of SAT and SAC
+* bitline split: BL from VBL and BLB from VBLB through their precharge devices, one of them at VDD
+VBL vbl 0 {vdd - (abs(dv) - dv) / 2}
+VBLB vblb 0 {vdd - (abs(dv) + dv) / 2}
+
+* bench driver: two inverters, last stage N 1.0/0.13, P 2.0/0.13
+.subckt bench_driver in out vdd vss
+XP1 mid in vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP2 out mid vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2 out mid vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bench_driver
+
+* control pins
+VPRE pre_in 0 PWL(0 0 {t_pre} 0 {t_pre + t_edge} {vdd})
+VCLK clk_in 0 PWL(0 0 {t_pre} 0 {t_pre + t_edge} {vdd})
+VRDEN rden_in 0 PWL(0 0 {t_col} 0 {t_col + t_edge} {vdd})
+VRSEL rsel_in 0 PWL(0 {vdd} {t_col} {vdd} {t_col + t_edge} 0)
+VRWL rwl_in 0 PWL(0 0 {t_rwl} 0 {t_rwl + t_edge} {vdd})
+VT0 trim0_in 0 {vdd * trim_b0}
+VT1 trim1_in 0 {vdd * trim_b1}
+VT2 trim2_in 0 {vdd * trim_b2}
+VOFF off_in 0 {vdd}
+VWSEL wsel_in 0 0
+XDPRE pre_in pre_b vdd 0 bench_driver
+XDCLK clk_in clk vdd 0 bench_driver
+XDRDEN rden_in rden vdd 0 bench_driver
+XDRSEL rsel_in rsel_b0 vdd 0 bench_driver
+XDRWL rwl_in rwl vdd 0 bench_driver
+XDT0 trim0_in trim0 vdd 0 bench_driver
+XDT1 trim1_in trim1 vdd 0 bench_driver
+XDT2 trim2_in trim2 vdd 0 bench_driver
+XDOFF off_in rsel_off vdd 0 bench_driver
+XDWSEL wsel_in wsel vdd 0 bench_driver
+
+* column 0 is read; the equaliser of its pair is held off and kept for its junctions
+XPL bl0 pre_b vbl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPR blb0 pre_b vblb vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPE bl0 vdd blb0 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP1 bl1 blb1 pre_b vdd gavsa_pre
+XP2 bl2 blb2 pre_b vdd gavsa_pre
+XP3 bl3 blb3 pre_b vdd gavsa_pre
+XPRD rdl rdlb pre_b vdd gavsa_pre
+XPWD wdl wdlb pre_b vdd gavsa_pre
+
+* column 0 holds 16 cells in a checkerboard, wordlines low; the other columns keep their wire and mux
+XC0 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC1 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC2 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC3 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC4 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC5 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC6 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC7 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC8 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC9 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC10 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC11 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC12 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC13 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC14 bl0 blb0 0 vdd 0 gavsa_bitcell
+XC15 bl0 blb0 0 vdd 0 gavsa_bitcell
+* bitline wire, 16 cells of 2.8 um
+CBL0 bl0 0 8.96f
+CBLB0 blb0 0 8.96f
+CBL1 bl1 0 8.96f
+CBLB1 blb1 0 8.96f
+CBL2 bl2 0 8.96f
+CBLB2 blb2 0 8.96f
+CBL3 bl3 0 8.96f
+CBLB3 blb3 0 8.96f
+
+XMUX bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rdl rdlb wdl wdlb
++ rsel_b0 rsel_off rsel_off rsel_off wsel wsel wsel wsel vdd 0 gavsa_colmux
+* read and write lines across the columns to the amplifier, 23 um
+CRDL rdl 0 4.6f
+CRDLB rdlb 0 4.6f
+CWDL wdl 0 4.6f
+CWDLB wdlb 0 4.6f
+
+XSA rdl rdlb sat sac iso sae vdd 0 gavsa_sa
 XDO sat sac sae q vdd 0 gavsa_dout
 CQ q 0 10f
-* defined start (review R3 + O5): SAT/SAC are precharged through the isolation PMOS from the read
-* lines (checked below); the output latch starts at X = 0
-.ic v(xdo.x)=0 v(xdo.xb)={vdd}
+
+* sense timing from the replica row's edge, and its load in the macro
+XCH rwl trim0 trim1 trim2 iso vdd 0 gavsa_dchain
+XSNS iso rden clk sae done vdd 0 gavsa_ctrl_sense
+CISO iso 0 8f
+CSAE sae 0 8f
+CDONE done 0 10.96f
+XSA1 vdd vdd sat1 sac1 iso sae vdd 0 gavsa_sa
+XSA2 vdd vdd sat2 sac2 iso sae vdd 0 gavsa_sa
+XSA3 vdd vdd sat3 sac3 iso sae vdd 0 gavsa_sa
+XDO1 sat1 sac1 sae q1 vdd 0 gavsa_dout
+XDO2 sat2 sac2 sae q2 vdd 0 gavsa_dout
+XDO3 sat3 sac3 sae q3 vdd 0 gavsa_dout
+CQ1 q1 0 10f
+CQ2 q2 0 10f
+CQ3 q3 0 10f
+* done into the 16 row drivers' nor3, p 1.8 and n 0.4 each; the addressed row's p stack is at vdd
+XLDP 0 done 0 vdd sg13_lv_pmos w=27.0u l=0.13u as=9.18p ad=9.18p ps=54.68u pd=54.68u
+XLDA vdd done vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XLDN 0 done 0 0 sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u
+
+* stored data and output latches
+.ic v(xc0.q)=0 v(xc1.q)={vdd} v(xc2.q)=0 v(xc3.q)={vdd} v(xc4.q)=0 v(xc5.q)={vdd}
++ v(xc6.q)=0 v(xc7.q)={vdd} v(xc8.q)=0 v(xc9.q)={vdd} v(xc10.q)=0 v(xc11.q)={vdd}
++ v(xc12.q)=0 v(xc13.q)={vdd} v(xc14.q)=0 v(xc15.q)={vdd}
++ v(xdo.x)=0 v(xdo1.x)=0 v(xdo2.x)=0 v(xdo3.x)=0
 
 .control
 set num_threads=1
-save v(sat) v(sac) v(sae) v(rdl) v(rdlb)
-* Every vector that outlives a run is made here, in the const plot, so that "destroy all" keeps it
-* and an "if" never meets a missing vector; each starts at a value that fails its check.
+save v(sat) v(sac) v(iso) v(bl0) v(blb0)
 let vdd = vdd_c
 let vhalf = vdd / 2
-let vlose = 0.1 * vdd
-let n = 0
-let start_sat_v = 0
-let start_sac_v = 0
-let start_sat_pre_v = 0
-let start_sac_pre_v = 0
-let start_ok = 0
-let lo = -0.064
-let hi = 0.064
+let lo = -0.16
+let hi = 0.16
 let mid = 0
-let dlo = 0
-let dhi = 0
-let dmid = 0
-let dlo2 = 0
-let dhi2 = 0
-let bracket_ok = 0
-let recheck_ok = 0
-let steps = 0
-let undecided = 0
-let res_mv = 1000
-let converged = 0
-let offs = 0
-let t_resolve1_ps = 0
-let t_resolve0_ps = 0
-let t_resolve_ps = 0
-let win1_v = 0
-let win0_v = 0
-let win_min_v = 0
-let resolve_ok = 0
+let d = 0
+let n = 0
+let split = 0
+let step = 0
 
-* --- start state, at dvin = 0: both latch nodes within 10 % of VDD of VDD at t = 0 and just
-* before SAE (precharged by the isolation devices from the read lines)
-alterparam dvin = 0
+* bracket ends, with the start state from the first run. The read lines and the latch start at
+* VDD and share charge with the bitlines, so the latch sees about a third of dv: each step prints
+* the latch split at ISO too, and offset_post.py refers the trip to it.
+alterparam dv = -0.16
 reset
-tran 1p 1n
-meas tran st_sat_pre find v(sat) at=340p
-meas tran st_sac_pre find v(sac) at=340p
-let start_sat_v = v(sat)[0]
-let start_sac_v = v(sac)[0]
-let start_sat_pre_v = st_sat_pre
-let start_sac_pre_v = st_sac_pre
-destroy all
-let start_ok = 1
-if start_sat_v < 0.9 * vdd
-  let start_ok = 0
-end
-if start_sac_v < 0.9 * vdd
-  let start_ok = 0
-end
-if start_sat_pre_v < 0.9 * vdd
-  let start_ok = 0
-end
-if start_sac_pre_v < 0.9 * vdd
-  let start_ok = 0
-end
-echo "start_sat_v = $&start_sat_v"
-echo "start_sac_v = $&start_sac_v"
-echo "start_sat_pre_v = $&start_sat_pre_v"
-echo "start_sac_pre_v = $&start_sac_pre_v"
-echo "start_ok = $&start_ok"
-
-* --- bracket: at -64 mV the latch must read 0 (SAT low), at +64 mV read 1 (SAC low)
-alterparam dvin = $&lo
-reset
-tran 1p 2n
+tran 5p $&t_stop_c
+meas tran start_sat find v(sat) at=0
+meas tran start_sac find v(sac) at=0
+meas tran open_bl find v(bl0) at=$&t_open_c
+meas tran open_blb find v(blb0) at=$&t_open_c
+let open_split = open_bl - open_blb
+echo "offset_start $&start_sat $&start_sac $&open_split"
+meas tran lo_iso when v(iso)=$&vhalf rise=1
+meas tran lo_sat find v(sat) at=$&lo_iso
+meas tran lo_sac find v(sac) at=$&lo_iso
 let n = length(v(sat)) - 1
-let dlo = v(sat)[n] - v(sac)[n]
+let d = v(sat)[n] - v(sac)[n]
+let split = lo_sat - lo_sac
+echo "offset_step $&step $&lo $&d $&split"
 destroy all
-alterparam dvin = $&hi
-reset
-tran 1p 2n
-let n = length(v(sat)) - 1
-let dhi = v(sat)[n] - v(sac)[n]
-destroy all
-let bracket_ok = 1
-if dlo > -0.5 * vdd
-  let bracket_ok = 0
-end
-if dhi < 0.5 * vdd
-  let bracket_ok = 0
-end
-echo "offset_bracket_ok = $&bracket_ok"
 
-* --- binary search: 12 halvings of 128 mV leave a bracket of 0.031 mV; a step whose latch has not
-* reached half a swing by 2 ns is counted as undecided (its sign still tells the way it goes)
-* Each step runs to 2 ns, 1.65 ns after SAE: at ss a split within ~2 mV of the trip point took more
-* than 0.65 ns to reach half a swing; on two ss seeds, 1 ns and 3 ns windows gave the same offset.
-repeat 12
+let step = step + 1
+alterparam dv = 0.16
+reset
+tran 5p $&t_stop_c
+meas tran hi_iso when v(iso)=$&vhalf rise=1
+meas tran hi_sat find v(sat) at=$&hi_iso
+meas tran hi_sac find v(sac) at=$&hi_iso
+let n = length(v(sat)) - 1
+let d = v(sat)[n] - v(sac)[n]
+let split = hi_sat - hi_sac
+echo "offset_step $&step $&hi $&d $&split"
+destroy all
+
+* bisection: the run keeps its mismatch draw across alterparam and reset
+repeat 10
+  let step = step + 1
   let mid = (lo + hi) / 2
-  alterparam dvin = $&mid
+  alterparam dv = $&mid
   reset
-  tran 1p 2n
+  tran 5p $&t_stop_c
+  meas tran mid_iso when v(iso)=$&vhalf rise=1
+  meas tran mid_sat find v(sat) at=$&mid_iso
+  meas tran mid_sac find v(sac) at=$&mid_iso
   let n = length(v(sat)) - 1
-  let dmid = v(sat)[n] - v(sac)[n]
+  let d = v(sat)[n] - v(sac)[n]
+  let split = mid_sat - mid_sac
+  echo "offset_step $&step $&mid $&d $&split"
   destroy all
-  if abs(dmid) < 0.5 * vdd
-    let undecided = undecided + 1
-  end
-  if dmid > 0
+  if d > 0
     let hi = mid
   else
     let lo = mid
   end
-  let steps = steps + 1
 end
-
-* --- recheck both ends of the final bracket: the same sample must still decide each way, which
-* also shows that alterparam and reset kept the mismatch draw
-alterparam dvin = $&lo
-reset
-tran 1p 2n
-let n = length(v(sat)) - 1
-let dlo2 = v(sat)[n] - v(sac)[n]
-destroy all
-alterparam dvin = $&hi
-reset
-tran 1p 2n
-let n = length(v(sat)) - 1
-let dhi2 = v(sat)[n] - v(sac)[n]
-destroy all
-let recheck_ok = 1
-if dlo2 >= 0
-  let recheck_ok = 0
-end
-if dhi2 <= 0
-  let recheck_ok = 0
-end
-
-let res_mv = (hi - lo) * 1000
-let converged = 1
-if bracket_ok < 1
-  let converged = 0
-end
-if recheck_ok < 1
-  let converged = 0
-end
-if start_ok < 1
-  let converged = 0
-end
-if res_mv > 0.5
-  let converged = 0
-end
-let offs = (lo + hi) / 2 * 1000
-echo "offset_steps = $&steps"
-echo "offset_res_mv = $&res_mv"
-echo "offset_undecided = $&undecided"
-echo "offset_recheck_ok = $&recheck_ok"
-echo "offset_converged = $&converged"
-if converged > 0
-  echo "offset_mv = $&offs"
-else
-  echo "offset_search_mv = $&offs"
-  echo "offset_mv = nan"
-end
-
-* --- resolve time at 100 mV, both data values: SAE 50 % to the losing node at 10 % of VDD
-alterparam dvin = 0.1
-reset
-tran 1p 1n
-meas tran tr1_sae when v(sae)=$&vhalf rise=1
-meas tran tr1_lose when v(sac)=$&vlose fall=1
-meas tran tr1_win find v(sat) at=0.95n
-let t_resolve1_ps = (tr1_lose - tr1_sae) * 1e12
-let win1_v = tr1_win
-destroy all
-alterparam dvin = -0.1
-reset
-tran 1p 1n
-meas tran tr0_sae when v(sae)=$&vhalf rise=1
-meas tran tr0_lose when v(sat)=$&vlose fall=1
-meas tran tr0_win find v(sac) at=0.95n
-let t_resolve0_ps = (tr0_lose - tr0_sae) * 1e12
-let win0_v = tr0_win
-destroy all
-let t_resolve_ps = t_resolve1_ps
-if t_resolve0_ps > t_resolve1_ps
-  let t_resolve_ps = t_resolve0_ps
-end
-let win_min_v = win1_v
-if win0_v < win1_v
-  let win_min_v = win0_v
-end
-* both losing edges found after SAE, and both winning nodes still within 10 % of VDD of VDD
-let resolve_ok = 1
-if t_resolve1_ps <= 0
-  let resolve_ok = 0
-end
-if t_resolve0_ps <= 0
-  let resolve_ok = 0
-end
-if win_min_v < 0.9 * vdd
-  let resolve_ok = 0
-end
-echo "resolve_ok = $&resolve_ok"
-echo "resolve_win_min_v = $&win_min_v"
-if resolve_ok > 0
-  echo "t_resolve1_ps = $&t_resolve1_ps"
-  echo "t_resolve0_ps = $&t_resolve0_ps"
-  echo "t_resolve_ps = $&t_resolve_ps"
-else
-  echo "t_resolve_ps = nan"
-end
+echo "trim_code = $&trim_code_c"
 echo "vdd_v = $&vdd"
 .endc
 .end

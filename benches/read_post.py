@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Figures of the GAVSA read bench (benches/read.sp), from the waveform that the deck writes.
 
-The deck writes words 63 (1111) and 60 (0000) of the farthest row, then reads 60, 63, 60, so every
-Q toggles on each read. For each read this prints, from read_wave.txt in $SIGNOFF_DIR:
+The deck reads words 0 (0000), 63 (1111) and 0, so every Q toggles and the row address changes on
+each read. For each read this prints, from read_wave.txt in $SIGNOFF_DIR:
   t_access_ns   CLK rising 50 % to Q's 50 % crossing, worst bit and read (access-time extractor)
   split_mv      |BL - BLB| of the read column at SAE rising 50 %, least over slices and reads
-  split_sa_mv   |SAT - SAC| of the latch at SAE rising 30 % of VDD, the instant just before the tail
-                conducts and the latch starts to regenerate on what the read path has passed to it
-  split_ratio   least split_sa / split of one slice and read (review O4 + B3)
-  t_wl_sae_ps   WL 50 % rise to SAE 50 % rise, least over the reads (review O3 + B1, R5)
-  e_read_pj     energy from the supply over one whole read cycle (access and precharge), worst read
+  split_sa_mv   |SAT - SAC| of the latch at ISO rising 50 %, where isolation cuts it off the read lines
+  split_ratio   least split_sa / bitline split, both at ISO, of one slice and read
+  t_wl_sae_ps   WL 50 % rise to SAE 50 % rise, least over the reads
+  t_wl_iso_ps   WL 50 % rise to ISO 50 % rise, least over the reads
+  t_iso_first_ps  ISO rising through VDD - 0.4 V to SAE rising through 0.4 V, least (isolation off
+                before the tail conducts)
+  t_close_ps    SAE 50 % rise to the read row's WL 50 % fall, worst read
+  e_read_pj     energy from the macro's supply over one whole read cycle (access and precharge), worst read
 with counts beside them: n_start_ok (of 4: each Q within 10 % of VDD of the rail opposite to the
 first read at t = 0, review R3 + O5), reads_timed (of 12: reads whose Q moved rail to rail) and
 reads_correct (of 12). A read whose Q does not move (a preset output, a dead read path) is counted
@@ -25,17 +28,26 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gavsa_wave as wv  # noqa: E402
 
-READS = [(2, 0, 0), (3, 3, 1), (4, 0, 0)]  # (cycle, column, value read) of the deck's cycles
+READS = [(0, 0, 0, 0), (1, 3, 1, 15), (2, 0, 0, 0)]  # (cycle, column, value read, row)
+
+
+def one_edge(t, v, level, rising, lo, hi, what):
+    x = wv.crossings(t, v, level, rising)
+    x = x[(x > lo) & (x < hi)]
+    if x.size != 1:
+        raise ValueError(f"{what}: {x.size} crossings of {level:.3f} V between {lo:g} and {hi:g} s, "
+                         "expected one")
+    return float(x[0])
 
 
 def main():
-    d, t, vdd, edges = wv.load_run("read_wave.txt", 5)
+    d, t, vdd, edges = wv.load_run("read_wave.txt", 3)
     per = float(np.median(np.diff(edges)))
     i_vdd = d["i(vdd)"]
-    acc, spl, spl_sa, ratio, wlsae, energy = [], [], [], [], [], []
+    acc, spl, spl_sa, ratio, wlsae, wliso, isofirst, close, energy = ([] for _ in range(9))
     correct = 0
     start_ok = sum(abs(d[f"v(q{b})"][0] - (1 - READS[0][2]) * vdd) <= 0.1 * vdd for b in range(4))
-    for cyc, col, val in READS:
+    for cyc, col, val, row in READS:
         te = edges[cyc]
         lo, hi = te - 0.1 * per, te + 0.98 * per
         for b in range(4):
@@ -46,22 +58,24 @@ def main():
                 print(f"read of cycle {cyc}, Q{b}: not timed: {e}", file=sys.stderr)
             if abs(wv.value_at(t, q, hi) - val * vdd) <= 0.1 * vdd:
                 correct += 1
-        sae = wv.crossings(t, d["v(xdut.sae)"], 0.5 * vdd, True)
-        sae = sae[(sae > te) & (sae < hi)]
-        sae30 = wv.crossings(t, d["v(xdut.sae)"], 0.3 * vdd, True)
-        sae30 = sae30[(sae30 > te) & (sae30 < hi)]
-        wl = wv.crossings(t, d["v(xdut.wl15)"], 0.5 * vdd, True)
-        wl = wl[(wl > te) & (wl < hi)]
-        if sae.size != 1 or sae30.size != 1 or wl.size != 1:
-            raise ValueError(f"read at {te:g} s: {sae.size} SAE and {wl.size} WL rising edges, "
-                             "expected one each")
-        wlsae.append(sae[0] - wl[0])
+        sae, iso, wl = d["v(xdut.sae)"], d["v(xdut.iso)"], d[f"v(xdut.wl{row})"]
+        t_sae = one_edge(t, sae, 0.5 * vdd, True, te, hi, f"SAE of cycle {cyc}")
+        t_sae_on = one_edge(t, sae, 0.4, True, te, hi, f"SAE at 0.4 V, cycle {cyc}")
+        t_iso = one_edge(t, iso, 0.5 * vdd, True, te, hi, f"ISO of cycle {cyc}")
+        t_iso_off = one_edge(t, iso, vdd - 0.4, True, te, hi, f"ISO at VDD - 0.4 V, cycle {cyc}")
+        t_wl = one_edge(t, wl, 0.5 * vdd, True, te, hi, f"WL{row} rise, cycle {cyc}")
+        t_wl_fall = one_edge(t, wl, 0.5 * vdd, False, t_wl, hi, f"WL{row} fall, cycle {cyc}")
+        wlsae.append(t_sae - t_wl)
+        wliso.append(t_iso - t_wl)
+        isofirst.append(t_sae_on - t_iso_off)
+        close.append(t_wl_fall - t_sae)
         for b in range(4):
-            s = wv.split_at(t, d[f"v(xdut.xs{b}.bl{col})"], d[f"v(xdut.xs{b}.blb{col})"], sae[0])
-            ssa = wv.split_at(t, d[f"v(xdut.xs{b}.sat)"], d[f"v(xdut.xs{b}.sac)"], sae30[0])
+            s = wv.split_at(t, d[f"v(xdut.xs{b}.bl{col})"], d[f"v(xdut.xs{b}.blb{col})"], t_sae)
+            s_iso = wv.split_at(t, d[f"v(xdut.xs{b}.bl{col})"], d[f"v(xdut.xs{b}.blb{col})"], t_iso)
+            ssa = wv.split_at(t, d[f"v(xdut.xs{b}.sat)"], d[f"v(xdut.xs{b}.sac)"], t_iso)
             spl.append(s)
             spl_sa.append(ssa)
-            ratio.append(ssa / s if s > 0 else 0.0)
+            ratio.append(ssa / s_iso if s_iso > 0 else 0.0)
         m = (t >= te) & (t <= te + per)
         if m.sum() < 10:
             raise ValueError("too few samples in the read cycle for the energy")
@@ -76,6 +90,9 @@ def main():
     print(f"split_sa_mv = {min(spl_sa) * 1e3:.2f}")
     print(f"split_ratio = {min(ratio):.4f}")
     print(f"t_wl_sae_ps = {min(wlsae) * 1e12:.2f}")
+    print(f"t_wl_iso_ps = {min(wliso) * 1e12:.2f}")
+    print(f"t_iso_first_ps = {min(isofirst) * 1e12:.2f}")
+    print(f"t_close_ps = {max(close) * 1e12:.2f}")
     print(f"e_read_pj = {max(energy) * 1e12:.4f}")
 
 

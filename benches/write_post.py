@@ -34,7 +34,7 @@ READ_CYCLE = 2
 
 
 def cell(d, b, c):
-    return d[f"v(xdut.xs{b}.xc15_{c}.q)"], d[f"v(xdut.xs{b}.xc15_{c}.qb)"]
+    return d[f"v(xdut.xs{b}.xc15_{c}_q)"], d[f"v(xdut.xs{b}.xc15_{c}_qb)"]
 
 
 def at_rails(t, q, qb, val, when, vdd):

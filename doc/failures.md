@@ -1,7 +1,8 @@
 # Design failures
 
-Each failure met while building GAVSA: what failed, its cause, its fix. Figures are from the
-schematic (no block is drawn yet) and name the run that showed them.
+Each failure met while building GAVSA: what failed, its cause, its fix. Figures name the run that
+showed them and say whether they come from the schematic or the extracted slice; entries before the
+slice was drawn are all from the schematic.
 
 ## Benches and simulation
 
@@ -99,3 +100,53 @@ schematic (no block is drawn yet) and name the run that showed them.
   run mc_ss), because the wider isolation devices chosen for review O4 + B3 load the latch nodes.
   Not a row of the specification; the access row holds (2.15 ns at ss, read bench). Left for the
   sense-path pass.
+
+## Sense timing, row close and the drawn slice
+
+- **The load-trimmed chain was superseded.** The chain above (seven gate capacitors on one node,
+  switched 1 : 2 : 4) was monotonic, but the specification's block list names binary-weighted
+  starving devices. Fix: one starved inverter whose pull-down current flows through parallel
+  starving devices on a single node, an always-on base and groups of 1, 2 and 4 units, each a
+  separate device. Every device's drain stays on that node in every code, so no charge is shared
+  and the delay follows about 1/(base + units on): unequal, monotonic steps (chain bench, schematic,
+  five corners, run ch_tt to ch_fs: least step 2.15 ps at ff).
+- **The sense drivers set a floor under the trim.** With the starved chain replaced by two plain
+  inverters, the replica wordline to ISO still took 165 ps at tt (trial deck, schematic): 103 ps of
+  it from SAIN to ISO, through the AOI21 that was also the DONE latch's first gate (81 ps fall on
+  25 fF) and the ISO inverter. Code 0 gave 203 ps and 460 mV of bitline split, so no code above 0
+  could be needed. Fix: the chain's last stage drives ISO itself; the replica row is no longer
+  closed by DONE, so ISO stays up to the clock's fall with no latch, and SAE and DONE are each a
+  NAND and an inverter from ISO, gated by the read enable; the starving unit went from 0.6/1.0 to
+  0.4/0.26 with a base of one unit. Replica wordline to ISO at tt: 100 ps at code 0, 213 ps at
+  code 7 (chain bench, schematic, run me_ch3).
+- **DONE from the chain's starved node closed the row sooner but moved the trim back to code 0.**
+  A NOR2 of the starved node and the read enable made DONE one stage after ISO's complement, so the
+  row closed 94 ps after SAE instead of 109 ps; but the NOR2's gate load on the starved node delayed
+  ISO by 24 ps at every code, the latch had 60 mV at code 0 at tt, and the read energy moved only
+  from 2.171 to 2.146 pJ (read bench, tt, extracted, runs me_read10 and me_read11). Fix: reverted;
+  DONE is a NAND and an inverter from ISO.
+- **The energy split's copy of the deck left VDD floating inside the row decoder.** The first
+  generator gave each block its own supply port and dropped VDD from the row decoder's port list,
+  so the predecoders' enables tied to VDD floated and drew ~60 uA (energy bench, tt, run me_en1).
+  Fix: the copies keep VDD as a port beside the block supplies.
+- **The first drawn slice put its periphery in one 84 um row.** Extracted in the macro it read
+  correctly at tt, but access rose to 2.87 ns, the latch split at ISO fell to 32 mV and a read cost
+  2.61 pJ (read bench, tt, extracted, run me_read4): the bitlines, read lines and latch nodes ran
+  across the whole row. Fix: the periphery pitch-matched to the four columns, stacked under the
+  array (layout/slice.tcl).
+- **The first drawn slice read wrongly at ss and sf.** The sense amplifier decided correctly, but
+  the output latch did not flip before SAE fell: its 0.15/0.26 keepers had to charge X and XB wires
+  that crossed ~24 um on Metal3 (slice bench, extracted, ss). Fix: the output latch's devices side
+  by side and its nets on the tracks nearest the devices.
+- **Q rose 0.84 ns after the latch had decided.** In the extracted slice at tt, a read of 1 took
+  835 ps from SAC's fall to Q's rise, a read of 0 only 310 ps (read bench, run me_t2): Q follows
+  the output latch's X, which rose only through a keeper PMOS of 0.15/0.26 once the set stack had
+  pulled XB down. Fix: keepers 0.3/0.13, still weaker than the 0.6/0.13 stacks; access at tt went
+  from 1.76 to 1.53 ns (runs me_read6 and me_read10).
+- **The row closed 168 ps after SAE.** DONE took 52 ps to pull SEL down through the row driver's
+  0.4 um NOR input, SELB 48 ps to rise through a 1.0 um PMOS and the wordline 65 ps to fall through
+  a 1.5 um NMOS (read bench with the row driver's nodes saved, tt, run me_t2). Fix: DONE's NOR input
+  1.0 um, the first inverter's PMOS 2.0 um, the last inverter's NMOS 3.0 um: 109 ps (run me_read10).
+- **The energy copy of the read bench did not start with trap or klu.** Its operating point stopped
+  on "timestep too small" at the first driver's node (run me_en7). Fix: that deck sets gear and the
+  sparse solver itself.
