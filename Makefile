@@ -1,7 +1,8 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= 8
-SIGMA_MV ?= 15
+# offset sigma at tt from make mc (run build/mc/offset_tt), referred to the latch at ISO
+SIGMA_MV ?= 8.69
 
 .PHONY: typ corners mc sweep codes energy crossings layout test pytest signoff gen
 

@@ -56,7 +56,7 @@ CQ3 q3 0 10f
 .tran 20p {t0 + 3*per}
 .control
 set num_threads=1
-save v(clk) v(xdut.wl15) v(xdut.sae) v(q0) v(q1) v(q2) v(q3)
+save v(clk) i(vdd) v(xdut.wl15) v(xdut.sae) v(q0) v(q1) v(q2) v(q3)
 + v(xdut.xs0.xc15_0_q) v(xdut.xs0.xc15_0_qb) v(xdut.xs0.xc15_1_q) v(xdut.xs0.xc15_1_qb)
 + v(xdut.xs0.xc15_2_q) v(xdut.xs0.xc15_2_qb) v(xdut.xs0.xc15_3_q) v(xdut.xs0.xc15_3_qb)
 + v(xdut.xs1.xc15_0_q) v(xdut.xs1.xc15_0_qb) v(xdut.xs1.xc15_1_q) v(xdut.xs1.xc15_1_qb)
@@ -73,7 +73,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata write_wave.txt v(clk) v(xdut.wl15) v(xdut.sae) v(q0) v(q1) v(q2) v(q3)
+wrdata write_wave.txt v(clk) i(vdd) v(xdut.wl15) v(xdut.sae) v(q0) v(q1) v(q2) v(q3)
 + v(xdut.xs0.xc15_0_q) v(xdut.xs0.xc15_0_qb) v(xdut.xs0.xc15_1_q) v(xdut.xs0.xc15_1_qb)
 + v(xdut.xs0.xc15_2_q) v(xdut.xs0.xc15_2_qb) v(xdut.xs0.xc15_3_q) v(xdut.xs0.xc15_3_qb)
 + v(xdut.xs1.xc15_0_q) v(xdut.xs1.xc15_0_qb) v(xdut.xs1.xc15_1_q) v(xdut.xs1.xc15_1_qb)

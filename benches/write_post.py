@@ -15,12 +15,15 @@ starting opposite to its data, then reads word 63 (cycle 2). From write_wave.txt
                      with n_bl_measured
   readback_bits_ok   of 4, and write_readback_ok (0/1): Q3..Q0 = 0101 at the end of the read cycle
   t_wl_sae_ps        WL15 rising 50 % to SAE rising 50 % in the read, with n_wl_sae (review R5)
+  e_write_pj         energy from the macro's supply over a whole write cycle, the worse of the two
 t_flip_ns is printed only when all 8 flips are ok and all 16 start nodes are on their rails: a flip
 that does not happen gives no number, so the row has no figure and fails. A wave file that cannot be
 read, or a clock that is not there, stops the script with an error (a voided run, never a pass).
 """
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gavsa_wave as wv  # noqa: E402
@@ -109,6 +112,16 @@ def main():
     sae = wv.crossings(t, d["v(xdut.sae)"], 0.5 * vdd, True)
     sae = sae[(sae >= te) & (sae < t_rd)]
 
+    # energy of each write cycle, access and precharge, the worse of the two
+    e_write = []
+    for cyc in (0, 1):
+        m = (t >= edges[cyc]) & (t <= edges[cyc + 1])
+        if m.sum() < 10:
+            raise ValueError("too few samples in a write cycle for the energy")
+        tm, im = t[m], d["i(vdd)"][m]
+        e_write.append(-vdd * float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm))))
+
+    print(f"e_write_pj = {max(e_write) * 1e12:.4f}")
     print(f"n_flips_measured = {n_flips}")
     print(f"n_flips_ok = {len(flips)}")
     print(f"n_start_ok = {n_start_ok}")

@@ -12,8 +12,8 @@ XGC GCLKB GCLK VDD VSS gavsa_ctrl_inv wn=0.75u wp=3.0u
 * precharge, on only while the clock gate and the replica row are both low
 * n 2.0: LOPEN's fall is on the clock-to-wordline path
 XLO GCLK RWL LOPEN VDD VSS gavsa_ctrl_nor2 wn=2.0u wp=4.0u
-* p 6.0 into 72 precharge gates (~90 fF); n 1.5 limits crowbar on LOPEN's slow rise
-XPR LOPEN PRE_B VDD VSS gavsa_ctrl_inv wn=1.5u wp=6.0u
+* p 6.0 into 72 precharge gates (~90 fF); n 0.75 limits crowbar on LOPEN's slow rise
+XPR LOPEN PRE_B VDD VSS gavsa_ctrl_inv wn=0.75u wp=6.0u
 XLOB LOPEN LOPENB VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
 XLEN LOPENB LEN VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
 
@@ -79,12 +79,14 @@ XSNS ISO RDEN CLK SAE DONE VDD VSS gavsa_ctrl_sense
 .subckt gavsa_ctrl_sense ISO RDEN CLK SAE DONE VDD VSS
 * three series n 4.5 (act as 1.5) into SAE's driver
 XSEB ISO CLK RDEN SAEB VDD VSS gavsa_ctrl_nand3 wn=4.5u wp=1.5u
-* SAE into four tails and output latches (~45 fF with wire): p 8.0; n 2.0 limits crowbar
-XSE SAEB SAE VDD VSS gavsa_ctrl_inv wn=2.0u wp=8.0u
+* SAE into four tails and output latches (~45 fF with wire): p 8.0; n 1.0 limits crowbar on
+* SAEB's slow rise
+XSE SAEB SAE VDD VSS gavsa_ctrl_inv wn=1.0u wp=8.0u
 
 XDNB ISO RDEN DONEB VDD VSS gavsa_ctrl_nand2 wn=3.0u wp=1.5u
-* DONE into the 16 row drivers' nor3 (~45 fF with wire): p 8.0, its rise closes the row
-XDN DONEB DONE VDD VSS gavsa_ctrl_inv wn=1.5u wp=8.0u
+* DONE into the 16 row drivers' nor3 (~45 fF with wire): p 8.0, its rise closes the row; n 0.75
+* limits crowbar on DONEB's slow rise
+XDN DONEB DONE VDD VSS gavsa_ctrl_inv wn=0.75u wp=8.0u
 .ends gavsa_ctrl_sense
 
 * gates of the control block

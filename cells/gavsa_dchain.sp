@@ -25,8 +25,8 @@ XS4 S TB2 VSS VSS sg13_lv_nmos w=0.4u l=0.26u as=0.136p ad=0.136p ps=1.48u pd=1.
 XS5 S TB2 VSS VSS sg13_lv_nmos w=0.4u l=0.26u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XS6 S TB2 VSS VSS sg13_lv_nmos w=0.4u l=0.26u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* output, the ISO driver: p 6.0 into 8 isolation gates, the sense gates and wire (~35 fF); n 2.0,
-* its fall is the reset
+* output, the ISO driver: p 6.0 into 8 isolation gates, the sense gates and wire (~35 fF); n 0.5,
+* its fall is the reset, and a small n draws little current while X falls slowly
 XBP OUT X VDD VDD sg13_lv_pmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XBN OUT X VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBN OUT X VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends gavsa_dchain

@@ -150,3 +150,18 @@ slice was drawn are all from the schematic.
 - **The energy copy of the read bench did not start with trap or klu.** Its operating point stopped
   on "timestep too small" at the first driver's node (run me_en7). Fix: that deck sets gear and the
   sparse solver itself.
+- **The read costs more than the specification's 2 pJ at tt.** With the row changing on every read,
+  every pin through its driver and the extracted slice, a read took 2.14 to 2.29 pJ at tt over
+  three attempts (read and energy benches, tt, code 0, runs me_read9 to me_read12 and me_en7 to
+  me_en10): (1) the sense path rebuilt so the chain drives ISO and the row closes 109 ps after SAE
+  instead of 168 ps, and the output latch's keepers resized: 2.291 to 2.171 pJ; (2) DONE taken one
+  stage after the chain's starved node: 2.146 pJ, reverted because it moved the trim back to code 0;
+  (3) the n devices of the SAE, DONE, PRE_B and ISO drivers cut to limit crowbar current on their
+  slow edges: 2.138 pJ. The split by block at the last attempt (energy bench, run me_en10): control
+  1.01 pJ (precharge driver 0.22, input latches 0.21, sense drivers 0.28, enables 0.15), replica
+  path 0.27, row path 0.20, the four slices 0.65. Cause: every read discharges the 0-side bitline of
+  all 64 pairs in the open row, ~320 mV each before the row closes, and the control block drives
+  ~90 fF of precharge gates, ~45 fF each of SAE, DONE and ISO and the address lines of a row change
+  in every cycle. Still open, on signoff/pending with its figure: the next step is a shorter
+  wordline pulse (a weaker pass gate lowers the bitline slope, so the row can close at a smaller
+  swing) or column-gated wordlines.
