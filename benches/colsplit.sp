@@ -3,7 +3,7 @@ GAVSA column-split bench: one slice read twice, a 0 in column 0 and a 1 in colum
 .include $ROOT/trim/codes.sp
 .csparam vdd_c = {vdd}
 .csparam trim_code_c = {trim_code}
-.param t_first = 0.2n t_second = 2.7n t_high = 1.5n t_edge = 50p t_stop = 4.2n
+.param t_first = 0.2n t_second = 5.2n t_high = 2.5n t_edge = 50p t_stop = 7.7n
 .csparam t_first_c = {t_first}
 .csparam t_second_c = {t_second}
 .csparam t_high_c = {t_high}

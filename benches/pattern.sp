@@ -10,7 +10,7 @@ GAVSA pattern bench: checkerboard to all 64 words, its inverse to row 2, all 64 
 .csparam per_ns = {per * 1e9}
 .csparam tsu_ns = {tsu * 1e9}
 .csparam th_ns = {th * 1e9}
-.csparam t_stop = {t0 + ncycles * per}
+.csparam t_stop = {t0 + ncycles * per + 0.5n}
 .include $ROOT/benches/pattern_stim.sp
 
 VDD vdd 0 {vdd}
@@ -51,7 +51,7 @@ CQ3 q3 0 10f
 * a pass/fail count of settled levels: trap, reltol 1e-3, klu and a 100 ps print step keep the run
 * short, with the internal step still following every edge
 .option method=trap reltol=1e-3 klu
-.tran 100p {t0 + ncycles * per}
+.tran 100p {t0 + ncycles * per + 0.5n}
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3)

@@ -1,11 +1,7 @@
-* gavsa_predec: static 2-to-4 predecoder, four NAND3 gates with active-low outputs P<i>B, low when
-* A1A0 = i and EN is high. The row predecoder of A[3:2] takes WLEN as EN, so it gates every row;
-* the one of A[5:4] has EN tied high, and a third copy with its address tied high gives the
-* replica row the same gate path as a real row.
+* gavsa_predec
 .subckt gavsa_predec A0 A0B A1 A1B EN P0B P1B P2B P3B VDD VSS
-* NMOS stacks 1.5/0.13: three in series act as ~0.5 um, matched to the 1.0 um pull-ups;
-* each output drives four NOR2 inputs and its wire (~12 fF) in ~60 ps at tt
-* pull-ups 1.0/0.13: one of three parallel PMOS restores the line in about the same time
+* nmos 1.5/0.13, three in series act as ~0.5 um: each line drives four row drivers and its wire
+* pmos 1.0/0.13: one of three restores the line in about the same time
 XP0A P0B A0B VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP0B P0B A1B VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP0E P0B EN  VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
