@@ -33,8 +33,10 @@ energy:
 
 # each block's shortest bench at slow and cold, and at fast and hot at low supply
 crossings:
-	$(SIGNOFF) sim signoff/gavsa.toml read chain offset write --corner ss --at temp=-40 --samples 2 -j $(JOBS) --out build/crossings/ss_cold
-	$(SIGNOFF) sim signoff/gavsa.toml read chain offset write --corner ff --at vdd=1.08 --at temp=105 --samples 2 -j $(JOBS) --out build/crossings/ff_hot_low
+	fail=0; \
+	$(SIGNOFF) sim signoff/gavsa.toml read chain offset write --corner ss --at temp=-40 --samples 2 -j $(JOBS) --out build/crossings/ss_cold || fail=1; \
+	$(SIGNOFF) sim signoff/gavsa.toml read chain offset write --corner ff --at vdd=1.08 --at temp=105 --samples 2 -j $(JOBS) --out build/crossings/ff_hot_low || fail=1; \
+	exit $$fail
 
 # draws the slice, then DRC, LVS, extraction and its own rows (signoff/slice.toml)
 include layout/layout.mk
