@@ -58,7 +58,7 @@ CQ3 q3 0 10f
 * Q = 1111, the opposite of the first read
 .include $ROOT/benches/ic_hold.sp
 
-.tran 20p {t0 + 6*per}
+.tran 20p {t0 + 6*per + 0.5n}
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae)

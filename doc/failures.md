@@ -165,3 +165,21 @@ slice was drawn are all from the schematic.
   in every cycle. Still open, on signoff/pending with its figure: the next step is a shorter
   wordline pulse (a weaker pass gate lowers the bitline slope, so the row can close at a smaller
   swing) or column-gated wordlines.
+- **The latch still sees less than half the bitline split at ISO.** With 2.0 um read pass gates and
+  isolation, and WL to ISO of 71 to 229 ps at the corners' codes, the latch split at ISO is 0.39 to
+  0.51 of the bitline split (read bench, extracted slice, run build/sweep), against the project's
+  0.8 (review O4 + B3). Three attempts on the first cut (5.0 um devices, the split taken at SAE) are
+  recorded above; this cut moved the isolation ahead of the tail and narrowed the devices for load
+  and energy, which left the mux and isolation lag at ~50 ps against a shorter sense time. Still
+  open, on signoff/pending with its figure.
+- **The last read of the pattern and read benches could not be sampled.** With every pin behind its
+  driver the clock edges arrive ~40 ps late, and the sampling point of the last read fell past the
+  stop time (pattern bench, tt; read bench, ss and sf). Fix: both benches run 0.5 ns past the last
+  cycle.
+- **The column-split bench read wrongly at ss.** Its second read came 2.5 ns after the first, and
+  SAE stayed high only 0.4 ns in the first; at ss the output latch did not flip in that time and
+  the amplifier was not precharged before the next read (column-split bench, ss, run
+  build/mc/colsplit_ss). Fix: the bench's reads follow the macro's 5 ns cycle.
+- **make crossings stopped after its first point.** signoff exits non-zero when a row misses, and
+  the stretch and pending rows miss. Fix: the target runs both points and fails at the end if
+  either failed.
