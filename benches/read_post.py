@@ -7,7 +7,9 @@ each read. For each read this prints, from read_wave.txt in $SIGNOFF_DIR:
   split_mv      |BL - BLB| of the read column at SAE rising 50 %, least over slices and reads
   split_sa_mv   |SAT - SAC| of the latch at ISO rising 50 %, where isolation cuts it off the read lines
   split_ratio   least split_sa / bitline split, both at ISO, of one slice and read
-  t_wl_sae_ps   WL 50 % rise to SAE 50 % rise, least over the reads
+  t_wl_sae_ps   WL 50 % rise to SAE 50 % rise, least over the reads; a read whose row never opens
+                counts as SAE less the end of its window (negative), and then only the counts
+                and this figure are printed
   t_wl_iso_ps   WL 50 % rise to ISO 50 % rise, least over the reads
   t_iso_first_ps  ISO rising through VDD - 0.4 V to SAE rising through 0.4 V, least (isolation off
                 before the tail conducts)
@@ -46,6 +48,7 @@ def main():
     i_vdd = d["i(vdd)"]
     acc, spl, spl_sa, ratio, wlsae, wliso, isofirst, close, energy = ([] for _ in range(9))
     correct = 0
+    broken = False
     start_ok = sum(abs(d[f"v(q{b})"][0] - (1 - READS[0][2]) * vdd) <= 0.1 * vdd for b in range(4))
     for cyc, col, val, row in READS:
         te = edges[cyc]
@@ -63,6 +66,17 @@ def main():
         t_sae_on = one_edge(t, sae, 0.4, True, te, hi, f"SAE at 0.4 V, cycle {cyc}")
         t_iso = one_edge(t, iso, 0.5 * vdd, True, te, hi, f"ISO of cycle {cyc}")
         t_iso_off = one_edge(t, iso, vdd - 0.4, True, te, hi, f"ISO at VDD - 0.4 V, cycle {cyc}")
+        rises = wv.crossings(t, wl, 0.5 * vdd, True)
+        rises = rises[(rises > te) & (rises < hi)]
+        if rises.size == 0:
+            # the row never opened in this read: SAE came before any wordline, so t_wl_sae_ps is
+            # bounded by SAE less the end of the read's window, a negative figure; the rest of
+            # the read is not measured
+            wlsae.append(t_sae - hi)
+            print(f"read of cycle {cyc}: WL{row} never rose; figures other than t_wl_sae_ps "
+                  "are not printed", file=sys.stderr)
+            broken = True
+            continue
         t_wl = one_edge(t, wl, 0.5 * vdd, True, te, hi, f"WL{row} rise, cycle {cyc}")
         t_wl_fall = one_edge(t, wl, 0.5 * vdd, False, t_wl, hi, f"WL{row} fall, cycle {cyc}")
         wlsae.append(t_sae - t_wl)
@@ -84,12 +98,14 @@ def main():
     print(f"n_start_ok = {start_ok}")
     print(f"reads_timed = {len(acc)}")
     print(f"reads_correct = {correct}")
+    print(f"t_wl_sae_ps = {min(wlsae) * 1e12:.2f}")
+    if broken:
+        return
     if len(acc) == 4 * len(READS):
         print(f"t_access_ns = {max(acc) * 1e9:.4f}")
     print(f"split_mv = {min(spl) * 1e3:.2f}")
     print(f"split_sa_mv = {min(spl_sa) * 1e3:.2f}")
     print(f"split_ratio = {min(ratio):.4f}")
-    print(f"t_wl_sae_ps = {min(wlsae) * 1e12:.2f}")
     print(f"t_wl_iso_ps = {min(wliso) * 1e12:.2f}")
     print(f"t_iso_first_ps = {min(isofirst) * 1e12:.2f}")
     print(f"t_close_ps = {max(close) * 1e12:.2f}")
