@@ -18,4 +18,153 @@ results table names; "pending" marks an item on signoff/pending.
      - Fix or reason for none
      - Test or run
      - Last result
-@ROWS@
+   * - R1
+     - A command bench's header loads nominal MOS sections, so every seed gives one offset and Cpk is huge.
+     - high
+     - The trim command builds its own header with the _mismatch sections and fails when all seeds agree.
+     - trim bench (not built)
+     - not built: the trim command and its mismatch header (signoff/pending: model, trim_search)
+   * - R2
+     - The code is chosen at V, T points that no transistor run checks; a model from WL 50 % is ~50 % optimistic.
+     - high
+     - The trim command compares model and transistor split at all nine V, T points.
+     - trim bench, row model_split (not built)
+     - not built (signoff/pending: model_split, trim_search)
+   * - R3 + O5
+     - A symmetric cell or latch starts metastable; a write flips a cell already there; a read's Q never moves.
+     - high
+     - Cells, latches and Q start opposite to what the edge produces (benches/gen_ic.py); CLK starts low; reads go 0, 1, 0.
+     - rows read_start, pattern_start, write_start; faults write_pu_strong, write_wdrv_quarter, read_q_preset
+     - read_start 4 of 4, pattern_start 1, write_start 16 of 16 at every corner (extracted slice, CI run); read_q_preset caught; write_pu_strong and write_wdrv_quarter not caught (pending)
+   * - R4 + O2
+     - RSEL_B ungated opens the read path in a write; Q glitches while nobody reads.
+     - high
+     - RSEL_B in reads only; separate read and write lines; gavsa_dout moves only while SAE is high.
+     - hold bench at ff and fs: rows q_hold, read_lines_shut; fault hold_rsel_ungated
+     - q_hold at most 0.41 % of VDD, read_lines_shut at most 1.33 % of VDD at ff and fs (hold bench, extracted slice, CI run); hold_rsel_ungated caught
+   * - R5
+     - A swapped line of trim/codes.sp or reversed TRIM bits runs every bench at the wrong code.
+     - medium
+     - Every bench prints trim_code and its WL-to-SAE delay; the trim command checks the table.
+     - read, pattern, write, hold, chain print trim_code; trim check (not built)
+     - every macro bench and the chain bench print trim_code; the trim command's check is not built (pending)
+   * - O1
+     - The input latches reopen before the row closes; the next address opens a second row during a write.
+     - high
+     - WE, A and D latch on LOPEN = CLK low and replica row low; precharge on LOPEN too.
+     - hold bench: rows wl_unaddressed, hold_reads
+     - wl_unaddressed at most 0.42 % of VDD, hold_reads 12 of 12 at every corner (hold bench, extracted slice, CI run)
+   * - O3 + B1
+     - The chain started at GCLK races the decoder; codes 0 to 4 fire SAE before the wordline.
+     - high
+     - The chain starts from a replica row driven like a real row; code 0 at least 40 ps after WL.
+     - row sense_after_wl (read bench, code 0, ff); fault chain_from_gclk
+     - code 0 at ff: SAE 115 ps after WL (read bench, extracted slice, run build/sweep ff_code_sel_0); chain_from_gclk caught: the row never opens and SAE comes first (CI run)
+   * - O4 + B3
+     - The mux and isolation lag the bitlines, so the latch decides on less split than the bitlines show.
+     - medium
+     - Mux and isolation sized with the read line's load; the model fits the ramp's intercept and the lag.
+     - row split_ratio (read bench, both splits at ISO); fault read_pass_minwidth
+     - unmet: 0.39 (fs) to 0.51 (sf) at each corner's code (read bench, extracted slice, run build/sweep); the fault has no passing item to turn (pending)
+   * - B2
+     - The Cpk leaves out the split's own spread and counts failure one-sided.
+     - high
+     - sigma_m includes offset, noise and split spread; failure 2 Phi(-3 Cpk) a pair, 256 times a die.
+     - make mc (offset and column split, 30 seeds a corner); Cpk extractor and its pytest (not built)
+     - make mc, 30 seeds a corner: offset sigma 8.1 to 9.6 mV, column split sigma 10.7 to 12.0 mV at ISO (runs build/mc, schematic periphery, extracted slice in the column split); the Cpk extractor is not built (pending)
+   * - B4
+     - The pattern bench may take hours; a naive trim search is 360 transistor points a corner.
+     - medium
+     - Time the benches, set minutes, keep faults off long benches.
+     - README run-time table from the CI run
+     - the whole CI run took 35 min and 158 CPU-minutes on 8 cores; the pattern 17.6 to 21.5 minutes a corner (README, Bench run times)
+   * - Case 1
+     - Inputs need a hold time after CLK rises, but no figure was given or checked.
+     - medium
+     - Setup 0.3 ns and hold 0.5 ns in the pins table; the pattern bench moves every input at those limits.
+     - pattern bench at every corner (rows pattern, typ)
+     - 256 of 256 bits at every corner with its code, inputs moved at the setup and hold limits (pattern bench, extracted slice, CI run)
+   * - F1
+     - The row stayed open 0.61 ns past SAE at tt; every 0-side bitline fell to ground.
+     - high
+     - DONE into the row drivers' first stage (a NOR3), the path sized for that edge.
+     - rows row_close (tt, 200 ps) and row_close_all (400 ps)
+     - at most 109 ps at tt and 173 ps at ss with each corner's code (read bench, extracted slice, run build/sweep)
+   * - F2
+     - Code 0 gave 2.6 to 3.9 times the needed split at every corner; the chain trimmed by load.
+     - high
+     - A starved chain with parallel starving devices; the fixed part of WL to ISO shortened.
+     - make sweep and trim/gen_codes.py; row trim_monotonic
+     - codes tt 5, ss 6, ff 4, sf 6, fs 3 (make sweep, run build/sweep); code 7 at ss gives 1.8 times the latch need; chain least step 1.56 ps at ff (row trim_monotonic, CI run)
+   * - F3
+     - Isolation and tail shared one SAE edge; the latch regenerated while tied to the read lines.
+     - high
+     - ISO one stage ahead of SAE's last driver; SAE falls two stages after CLK.
+     - row iso_first (read bench, every corner)
+     - at least 33 ps (ff) with each corner's code (read bench, extracted slice, run build/sweep)
+   * - F4
+     - 5 um read pass gates and isolation put 25 fF on each read line and 57 fF on RSEL_B and SAE.
+     - medium
+     - Read pass gates and isolation 2.0 um.
+     - row split_ratio; rows energy and energy_budget
+     - split_ratio unmet (see O4 + B3); read energy 2.161 pJ at tt, unmet (pending)
+   * - F5
+     - The offset was measured through ideal switches with a 30 ps ideal SAE.
+     - high
+     - The offset bench behind the real column with a copy of the ISO and SAE drivers; bisection in one run.
+     - row offset (30 seeds, tt); fault offset_sa_minpair
+     - offset sigma 8.69 mV at tt (make mc, run build/mc/offset_tt); offset_sa_minpair caught (CI run)
+   * - F6
+     - Pins driven by ideal 50 ps sources.
+     - medium
+     - A bench driver of two sg13_lv inverters on every pin (benches/pindrv.sp).
+     - every macro bench
+     - every macro bench, the offset, column split, chain and slice benches drive their pins through bench drivers
+   * - F7
+     - The energy row read one row only; a row change adds 50 to 70 fJ.
+     - medium
+     - The read bench changes the row on every read; e_read_pj is the worst read.
+     - rows energy, energy_budget; make energy
+     - 2.161 pJ at tt with code 5 (read bench, extracted slice, run build/sweep), over the 2 pJ limit and the 1.4 pJ budget (pending)
+   * - F8
+     - No wire on WLEN, AL, DL, SAIN, or RWL to the control block and chain.
+     - medium
+     - An estimated wire on every net between blocks (cells/levels.py); the slice's wires extracted.
+     - levels.py; rows access, row_close
+     - estimated wires on WLEN, AL, ISO, DONE, RWL, DL and the edges of the slices (cells/levels.py); the slice's own wires extracted
+   * - F9
+     - WDEN and WSEL arrive after the wordline; a write starts as a read.
+     - low
+     - None required by a row (flip well inside 0.8 ns); write energy recorded.
+     - row write
+     - flip at most 0.151 ns at 1.08 V (ss); a write costs 1.38 to 1.41 pJ; the selected bitline is still at 0.27 to 0.31 V when the wordline is half up (write bench, extracted slice, CI run)
+   * - F10
+     - CI took 90 of its 120 minutes and would not fit 2 cores.
+     - high
+     - trap, klu and reltol 1e-3 on the pattern bench; trap and klu on the others; faults on short benches; the sweep out of CI.
+     - README run-time table from the CI run
+     - 158.4 CPU-minutes and 35 min wall for the whole CI run, under 200 CPU-minutes (README, Bench run times)
+   * - F11
+     - Comments were design histories, some wrong.
+     - low
+     - Cells rewritten to the style paragraph; histories moved to doc/failures.md.
+     - read at the next review
+     - cells rewritten; not yet read at a review
+   * - F12
+     - The model took the split at SAE, but the latch freezes at ISO.
+     - high
+     - s_SA = S (t_ISO - t0 - tau); the chain bench prints t_iso_ps per code.
+     - chain bench t_iso_ps; model_split (not built)
+     - the chain bench prints t_iso_ps for all eight codes at every corner; the model is not built (pending)
+   * - F13
+     - Narrow read pass gates leave the latch ~20 mV of a 120 mV bitline split.
+     - high
+     - Chain and read path sized for the latch split at ISO; the code rule asks 6 sigma at the latch.
+     - split_ratio; make sweep; row cpk (not built)
+     - the code rule asks 6 sigma of the offset at the latch (52 mV); with the split spread sigma_m is ~14 mV, so Cpk 2 needs ~86 mV (model not built, pending)
+   * - F14
+     - Row close in 0.2 ns at ss and a 45-minute CI fail on arithmetic.
+     - medium
+     - Row close 0.2 ns at tt and 0.4 ns at every corner; CI held to 200 CPU-minutes.
+     - rows row_close, row_close_all; README run-time table
+     - row close as F1; CI as F10

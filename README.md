@@ -3,70 +3,201 @@
 GAVSA is the periphery of a 64-word by 4-bit synchronous SRAM on IHP SG13G2 (sg13_lv devices,
 1.08 to 1.32 V, -40 to 105 C), built at transistor level around the project's own logic-rule 6T
 cell, for the lookup and descriptor tables of a network switch. One access a clock: the high phase
-reads or writes, the low phase precharges. A replica wordline starts a trimmed sense-enable chain, a
-latch sense amplifier with PMOS isolation decides, and an output latch holds Q through writes and
-idle cycles. Headline: 3.5 ns read access at ss, 1.08 V.
+reads or writes, the low phase precharges. A replica wordline starts a current-starved delay chain
+with binary-weighted starving devices; its last stage raises ISO, which cuts the latch sense
+amplifier off the read lines, and then SAE fires the latch and DONE closes the row. An output latch
+holds Q through writes and idle cycles. Headline: 3.5 ns read access at ss, 1.08 V.
 
 ## Block diagram
 
 ```
- A[5:2] -> in latch -> gavsa_predec x2 -> 16 x gavsa_wldrv -> WL[15:0] -> 16 x 16 gavsa_bitcell
+ A[5:2] -> in latch -> gavsa_predec x2 -> 16 x gavsa_wldrv (NOR3 with DONE, INV, INV) -> WL[15:0]
                               ^ WLEN    -> gavsa_wldrv (always selected) -> RWL (replica row)
- CLK, CE -> gavsa_ctrl: clock gate GCLK, LOPEN = !GCLK & !RWL        |
- WE, A[1:0], D ->  input latches (open while LOPEN), column decode,   +-> gavsa_dchain(TRIM[2:0])
-                   PRE_B = !LOPEN, WLEN, WDEN/WSEL (writes only),     |        | SAIN
-                   RSEL_B (reads only), SAE = SAIN&read | DONE  <-----+--------+
-                   DONE drops WLEN: the row closes once sensed
- 4 x gavsa_slice (bit b): 4 columns x 16 cells, gavsa_pre on every line pair,
+ CLK, CE -> gavsa_ctrl: clock gate GCLK, LOPEN = !GCLK & !RWL                |
+ WE, A[1:0], D ->  input latches (open while LOPEN), column decode,          v
+                   PRE_B = !LOPEN, WLEN, WDEN/WSEL (writes only),   gavsa_dchain(TRIM[2:0])
+                   RSEL_B (reads only), SAE and DONE from ISO in reads        | ISO
+ 4 x gavsa_slice (bit b, drawn): 4 columns x 16 cells, gavsa_pre on every line pair,
      gavsa_colmux (PMOS read onto RDL/RDLB, NMOS write from WDL/WDLB), gavsa_wdrv,
-     gavsa_sa (isolation off on SAE) -> gavsa_dout (takes the SA only while SAE is high) -> Q[b]
+     gavsa_sa (isolation off on ISO, tail on SAE) -> gavsa_dout (takes the SA only while SAE is high) -> Q[b]
 ```
 
 Bit b lives in slice b, physical column 4b + A[1:0], row A[5:2]. Every block is one file in
 cells/ (hand-written SPICE, the reason for each size beside the device); cells/levels.py writes the
-levels above (gavsa_rowdec, gavsa_slice, gavsa) with their estimated wire loads.
+levels above (gavsa_rowdec, gavsa_slice, gavsa). The column slice is drawn (layout/slice.tcl,
+18.0 x 85.1 um, 64 cells in mirrored rows with the periphery pitch-matched below them) and every
+macro bench simulates its extraction; the rest of the macro is schematic with estimated wires on
+the nets between blocks.
+
+![column slice](doc/slice.png)
 
 ## Results
 
-From the CI run of commit d9851da (`bash .ci/run` on a clean clone, empty HOME, 2026-12-24/25;
+From the CI run of commit aa1c71d (`.ci/run` on a clean clone with an empty HOME, 2026-12-25;
 `signoff run signoff/gavsa.toml -j 8`, verdict SIGNOFF OPEN: everything that failed is on
-signoff/pending). Every figure is from the schematic with estimated wire loads: no block is drawn
-yet, so the rows that the specification wants extracted (access, split) are not yet extracted
-figures, and cpk and model_split wait for the Python model. "figure" is the worst over the row's
-corners, "corner" where it occurs; rows from access to trim_monotonic are the specification's
-(locked), the rest the project's own (review findings).
+signoff/pending). Every macro bench simulates the drawn slice's extraction (C only) inside the
+schematic periphery with estimated wires; the offset and chain benches are schematic; cpk and
+model_split wait for the Python model. "figure" is the worst over the row's corners with each
+corner's trim code, "where" the corner it occurs at. Rows access to flow_slack_fast are the
+specification's (locked), the rest the project's own (design review findings).
 
-| row | limit | figure (worst) | corner | source | status | run |
-|---|---|---|---|---|---|---|
-| access | <= 3.5 ns | 2.154 | ss temp=105 | schematic | met | CI run, d9851da |
-| pattern | >= 256 bits | 256 | tt period_ns=5 | schematic | met | CI run, d9851da |
-| split | >= 100 mV | 261.2 | sf | schematic | met | CI run, d9851da |
-| offset | <= 15 mV | 12.23 | tt, sigma of 30 samples | schematic | met | CI run, d9851da |
-| cpk | >= 2.0 | not measured |  |  | **not measured** (pending) | CI run, d9851da |
-| model_split | <= 15 % | not measured |  |  | **not measured** (pending) | CI run, d9851da |
-| write | <= 0.8 ns | 0.1869 | ss vdd=1.08 | schematic | met | CI run, d9851da |
-| energy | <= 2.0 pJ | 1.953 | tt | schematic | met | CI run, d9851da |
-| access_stretch | <= 2.5 ns (stretch) | 2.154 | ss temp=105 | schematic | met, stretch | CI run, d9851da |
-| trim_monotonic | >= 1 ps (stretch) | 11.89 | ff | schematic | met, stretch | CI run, d9851da |
-| read_start | >= 4 of 4 | 4 | tt | schematic | met | CI run, d9851da |
-| read_reads | >= 12 of 12 | 12 | tt | schematic | met | CI run, d9851da |
-| split_ratio | >= 0.8 | 0.6266 | tt | schematic | **unmet** (pending) | CI run, d9851da |
-| pattern_start | >= 1 | 1 | tt period_ns=5 | schematic | met | CI run, d9851da |
-| write_start | >= 16 of 16 | 16 | tt vdd=1.08 | schematic | met | CI run, d9851da |
-| write_readback | >= 1 | 1 | tt vdd=1.08 | schematic | met | CI run, d9851da |
-| q_hold | <= 10 % of VDD | 0.022 | ff | schematic | met | CI run, d9851da |
-| read_lines_shut | <= 10 % of VDD | 0.361 | ff | schematic | met | CI run, d9851da |
-| wl_unaddressed | <= 10 % of VDD | 0.782 | ff | schematic | met | CI run, d9851da |
-| hold_reads | >= 12 of 12 | 12 | tt | schematic | met | CI run, d9851da |
-| sense_after_wl | >= 40 ps | 200 | ff | schematic | met | CI run, d9851da |
+| row | limit | figure (worst) | where | source | status |
+|---|---|---|---|---|---|
+| access | <= 3.5 ns | 2.5346 | ss temp=-40 | transistors, extracted slice | met |
+| pattern | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
+| typ | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
+| split | >= 100 mV | 200.52 | sf | transistors, extracted slice | met |
+| offset | <= 15 mV | 8.68409 | tt, sigma of 30 samples | transistors, schematic | met |
+| cpk | >= 2.0 | not measured | | model | pending |
+| model_split | <= 15 % | not measured | | model | pending |
+| write | <= 0.8 ns | 0.1512 | ss vdd=1.08 | transistors, extracted slice | met |
+| energy | <= 2.0 pJ | 2.1606 | tt | transistors, extracted slice | unmet, pending |
+| access_stretch | <= 2.5 ns (stretch) | 2.5346 | ss temp=-40 | transistors, extracted slice | unmet, stretch |
+| trim_monotonic | >= 1 ps (stretch) | 1.5576 | ff | transistors, schematic | met |
+| bist_bench | <= 0 | not measured | | logic | pending |
+| bist_reset | <= 0 | not measured | | logic | pending |
+| flow_routed | <= 0 | not measured | | logic | pending |
+| flow_slack_slow | >= 0 ns | not measured | | logic | pending |
+| flow_slack_fast | >= 0 ns | not measured | | logic | pending |
+| read_start | >= 4 of 4 | 4 | tt | transistors, extracted slice | met |
+| read_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
+| split_ratio | >= 0.8 | 0.3899 | fs | transistors, extracted slice | unmet, pending |
+| iso_first | >= 0 ps | 33.49 | ff | transistors, extracted slice | met |
+| row_close | <= 200 ps | 109.33 | tt | transistors, extracted slice | met |
+| row_close_all | <= 400 ps | 173.11 | ss | transistors, extracted slice | met |
+| energy_budget | <= 1.4 pJ | 2.1606 | tt | transistors, extracted slice | unmet, pending |
+| pattern_start | >= 1 | 1 | tt period_ns=5 | transistors, extracted slice | met |
+| write_start | >= 16 of 16 | 16 | tt vdd=1.08 | transistors, extracted slice | met |
+| write_readback | >= 1 | 1 | tt vdd=1.08 | transistors, extracted slice | met |
+| q_hold | <= 10 % of VDD | 0.414 | ff | transistors, extracted slice | met |
+| read_lines_shut | <= 10 % of VDD | 1.328 | fs | transistors, extracted slice | met |
+| wl_unaddressed | <= 10 % of VDD | 0.417 | ff | transistors, extracted slice | met |
+| hold_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
+| sense_after_wl | >= 40 ps | 115.01 | ff code_sel=0 | transistors, extracted slice | met |
 
-Planted faults (tests/faults/, same CI run): write_pu_strong, read_q_preset, hold_rsel_ungated and
-chain_from_gclk are caught; write_wdrv_quarter is not (the write has about four times margin) and
-read_pass_minwidth has no passing row to turn (split_ratio is unmet); both are on signoff/pending.
+The drawn slice alone (signoff/slice.toml, same CI run, SIGNOFF PASS): DRC clean, LVS match,
+453 devices, 1532 um2; slice_reads 2 of 2 at every corner, lu_b 5.65 um (at most 20), wide_space
+0 violations, pitch 18.0 um; the planted fault slice_tie_far (substrate ties removed) is caught
+(LU.b 27.2 um).
 
-Mismatch of the sense path (`make mc`: the offset bench, 30 fixed seeds at each corner, schematic,
-runs mc_tt to mc_fs of 2026-12-24): offset sigma 12.23 mV at tt, 11.84 at ss, 11.52 at ff, 12.16 at
-sf and 12.20 at fs; the specification's row asks for at most 15 mV at tt.
+Planted faults of the macro (same CI run): read_q_preset, hold_rsel_ungated, chain_from_gclk and
+offset_sa_minpair are caught; write_pu_strong, write_wdrv_quarter and read_pass_minwidth are not,
+and are on signoff/pending with their reasons.
+
+## Commands
+
+    make typ     # the main job: checkerboard to all 64 words, its inverse to row 2, all 64 read back at 200 MHz, tt
+    make test    # the tests: pytest, the drawn slice (make layout) and `signoff run signoff/gavsa.toml`
+
+`make typ` runs `signoff sim signoff/gavsa.toml pattern --corner tt` and prints bits_correct (256 of
+256 is the pass). `make test` runs pytest, draws the slice and signs it off (DRC, LVS, extraction,
+its own rows and planted fault, signoff/slice.toml), then runs the whole sign-off of the macro:
+every bench at every corner with the extracted slice, and every planted fault. Long runs are make
+targets outside CI, with their results below: `make corners` (the pattern at every corner),
+`make mc`, `make sweep` and `make codes` (the trim table), `make energy`, `make crossings`. `make
+gen` rewrites the generated files.
+
+The project needs `signoff`, the project's sign-off tool (installed on the machine, as are ngspice,
+Magic, Netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT), and Python 3 with numpy, scipy,
+matplotlib, pytest and klayout (.ci/run installs them). The last line of `signoff run` is its
+verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending, the list of every figure not yet met and every part of the specification not yet
+built, with its reason; CI prints it.
+
+## Trim codes
+
+The trim table (trim/codes.sp) comes from the code sweep (`make sweep`: the read bench at all
+eight codes at each corner's own V and T, macro with the extracted slice, run build/sweep of
+2026-12-25) by the rule of trim/gen_codes.py: the lowest code with a correct read, at least 120 mV
+on the bitlines at SAE and at least 6 sigma of the offset on the latch at ISO (sigma 8.69 mV,
+make mc at tt, so 52 mV). The production search over the supply and temperature range and the
+model's Cpk replace this rule later (signoff/pending).
+
+| corner | code | bitline split at SAE | latch split at ISO | WL to ISO | WL to SAE | access | energy |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 248 mV | 54.1 mV | 120 ps | 202 ps | 1.530 ns | 2.161 pJ |
+| ss | 6 | 235 mV | 60.4 mV | 229 ps | 363 ps | 2.531 ns | 1.725 pJ |
+| ff | 4 | 261 mV | 53.9 mV | 71 ps | 126 ps | 0.987 ns | 2.666 pJ |
+| sf | 6 | 201 mV | 52.7 mV | 164 ps | 270 ps | 1.981 ns | 1.728 pJ |
+| fs | 3 | 275 mV | 53.3 mV | 95 ps | 168 ps | 1.334 ns | 2.660 pJ |
+
+At tt the code that meets the need is 5, inside the range 2 to 5 that the plan asks; at ss code 7
+gives 95 mV at the latch and 310 mV on the bitlines, 1.8 and 2.6 times the need. Code 0 at ff puts
+SAE 115 ps after the wordline (row sense_after_wl).
+
+## Read energy by block
+
+`make energy` runs a copy of the read bench (benches/gen_energy.py) with every block on its own
+zero-volt supply branch; the slices are extracted as one netlist with one supply each, so the four
+slices are one block. Worst read of three, tt, code 0, run build/me_en10 (macro with the extracted
+slice; the code-5 read of the table above costs 0.023 pJ more):
+
+| block | energy |
+|---|---|
+| control: clock gate | 0.055 pJ |
+| control: precharge driver (LOPEN, PRE_B) | 0.215 pJ |
+| control: input latches | 0.205 pJ |
+| control: access enables (WLEN, WDEN, RDEN) | 0.155 pJ |
+| control: column decode | 0.018 pJ |
+| control: read and write selects | 0.084 pJ |
+| control: sense drivers (SAE, DONE) | 0.283 pJ |
+| row path (predecoders, row drivers, wordline) | 0.196 pJ |
+| replica path (replica row, chain, ISO) | 0.275 pJ |
+| four slices (bitlines, read lines, sense amplifiers, output) | 0.652 pJ |
+| total | 2.137 pJ |
+
+The read misses the specification's 2 pJ (on signoff/pending with its three attempts in
+doc/failures.md). A write costs 1.38 to 1.41 pJ at the five corners at 1.08 V (write bench, worse of its two
+writes, macro with the extracted slice, CI run below).
+
+## Mismatch
+
+`make mc`, 30 fixed seeds a corner (macro blocks as transistors, extracted slice in the column
+split bench; runs build/mc/offset_CORNER and build/mc/colsplit_CORNER of 2026-12-25). The offset is
+the latch split at ISO at which the decision flips (offset bench: the amplifier behind its column,
+one bitline precharged from a supply at VDD - dv, dv found by bisection in one run a seed). The
+column split is the latch split at ISO of a slice read with the corner's code (cell, mux, chain
+and sense driver mismatch).
+
+| corner | code | offset mean | offset sigma | column split at ISO, mean | its sigma | WL to ISO, mean | its sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | -0.62 mV | 8.68 mV | 81.6 mV | 11.35 mV | 132 ps | 9.6 ps |
+| ss | 6 | -0.53 mV | 8.42 mV | 85.9 mV | 10.46 mV | 246 ps | 16.3 ps |
+| ff | 4 | -0.68 mV | 8.98 mV | 84.7 mV | 12.03 mV | 81 ps | 6.1 ps |
+| sf | 6 | -0.57 mV | 8.12 mV | 79.2 mV | 11.69 mV | 183 ps | 14.9 ps |
+| fs | 3 | -0.72 mV | 9.62 mV | 78.7 mV | 10.72 mV | 104 ps | 7.4 ps |
+
+The offset row (sigma at most 15 mV at tt) is met. The column split bench lumps the other slices'
+loads, so its mean split sits above the macro's (54 mV at tt); only its spread feeds the model. Its
+runs at tt, ff and fs used a 2.7 ns second read, those at ss and sf the macro's 5 ns cycle (the
+shorter one left the output latch too little time at ss); the least of the two reads is taken.
+
+With the offset and the split spread together, sigma_m is about 14 mV at tt, so the latch split
+that Cpk 2 asks is about 86 mV, more than the 54 mV that the code rule gives; the model's Cpk row
+will show it (signoff/pending).
+
+## Crossings
+
+`make crossings` runs each block's shortest benches (read, chain, offset with 2 seeds, write) at
+slow and cold (ss, 1.08 V, -40 C) and at fast and hot at low supply (ff, 1.08 V, 105 C), each with
+its corner's code; macro with the extracted slice, runs build/crossings/ss_cold and
+build/crossings/ff_hot_low of 2026-12-25. Nothing stops working there, and no row misses beyond
+the ones already on signoff/pending:
+
+| figure | ss, 1.08 V, -40 C | ff, 1.08 V, 105 C |
+|---|---|---|
+| access | 2.535 ns | 1.540 ns |
+| bitline split at SAE | 227 mV | 205 mV |
+| reads correct | 12 of 12 | 12 of 12 |
+| write flip | 0.151 ns | 0.099 ns |
+| iso_first | 105 ps | 62 ps |
+| row close after SAE | 173 ps | 108 ps |
+| SAE after WL at code 0 | 275 ps | 179 ps |
+| least chain step | 2.91 ps | 2.81 ps |
+| read energy | 1.714 pJ | 1.795 pJ |
+| latch split over bitline split at ISO | 0.44 | 0.46 |
+
+Access misses the 2.5 ns stretch row at ss and -40 C (2.535 ns), as it does at ss and 105 C.
 
 ## Pins
 
@@ -81,54 +212,66 @@ sf and 12.20 at fs; the specification's row asks for at most 15 mV at tt.
 | Q[3:0] | out | read data, valid t_access after CLK rise of a read; held through writes and CE-low cycles; drives 10 fF | | |
 | VDD, VSS | supply | 1.08 to 1.32 V | | |
 
-Setup and hold hold at every corner: the pattern bench drives each input valid only from 0.3 ns
-before its edge to 0.5 ns after it, and the complement outside (CE low), for all 132 cycles (second
-review of the plan, case 1). The address latches close when LOPEN falls, a few gates after CLK
-rises; the hold limit covers that at ss.
+Every bench feeds every pin through a driver of two sg13_lv inverters (benches/pindrv.sp, last
+stage N 1.0/0.13, P 2.0/0.13) on its own supply, so the macro's energy is taken from VDD alone.
+The pattern bench drives each input valid only from 0.3 ns before its edge to 0.5 ns after it, and
+the complement outside (CE low), for all 132 cycles at every corner.
 
-## Commands
+## Simulator settings
 
-    make typ     # the main job: checkerboard to all 64 words, its inverse to row 2, all 64 read back at 200 MHz, tt
-    make test    # the tests: pytest (tests/) and `signoff run signoff/gavsa.toml`
-
-`make typ` runs `signoff sim signoff/gavsa.toml pattern --corner tt` and prints bits_correct (256 of
-256 is the pass). `make test` runs pytest, then the whole sign-off: every bench at every corner and
-every planted fault. `make gen` rewrites the generated files (levels, start states, pattern
-stimulus); `python3 trim/gen_codes.py` rewrites trim/codes.sp from a code-sweep run.
-
-The project needs `signoff`, the project's sign-off tool (installed on the machine, as are ngspice
-and the IHP SG13G2 kit under $PDK_ROOT), and Python 3 with numpy, scipy, matplotlib and pytest
-(.ci/run installs them). The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of every figure
-not yet met and every part of the specification not yet built, with its reason; CI prints it.
+Every bench runs with trap integration, reltol 1e-4 and the KLU solver, except the pattern bench
+(reltol 1e-3 and a 100 ps print step, a pass/fail count of settled levels) and the energy copy
+(gear and the sparse solver, because its operating point stopped on "timestep too small" with trap
+or KLU). The check before adopting them: the chain bench at all five corners agreed within 0.4 ps
+with gear (runs me_ch2 and me_ch2t); the read bench at every corner with its code (8 runs, build/gear_check
+against build/sweep) agreed within 0.17 % on access, 0.73 % on the bitline split, 1.7 % on the
+latch split, 2.6 % on their ratio and 0.11 % on energy. The pattern bench read 252 of 252 sampled
+bits at tt with its settings (run build/signoff/gavsa.sim.pattern, before its stop time was moved
+past the last edge) and every corner in the CI run below.
 
 ## Bench run times
 
-Minutes from each run's deck being written to its log's last line in the CI run of commit d9851da
-(`signoff run -j 8` on 8 cores, run folders build/signoff/gavsa/spec/): each run shared the machine
-with up to seven others, and a run may have waited for a free core within that time (the long tt
-sweep and ff write most likely did).
-The whole .ci/run took 90 min 39 s: the spec check 50 minutes (3009 s), the planted faults 40
-minutes (2417 s), over the 90 minutes that review B4 asks for (on signoff/pending).
+From the CI run of commit aa1c71d (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
+whole run took 34 min 59 s of wall time and 158.4 CPU-minutes (user 9472 s, system 33 s, all child
+processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes. The table gives
+minutes from each run's deck being written to its post script's end (one ngspice thread a run, up
+to eight at a time, so a run may also have waited for a core); faults are the sum over their runs.
 
 | bench | tt | ss | ff | sf | fs | other runs |
 |---|---|---|---|---|---|---|
-| read | 2.3 | 2.0 | 2.4 | 3.9 | 3.0 | ss_temp_-40 2.0, ss_temp_105 1.9 |
-| pattern | 48.6 | 43.8 | 50.1 | 49.0 | 46.2 |  |
-| write | 1.6 | 1.5 | 8.0 | 5.2 | 1.5 |  |
-| hold | 5.1 | 2.3 | 3.0 | 3.2 | 5.4 |  |
-| sweep | 28.9 | 6.8 | 6.4 | 9.2 | 12.4 |  |
-| chain | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |  |
-| offset |  |  |  |  |  | 30 mismatch samples at tt, 0.15 at most |
+| read | 2.5 | 2.0 | 1.9 | 2.0 | 2.1 | ss -40 C 2.4, ss 105 C 2.3, ff code 0 1.4 |
+| pattern | 19.7 | 17.6 | 21.5 | 19.3 | 19.5 | |
+| write | 1.4 | 1.3 | 1.4 | 1.4 | 1.3 | |
+| hold | 2.1 | 1.8 | 2.4 | 1.9 | 2.1 | |
+| chain | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | |
+| offset | 15.3 | | | | | 30 samples at tt, 0.8 at most each |
+
+| planted fault | runs | minutes |
+|---|---|---|
+| offset_sa_minpair | 30 | 25.3 |
+| read_pass_minwidth | 5 | 12.3 |
+| write_wdrv_quarter | 5 | 11.2 |
+| write_pu_strong | 5 | 11.1 |
+| hold_rsel_ungated | 2 | 8.2 |
+| read_q_preset | 2 | 5.1 |
+| chain_from_gclk | 1 | 1.5 |
+
+The drawn slice's own sign-off (make layout: Magic, DRC, LVS, extraction, its rows and its fault)
+took under 2 minutes. The longer sweeps are outside CI: make sweep took 75.7 CPU-minutes (56 read
+runs), make mc 98.7 CPU-minutes for the offset and the column split at every corner (the column
+split at ss and sf was run again after the fix in doc/failures.md).
 
 ## Tree
 
-- cells/: one block a file (gavsa_*.sp) and the generated levels above them.
-- benches/: read, pattern, write, offset, chain, sweep (the code sweep) and hold decks, their post
-  scripts (Python, numpy) and the generated start states and stimulus.
+- cells/: one block a file (gavsa_*.sp) and the generated levels above them (cells/levels.py).
+- layout/: slice.tcl (the slice, from the kit's device generators), rules.py (LU.b and the
+  wide-line spaces, measured on the GDS), schematic.py (the LVS netlist), png.py, layout.mk.
+- benches/: read, pattern, write, hold, offset, colsplit, chain, slice and energy decks, their post
+  scripts (Python, numpy), the pin driver and the generated start states, stimulus and energy copy.
 - trim/: codes.sp (the trim table, generated) and gen_codes.py.
-- signoff/: gavsa.toml (cells, benches, the project's own rows, planted faults), the locked
-  gavsa.limits.toml and pending.
-- tests/: pytest of the access-time extractor; faults/ holds the planted faults (patches).
-- docs/: failures.md (each design failure: what, cause, fix) and review.md (each design-review
-  finding, its test and last result).
+- signoff/: gavsa.toml (cells, the slice's layout, benches, the project's own rows, planted
+  faults), the locked gavsa.limits.toml, slice.toml (the drawn slice alone) and pending.
+- tests/: pytest of the access-time extractor, the offset post script and the rule script;
+  faults/ holds the planted faults (patches).
+- doc/: design_review.rst (each review finding, its test and last result), failures.md (each
+  design failure: what, cause, fix), slice.png.

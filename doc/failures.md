@@ -183,3 +183,15 @@ slice was drawn are all from the schematic.
 - **make crossings stopped after its first point.** signoff exits non-zero when a row misses, and
   the stretch and pending rows miss. Fix: the target runs both points and fails at the end if
   either failed.
+- **Faults patched into the slice's cells changed nothing.** write_pu_strong and write_wdrv_quarter
+  gave exactly the unpatched flip times (CI run of 2026-12-25, first attempt): the macro benches
+  simulate the extracted slice, and the patch only touched the schematic cell. Fix: the faults on
+  the slice's cells draw the slice again from the patched cells before simulating. The 1.0 um
+  pull-up of write_pu_strong then overlaps the cell's VDD rail and shorts Q to VDD, so that slice
+  does not extract; the fault stays listed until the bit cell has a drawn variant for it.
+- **The chain fault was not counted as caught.** With the chain started from WLEN, ISO and DONE rise
+  before the row opens, so the row never opens; the read bench's post script stopped on the missing
+  wordline edge, and a run with no figure does not count as a catch. Fix: a read whose row never
+  opens prints t_wl_sae_ps as SAE less the end of the read's window (negative) and no other figure.
+- **The hold bench lost its last read.** Like the read and pattern benches, it ended at the last
+  clock edge, which the pin drivers delay (CI run, first attempt). Fix: it runs 0.5 ns longer.
