@@ -222,18 +222,22 @@ the complement outside (CE low), for all 132 cycles at every corner.
 Every bench runs with trap integration, reltol 1e-4 and the KLU solver, except the pattern bench
 (reltol 1e-3 and a 100 ps print step, a pass/fail count of settled levels) and the energy copy
 (gear and the sparse solver, because its operating point stopped on "timestep too small" with trap
-or KLU). The check before adopting them: the chain bench at all five corners agreed within 0.4 ps
-with gear (runs me_ch2 and me_ch2t); the read bench at every corner with its code (8 runs, build/gear_check
-against build/sweep) agreed within 0.17 % on access, 0.73 % on the bitline split, 1.7 % on the
-latch split, 2.6 % on their ratio and 0.11 % on energy. The pattern bench read 252 of 252 sampled
-bits at tt with its settings (run build/signoff/gavsa.sim.pattern, before its stop time was moved
-past the last edge) and every corner in the CI run below.
+or KLU). The check before adopting them, each run with gear and reltol 1e-4 beside the settings
+above: the chain bench at all five corners agreed within 0.4 ps (an earlier sizing of its starved
+stage, runs me_ch2 and me_ch2t); the read bench at every corner with its code (8 runs,
+build/gear_check against build/sweep) within 0.17 % on access, 0.73 % on the bitline split, 1.7 %
+on the latch split, 2.6 % on their ratio and 0.11 % on energy; the write bench at every corner
+(build/gear_check against the CI run) within 0.7 % on the flip time and 0.1 % on energy. The hold,
+offset and slice benches were not run with gear. The pattern bench has no gear run of this design;
+it read 256 of 256 bits at every corner with its settings in the CI run below.
 
 ## Bench run times
 
 From the CI run of commit aa1c71d (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
 whole run took 34 min 59 s of wall time and 158.4 CPU-minutes (user 9472 s, system 33 s, all child
-processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes. The table gives
+processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes. The same
+`.ci/run` on d2a8fe9, which changed only documents and a reason on signoff/pending, gave the same
+figures in 36 min 56 s and 187.7 CPU-minutes. The table gives
 minutes from each run's deck being written to its post script's end (one ngspice thread a run, up
 to eight at a time, so a run may also have waited for a core); faults are the sum over their runs.
 
