@@ -14,22 +14,14 @@ CLASSES = ["ctl_clock", "ctl_precharge", "ctl_latches", "ctl_enables", "ctl_deco
            "ctl_sense", "row_path", "replica_path", "slices"]
 
 
-def cycle_energy(t, i, vdd, t_from, t_to):
-    m = (t >= t_from) & (t <= t_to)
-    if m.sum() < 10:
-        raise ValueError("too few samples in the read cycle")
-    tm, im = t[m], i[m]
-    return vdd * float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm)))
-
-
 def main():
     d, t, vdd, edges = wv.load_run("energy_wave.txt", 3)
     per = float(np.median(np.diff(edges)))
     best = None
     for cyc in READ_CYCLES:
         te = edges[cyc]
-        parts = {c: cycle_energy(t, d[f"i(v.xdut.ve_{c})"], vdd, te, te + per) for c in CLASSES}
-        total = -cycle_energy(t, d["i(vdd)"], vdd, te, te + per)
+        parts = {c: wv.energy(t, d[f"i(v.xdut.ve_{c})"], vdd, te, te + per) for c in CLASSES}
+        total = -wv.energy(t, d["i(vdd)"], vdd, te, te + per)
         if best is None or total > best[0]:
             best = (total, cyc, parts)
     total, cyc, parts = best

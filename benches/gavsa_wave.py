@@ -141,6 +141,15 @@ def value_at(t, v, t0):
     return float(np.interp(t0, t, v))
 
 
+def energy(t, i, vdd, t_from, t_to):
+    """vdd times the charge that current i carries from t_from to t_to (trapezoids)."""
+    m = (t >= t_from) & (t <= t_to)
+    if m.sum() < 10:
+        raise ValueError(f"too few samples between {t_from:g} and {t_to:g} s for the energy")
+    tm, im = t[m], i[m]
+    return vdd * float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm)))
+
+
 def split_at(t, a, b, t0):
     """|a - b| at t0 (the bitline split at sense enable)."""
     return abs(value_at(t, a, t0) - value_at(t, b, t0))

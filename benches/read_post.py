@@ -90,11 +90,7 @@ def main():
             spl.append(s)
             spl_sa.append(ssa)
             ratio.append(ssa / s_iso if s_iso > 0 else 0.0)
-        m = (t >= te) & (t <= te + per)
-        if m.sum() < 10:
-            raise ValueError("too few samples in the read cycle for the energy")
-        tm, im = t[m], i_vdd[m]
-        energy.append(-vdd * float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm))))
+        energy.append(-wv.energy(t, i_vdd, vdd, te, te + per))
     print(f"n_start_ok = {start_ok}")
     print(f"reads_timed = {len(acc)}")
     print(f"reads_correct = {correct}")

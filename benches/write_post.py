@@ -23,8 +23,6 @@ read, or a clock that is not there, stops the script with an error (a voided run
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gavsa_wave as wv  # noqa: E402
 
@@ -113,13 +111,7 @@ def main():
     sae = sae[(sae >= te) & (sae < t_rd)]
 
     # energy of each write cycle, access and precharge, the worse of the two
-    e_write = []
-    for cyc in (0, 1):
-        m = (t >= edges[cyc]) & (t <= edges[cyc + 1])
-        if m.sum() < 10:
-            raise ValueError("too few samples in a write cycle for the energy")
-        tm, im = t[m], d["i(vdd)"][m]
-        e_write.append(-vdd * float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm))))
+    e_write = [-wv.energy(t, d["i(vdd)"], vdd, edges[c], edges[c + 1]) for c in (0, 1)]
 
     print(f"e_write_pj = {max(e_write) * 1e12:.4f}")
     print(f"n_flips_measured = {n_flips}")

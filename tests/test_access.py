@@ -283,3 +283,21 @@ def test_load_run_edges(tmp_path, monkeypatch):
     assert edges == pytest.approx([1.025 * NS], abs=1e-15)
     with pytest.raises(ValueError):
         wave.load_run("x_wave.txt", 2)
+
+
+# --------------------------------------------------------------- energy
+
+def test_energy_known_charge():
+    # 1 mA for 2 ns inside the window, 0 outside: 2 pC, times 1.2 V = 2.4 pJ
+    i = pwl([(0, 0), (1.0 * NS, 0), (1.0 * NS + PS, 1e-3), (3.0 * NS, 1e-3),
+             (3.0 * NS + PS, 0), (5 * NS, 0)])
+    e = wave.energy(T, i, VDD, 0.5 * NS, 4.5 * NS)
+    assert e == pytest.approx(2.4e-12, rel=1e-3)
+    # half the window holds half the charge, and a negative current gives a negative energy
+    assert wave.energy(T, i, VDD, 0.5 * NS, 2.0 * NS) == pytest.approx(1.2e-12, rel=1e-2)
+    assert wave.energy(T, -i, VDD, 0.5 * NS, 4.5 * NS) == pytest.approx(-2.4e-12, rel=1e-3)
+
+
+def test_energy_too_few_samples_fails():
+    with pytest.raises(ValueError):
+        wave.energy(T, np.zeros_like(T), VDD, 1.0 * NS, 1.005 * NS)
