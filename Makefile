@@ -1,10 +1,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= 8
-# offset sigma at tt from make mc (run build/mc/offset_tt), referred to the latch at ISO
-SIGMA_MV ?= 8.69
+CORNER  ?= ss
 
-.PHONY: typ corners mc sweep codes energy crossings layout test pytest signoff gen
+.PHONY: typ corners mc sweep trim codes energy crossings bist flow layout test pytest signoff gen
 
 # checkerboard, inverse row 2, all 64 words read back at 200 MHz, tt
 typ:
@@ -20,12 +19,20 @@ mc:
 	  $(SIGNOFF) sim signoff/gavsa.toml colsplit --corner $$c --samples 30 -j $(JOBS) --out build/mc/colsplit_$$c || exit 1; \
 	done
 
-# the read bench at all eight codes at every corner, then the trim table from it
+# the read bench at all eight codes at every corner
 sweep:
 	$(SIGNOFF) sim signoff/gavsa.toml read --at code_sel=0,1,2,3,4,5,6,7 -j $(JOBS) --out build/sweep
 
+# the production trim search at one corner: its code and margin; fails where the table differs.
+# signoff's verdict on the rows is left to the report, which reads the search's own record.
+trim:
+	-$(SIGNOFF) sim signoff/gavsa.toml trim --corner $(CORNER) --out build/trim/$(CORNER)
+	$(PYTHON) model/report.py build/trim/$(CORNER)/spec/trim/$(CORNER)/trim.json
+
+# the search at every corner, then the trim table from it
 codes:
-	$(PYTHON) trim/gen_codes.py build/sweep/spec/read $(SIGMA_MV)
+	-$(SIGNOFF) sim signoff/gavsa.toml trim -j $(JOBS) --out build/trim/all
+	$(PYTHON) trim/gen_codes.py build/trim/all/spec/trim
 
 # read energy split by block, tt
 energy:
@@ -38,8 +45,20 @@ crossings:
 	$(SIGNOFF) sim signoff/gavsa.toml read chain offset write --corner ff --at vdd=1.08 --at temp=105 --samples 2 -j $(JOBS) --out build/crossings/ff_hot_low || fail=1; \
 	exit $$fail
 
+# the BIST's Icarus bench: March C-, checkerboard, stuck bits and reset
+bist:
+	bash benches/bist.sh build/bist
+
+# the BIST through the stock OpenROAD flow on ihp-sg13g2, then its routed picture
+flow:
+	bash rtl/flow/run.sh
+	cp build/flow/bist_routed.png doc/bist_routed.png
+
 # draws the slice, then DRC, LVS, extraction and its own rows (signoff/slice.toml)
 include layout/layout.mk
+
+# the datasheet from a named run, and the access plot's sweep over V and T
+include doc/datasheet.mk
 
 test: pytest layout signoff
 

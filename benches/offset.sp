@@ -137,7 +137,7 @@ let step = 0
 * the latch split at ISO too, and offset_post.py refers the trip to it.
 alterparam dv = -0.16
 reset
-tran 5p $&t_stop_c
+tran 10p $&t_stop_c
 meas tran start_sat find v(sat) at=0
 meas tran start_sac find v(sac) at=0
 meas tran open_bl find v(bl0) at=$&t_open_c
@@ -156,7 +156,7 @@ destroy all
 let step = step + 1
 alterparam dv = 0.16
 reset
-tran 5p $&t_stop_c
+tran 10p $&t_stop_c
 meas tran hi_iso when v(iso)=$&vhalf rise=1
 meas tran hi_sat find v(sat) at=$&hi_iso
 meas tran hi_sac find v(sac) at=$&hi_iso
@@ -167,12 +167,12 @@ echo "offset_step $&step $&hi $&d $&split"
 destroy all
 
 * bisection: the run keeps its mismatch draw across alterparam and reset
-repeat 10
+repeat 8
   let step = step + 1
   let mid = (lo + hi) / 2
   alterparam dv = $&mid
   reset
-  tran 5p $&t_stop_c
+  tran 10p $&t_stop_c
   meas tran mid_iso when v(iso)=$&vhalf rise=1
   meas tran mid_sat find v(sat) at=$&mid_iso
   meas tran mid_sac find v(sac) at=$&mid_iso

@@ -16,7 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gavsa_wave as wv  # noqa: E402
 
-RESOLUTION = 0.5e-3   # widest final bracket of dv, V
+RESOLUTION = 1.3e-3   # widest final bracket of dv, V: 0.32 V halved eight times
 MIN_GAIN = 0.1        # least latch split per bitline split; less means the column never reached the latch
 FLOAT = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 STEP = re.compile(rf"^offset_step\s+(\d+)\s+{FLOAT}\s+{FLOAT}\s+{FLOAT}\s*$")

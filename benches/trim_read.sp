@@ -1,0 +1,141 @@
+GAVSA trim read: one slice read of row 4 with the wordline held open, and the chain at every code
+.include $ROOT/benches/chain_copy.sp
+.include $ROOT/trim/codes.sp
+.param code_read = {trim_code}
+.param read_b0 = {code_read - 2 * floor(code_read / 2)}
+.param read_b1 = {floor(code_read / 2) - 2 * floor(code_read / 4)}
+.param read_b2 = {floor(code_read / 4)}
+.param t_first = 0.1n t_edge = 50p t_stop = 1.5n
+.csparam t_stop_c = {t_stop}
+.csparam vdd_c = {vdd}
+.csparam code_c = {code_read}
+.csparam table_c = {trim_code}
+
+VDD vdd 0 {vdd}
+
+* one access from t_first; the row enable stays on, so the row is open to the end
+VCLK clk_in 0 PWL(0 0 {t_first} 0 {t_first + t_edge} {vdd})
+VRS0 rsel0_in 0 PWL(0 {vdd} {t_first + 0.1n} {vdd} {t_first + 0.1n + t_edge} 0)
+VROW row_in 0 PWL(0 {vdd} {t_first + 0.15n} {vdd} {t_first + 0.15n + t_edge} 0)
+VPRE pre_in 0 PWL(0 0 {t_first} 0 {t_first + t_edge} {vdd})
+VHIGH high_in 0 {vdd}
+VLOW low_in 0 0
+VT0 trim0_in 0 {vdd * read_b0}
+VT1 trim1_in 0 {vdd * read_b1}
+VT2 trim2_in 0 {vdd * read_b2}
+XDCLK clk_in clk vdd 0 bench_driver
+XDRDEN clk_in rden vdd 0 bench_driver
+XDPRE pre_in pre_b vdd 0 bench_driver
+XDRS0 rsel0_in rsel_b0 vdd 0 bench_driver
+XDRSX high_in rsel_off vdd 0 bench_driver
+XDWS low_in wsel vdd 0 bench_driver
+XDWD low_in wden vdd 0 bench_driver
+XDD low_in data vdd 0 bench_driver
+XDWL low_in wl_idle vdd 0 bench_driver
+XDPA row_in pa_b vdd 0 bench_driver
+XDPR row_in pa_b_replica vdd 0 bench_driver
+XDPB low_in pb_b vdd 0 bench_driver
+XDT0 trim0_in trim0 vdd 0 bench_driver
+XDT1 trim1_in trim1 vdd 0 bench_driver
+XDT2 trim2_in trim2 vdd 0 bench_driver
+
+* slice, row 4 addressed, column 0 read
+XS wl_idle wl_idle wl_idle wl_idle wl4 wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
++ wl_idle wl_idle wl_idle wl_idle pre_b rsel_b0 rsel_off rsel_off rsel_off wsel wsel wsel wsel
++ wden data iso sae q vdd 0 gavsa_slice
+CQ q 0 10f
+
+.subckt trim_cells wl vdd vss
+XC0 vss vdd wl vdd vss gavsa_bitcell
+XC1 vss vdd wl vdd vss gavsa_bitcell
+XC2 vss vdd wl vdd vss gavsa_bitcell
+XC3 vss vdd wl vdd vss gavsa_bitcell
+.ends trim_cells
+
+* addressed row: its driver with DONE held low, the other slices' 12 cells and the wire
+XWL pa_b pb_b 0 wl4 vdd 0 gavsa_wldrv
+XRL0 wl4 vdd 0 trim_cells
+XRL1 wl4 vdd 0 trim_cells
+XRL2 wl4 vdd 0 trim_cells
+CWL wl4 0 18.4f
+
+* replica row into the chain at the read's code
+XWR pa_b_replica 0 0 rwl vdd 0 gavsa_wldrv
+XRR0 rwl vdd 0 trim_cells
+XRR1 rwl vdd 0 trim_cells
+XRR2 rwl vdd 0 trim_cells
+XRR3 rwl vdd 0 trim_cells
+CRWL rwl 0 18.4f
+XLRP 0 rwl vdd vdd sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLRN 0 rwl 0 0 sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCH rwl trim0 trim1 trim2 iso vdd 0 gavsa_dchain
+XSNS iso rden clk sae done vdd 0 gavsa_ctrl_sense
+CISO iso 0 8f
+CSAE sae 0 8f
+CDONE done 0 10.96f
+XSA1 vdd vdd sat1 sac1 iso sae vdd 0 gavsa_sa
+XSA2 vdd vdd sat2 sac2 iso sae vdd 0 gavsa_sa
+XSA3 vdd vdd sat3 sac3 iso sae vdd 0 gavsa_sa
+XDO1 sat1 sac1 sae q1 vdd 0 gavsa_dout
+XDO2 sat2 sac2 sae q2 vdd 0 gavsa_dout
+XDO3 sat3 sac3 sae q3 vdd 0 gavsa_dout
+CQ1 q1 0 10f
+CQ2 q2 0 10f
+CQ3 q3 0 10f
+XLDP 0 done 0 vdd sg13_lv_pmos w=27.0u l=0.13u as=9.18p ad=9.18p ps=54.68u pd=54.68u
+XLDN 0 done 0 0 sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* chain timing at every code and at the table's bits, from the same row enable and clock
+VOPEN open 0 PWL(0 {vdd} {t_first + 0.15n} {vdd} {t_first + 0.15n + t_edge} 0)
+VTC0 tc0 0 {vdd * trim_b0}
+VTC1 tc1 0 {vdd * trim_b1}
+VTC2 tc2 0 {vdd * trim_b2}
+X0 open clk_in 0   0   0   in0 iso0 sae0 vdd 0 chain_copy
+X1 open clk_in vdd 0   0   in1 iso1 sae1 vdd 0 chain_copy
+X2 open clk_in 0   vdd 0   in2 iso2 sae2 vdd 0 chain_copy
+X3 open clk_in vdd vdd 0   in3 iso3 sae3 vdd 0 chain_copy
+X4 open clk_in 0   0   vdd in4 iso4 sae4 vdd 0 chain_copy
+X5 open clk_in vdd 0   vdd in5 iso5 sae5 vdd 0 chain_copy
+X6 open clk_in 0   vdd vdd in6 iso6 sae6 vdd 0 chain_copy
+X7 open clk_in vdd vdd vdd in7 iso7 sae7 vdd 0 chain_copy
+XTC open clk_in tc0 tc1 tc2 intc isotc saetc vdd 0 chain_copy
+
+* checkerboard, load cells at 0, output latch opposite to the read
+.ic v(xs.xc0_0_q)=0 v(xs.xc0_1_q)={vdd} v(xs.xc0_2_q)=0 v(xs.xc0_3_q)={vdd} v(xs.xc1_0_q)={vdd}
++ v(xs.xc1_1_q)=0 v(xs.xc1_2_q)={vdd} v(xs.xc1_3_q)=0 v(xs.xc2_0_q)=0 v(xs.xc2_1_q)={vdd}
++ v(xs.xc2_2_q)=0 v(xs.xc2_3_q)={vdd} v(xs.xc3_0_q)={vdd} v(xs.xc3_1_q)=0 v(xs.xc3_2_q)={vdd}
++ v(xs.xc3_3_q)=0 v(xs.xc4_0_q)=0 v(xs.xc4_1_q)={vdd} v(xs.xc4_2_q)=0 v(xs.xc4_3_q)={vdd}
++ v(xs.xc5_0_q)={vdd} v(xs.xc5_1_q)=0 v(xs.xc5_2_q)={vdd} v(xs.xc5_3_q)=0 v(xs.xc6_0_q)=0
++ v(xs.xc6_1_q)={vdd} v(xs.xc6_2_q)=0 v(xs.xc6_3_q)={vdd} v(xs.xc7_0_q)={vdd} v(xs.xc7_1_q)=0
++ v(xs.xc7_2_q)={vdd} v(xs.xc7_3_q)=0 v(xs.xc8_0_q)=0 v(xs.xc8_1_q)={vdd} v(xs.xc8_2_q)=0
++ v(xs.xc8_3_q)={vdd} v(xs.xc9_0_q)={vdd} v(xs.xc9_1_q)=0 v(xs.xc9_2_q)={vdd} v(xs.xc9_3_q)=0
++ v(xs.xc10_0_q)=0 v(xs.xc10_1_q)={vdd} v(xs.xc10_2_q)=0 v(xs.xc10_3_q)={vdd} v(xs.xc11_0_q)={vdd}
++ v(xs.xc11_1_q)=0 v(xs.xc11_2_q)={vdd} v(xs.xc11_3_q)=0 v(xs.xc12_0_q)=0 v(xs.xc12_1_q)={vdd}
++ v(xs.xc12_2_q)=0 v(xs.xc12_3_q)={vdd} v(xs.xc13_0_q)={vdd} v(xs.xc13_1_q)=0 v(xs.xc13_2_q)={vdd}
++ v(xs.xc13_3_q)=0 v(xs.xc14_0_q)=0 v(xs.xc14_1_q)={vdd} v(xs.xc14_2_q)=0 v(xs.xc14_3_q)={vdd}
++ v(xs.xc15_0_q)={vdd} v(xs.xc15_1_q)=0 v(xs.xc15_2_q)={vdd} v(xs.xc15_3_q)=0 v(xrr0.xc0.q)=0
++ v(xrr0.xc1.q)=0 v(xrr0.xc2.q)=0 v(xrr0.xc3.q)=0 v(xrr1.xc0.q)=0 v(xrr1.xc1.q)=0 v(xrr1.xc2.q)=0
++ v(xrr1.xc3.q)=0 v(xrr2.xc0.q)=0 v(xrr2.xc1.q)=0 v(xrr2.xc2.q)=0 v(xrr2.xc3.q)=0 v(xrr3.xc0.q)=0
++ v(xrr3.xc1.q)=0 v(xrr3.xc2.q)=0 v(xrr3.xc3.q)=0 v(xrl0.xc0.q)=0 v(xrl0.xc1.q)=0 v(xrl0.xc2.q)=0
++ v(xrl0.xc3.q)=0 v(xrl1.xc0.q)=0 v(xrl1.xc1.q)=0 v(xrl1.xc2.q)=0 v(xrl1.xc3.q)=0 v(xrl2.xc0.q)=0
++ v(xrl2.xc1.q)=0 v(xrl2.xc2.q)=0 v(xrl2.xc3.q)=0 v(xs.xdo_x)={vdd} v(xdo1.x)={vdd} v(xdo2.x)={vdd}
++ v(xdo3.x)={vdd}
+
+.control
+set num_threads=1
+save v(wl4) v(rwl) v(iso) v(sae) v(xs.sat) v(xs.sac) v(xs.bl0) v(xs.blb0)
++ v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(intc)
++ v(iso0) v(iso1) v(iso2) v(iso3) v(iso4) v(iso5) v(iso6) v(iso7) v(isotc)
++ v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(saetc)
+tran 10p $&t_stop_c
+set wr_singlescale
+set wr_vecnames
+wrdata trim_read.txt v(wl4) v(rwl) v(iso) v(sae) v(xs.sat) v(xs.sac) v(xs.bl0) v(xs.blb0)
++ v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(intc)
++ v(iso0) v(iso1) v(iso2) v(iso3) v(iso4) v(iso5) v(iso6) v(iso7) v(isotc)
++ v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(saetc)
+echo "trim_read_vdd = $&vdd_c"
+echo "trim_read_code = $&code_c"
+echo "trim_read_table = $&table_c"
+.endc
+.end

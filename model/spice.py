@@ -1,0 +1,83 @@
+"""Decks and ngspice runs of the trim command, through signoff's header and netlist."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TIMEOUT_S = 900
+MOS_LIB = re.compile(r"^(\.lib\s+\S*cornerMOS[lh]v\.lib\s+)(mos_\w+?)\s*$", re.IGNORECASE)
+
+
+def header(text, vdd, temp, mismatch=False, seed=None, klu=True):
+    """signoff's corner header at another V and T; with mismatch, every MOS section's _mismatch twin."""
+    out, swapped, options = [], 0, 0
+    for line in text.splitlines():
+        stripped = line.strip()
+        low = stripped.lower()
+        match = MOS_LIB.match(stripped)
+        if match and mismatch:
+            section = match.group(2)
+            if not section.lower().endswith("_mismatch"):
+                section += "_mismatch"
+            line = match.group(1) + section
+            swapped += 1
+        elif low.startswith(".temp"):
+            line = f".temp {temp:g}"
+        elif re.match(r"^\.param\s+vdd\s*=", low):
+            line = f".param vdd={vdd:g}"
+        elif low.startswith(".option"):
+            options += 1
+            words = stripped.split()[1:]
+            if seed is not None:
+                words = [w for w in words if not w.lower().startswith("seed=")] + [f"seed={seed}"]
+            if not klu:
+                words = [w for w in words if w.lower() != "klu"]
+            line = ".option " + " ".join(words)
+        out.append(line)
+    if mismatch and swapped == 0:
+        raise RuntimeError("the corner header has no MOS section to swap for its mismatch twin")
+    if seed is not None and options == 0:
+        out.append(f".option seed={seed}")
+    return "\n".join(out) + "\n"
+
+
+def deck(body_path, head, netlist, extra=""):
+    """A deck: the body's title line, the header, the cells, the body with $ROOT resolved."""
+    body = Path(body_path).read_text().replace("$ROOT", str(ROOT))
+    title, _, rest = body.partition("\n")
+    return f"{title}\n{head}.include {netlist}\n{extra}{rest}"
+
+
+def run(text, folder, name):
+    """Runs one deck in folder; returns its log. Any ngspice error stops the trim command."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=TIMEOUT_S, env=os.environ.copy())
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice stopped on {path} (exit {result.returncode}); see {log}")
+    for bad in ("Error:", "ERROR", "Timestep too small", "simulation(s) aborted", "doAnalyses: "):
+        if bad in text:
+            raise RuntimeError(f"ngspice reported '{bad.strip()}' on {path}; see {log}")
+    return text
+
+
+def waves(path):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) as a dict of arrays."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise RuntimeError(f"{path}: no waveform written")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise RuntimeError(f"{path}: {data.shape[1]} columns under {len(names)} names")
+    return {name: data[:, k] for k, name in enumerate(names)}

@@ -1,0 +1,150 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import gavsa_model as gm  # noqa: E402
+
+
+def samples(mean, sigma, n=30):
+    """n offsets whose sample mean and sigma are exactly mean and sigma."""
+    z = np.linspace(-1.0, 1.0, n) ** 3
+    z = (z - z.mean()) / z.std(ddof=1)
+    return mean + sigma * z
+
+
+# cpk extractor on synthetic margins
+
+def test_cpk_known_mean_offset():
+    # (60 - 6) / (3 * sqrt(8^2 + 1^2 + 4^2)) = 54 / 27
+    value = gm.cpk_from_samples(60.0, samples(6.0, 8.0), 1.0, 4.0)
+    assert value == pytest.approx(54.0 / (3.0 * 9.0), rel=1e-9)
+
+
+def test_cpk_both_polarities_same():
+    positive = gm.cpk_from_samples(60.0, samples(6.0, 8.0), 1.0, 4.0)
+    negative = gm.cpk_from_samples(60.0, samples(-6.0, 8.0), 1.0, 4.0)
+    assert positive == pytest.approx(negative, rel=1e-12)
+
+
+def test_cpk_swapped_sign_caught():
+    # a mean offset helping the margin must not raise Cpk above the zero-mean case
+    zero = gm.cpk(60.0, 0.0, 9.0)
+    assert gm.cpk(60.0, -6.0, 9.0) < zero
+    assert gm.cpk(60.0, -6.0, 9.0) == pytest.approx(54.0 / 27.0)
+
+
+def test_cpk_factor_two_caught():
+    assert gm.cpk(54.0, 0.0, 9.0) == pytest.approx(2.0)
+    assert gm.cpk(54.0, 0.0, 18.0) == pytest.approx(1.0)
+    assert gm.cpk(108.0, 0.0, 9.0) == pytest.approx(4.0)
+
+
+def test_worst_cpk_both_orders():
+    low, high = (50.0, 0.0, 10.0), (90.0, 0.0, 10.0)
+    assert gm.worst_cpk([low, high]) == (pytest.approx(50.0 / 30.0), 0)
+    assert gm.worst_cpk([high, low]) == (pytest.approx(50.0 / 30.0), 1)
+
+
+def test_sigma_margin_adds_in_quadrature():
+    assert gm.sigma_margin(8.0, 1.0, 4.0) == pytest.approx(9.0)
+    assert gm.sigma_margin(3.0, 0.0, 4.0) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("offsets", [[], [5.0], [1.0, float("nan"), 2.0], ["a", "b"], None])
+def test_cpk_garbled_offsets_fail(offsets):
+    with pytest.raises((ValueError, TypeError)):
+        gm.cpk_from_samples(60.0, offsets, 1.0, 4.0)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 0.0, 9.0), (60.0, None, 9.0), (60.0, 0.0, 0.0),
+                                  (60.0, 0.0, -1.0), ("60", 0.0, 9.0)])
+def test_cpk_missing_input_fails(args):
+    with pytest.raises((ValueError, TypeError)):
+        gm.cpk(*args)
+
+
+def test_worst_cpk_empty_fails():
+    with pytest.raises(ValueError):
+        gm.worst_cpk([])
+
+
+def test_fail_rates():
+    # Cpk 2: 6 sigma each side, 2 Phi(-6) = 1.973e-9 a pair, 256 cells a die
+    assert gm.fail_pair(2.0) == pytest.approx(1.973175e-9, rel=1e-5)
+    assert gm.fail_die(2.0) == pytest.approx(256 * 1.973175e-9, rel=1e-5)
+    assert gm.fail_pair(1.0) == pytest.approx(2.699796e-3, rel=1e-5)
+
+
+# ramp fit and the split equations
+
+def ramp(slope=1.5e9, t0=0.8e-9, step=5e-12, stop=1.2e-9, sign=-1.0):
+    t = np.arange(0.0, stop, step)
+    return t, sign * np.clip(slope * (t - t0), 0.0, None)
+
+
+def test_fit_ramp_known_line():
+    t, diff = ramp()
+    slope, t0 = gm.fit_ramp(t, diff)
+    assert slope == pytest.approx(1.5e9, rel=1e-6)
+    assert t0 == pytest.approx(0.8e-9, abs=1e-15)
+
+
+def test_fit_ramp_either_sign():
+    t, diff = ramp(sign=+1.0)
+    assert gm.fit_ramp(t, diff)[0] == pytest.approx(1.5e9, rel=1e-6)
+
+
+def test_fit_ramp_no_ramp_fails():
+    t = np.linspace(0.0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        gm.fit_ramp(t, np.full_like(t, 0.01))
+    with pytest.raises(ValueError):
+        gm.fit_ramp(t[:1], t[:1])
+
+
+def test_split_and_lag_round_trip():
+    slope, t0 = 1.5e9, 0.8e-9
+    assert gm.split_bl(slope, t0, 0.9e-9) == pytest.approx(0.15)
+    tau = gm.latch_lag(slope, t0, 0.95e-9, 0.06)
+    assert tau == pytest.approx(0.95e-9 - 0.8e-9 - 0.04e-9)
+    assert gm.split_sa(slope, t0, 0.95e-9, tau) == pytest.approx(0.06)
+
+
+def test_crossing_direction_and_missing():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert gm.crossing(t, v, 0.5) == pytest.approx(0.5)
+    assert gm.crossing(t, v, 0.5, rising=False) == pytest.approx(1.5)
+    assert gm.crossing(t, v, 0.5, after=1.0) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        gm.crossing(t, v, 2.0)
+    assert math.isfinite(gm.crossing(t, v, 0.25))
+
+
+# split spread: cell part and chain part
+
+def test_split_spread_separates_known_parts():
+    delays = 100e-12 * (1.0 + 0.05 * samples(0.0, 1.0))
+    cell = 0.004 * samples(0.0, 1.0)[::-1] ** 2
+    cell = (cell - cell.mean()) / cell.std(ddof=1) * 0.004
+    splits = 0.080 + 1.0e9 * (delays - 100e-12) + cell
+    r_s, r_d = gm.split_spread(splits, delays)
+    assert r_d == pytest.approx(0.05, rel=1e-6)
+    assert r_s == pytest.approx(0.004 / 0.080, rel=0.05)
+
+
+def test_split_spread_garbled_fails():
+    with pytest.raises(ValueError):
+        gm.split_spread([0.1, 0.1], [1e-10, 1e-10])
+    with pytest.raises(ValueError):
+        gm.split_spread([0.1, float("nan"), 0.1], [1e-10, 1e-10, 1e-10])
+
+
+def test_sigma_split_both_parts():
+    assert gm.sigma_split(0.1, 0.0, 1e9, 0.05, 1e-10) == pytest.approx(0.005)
+    assert gm.sigma_split(0.0, 0.1, 1e9, 0.05, 1e-10) == pytest.approx(0.01)
+    assert gm.sigma_split(0.1, 0.1, 1e9, 0.05, 1e-10) == pytest.approx(math.hypot(0.005, 0.01))

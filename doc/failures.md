@@ -195,3 +195,34 @@ slice was drawn are all from the schematic.
   opens prints t_wl_sae_ps as SAE less the end of the read's window (negative) and no other figure.
 - **The hold bench lost its last read.** Like the read and pattern benches, it ended at the last
   clock edge, which the pin drivers delay (CI run, first attempt). Fix: it runs 0.5 ns longer.
+
+## Error budget, trim search and BIST
+
+- **The model's split sat 15 to 24 % under the transistors.** The first ramp fit took the bitline
+  differential from 20 to 100 mV; the ramp steepens after that, as the wordline finishes rising and
+  once ISO takes the latch off the read lines, so the line through its start under-reads the split
+  at SAE (339.5 mV on transistors against 278 mV from the fit at tt, 1.2 V, 27 C, code 5, trim read
+  on the extracted slice, run build/t7/read_1.2_27). Fix: the fit window is 50 to 250 mV, where SAE
+  lands at the codes in use (3 to 9 % at tt over the nine V, T points, run build/t7/trim_tt).
+- **The first mismatch deck of the trim command cost 2.3 s a sample and transient.** It placed one
+  whole column (16 cells, four precharges, every bench driver) a sample; 30 samples and a bisection
+  would have taken more than 15 minutes a corner. Fix: the 15 idle cells' pass gates are lumped by
+  the level behind them, the other columns' bitlines and the write lines rest at VDD, the static
+  pins are shared, and the access starts 0.1 ns after time zero (0.9 to 1.0 s a sample and run,
+  run build/t7/batch).
+- **The secant search on the latch differential 25 ps after SAE did not find the trip.** At that
+  moment the latch still follows its input split, so the differential changes sign where the split
+  does, not where the decision does (tt, seed 3: the differential was +0.07 mV while the latch
+  decided 0). Fix: the differential 80 ps after SAE, when regeneration has amplified the split less
+  the offset about seven times at tt; each sample's trip is where it crosses zero.
+- **The search landed on the trip from one side and was taken as unconverged.** With the
+  differential linear near the trip, the secant's run read -0.07 mV and the next -0.00 mV, both
+  below zero (tt, run build/t7/batch). Fix: a run whose differential is within 2 mV of zero counts
+  as the trip; otherwise two runs on opposite sides within 5 mV of bitline split are needed.
+- **At ff one sample did not close in after three runs.** Its latch leaned hard (-208 mV at no
+  split), the differential saturates there, and the secant through two saturated runs overshot to
+  +3.5 mV, 43 mV of split from its partner (run build/trim/all, ff, sample 27). Fix: the search
+  runs until every sample has closed in, at most five runs.
+- **The noise run stopped.** ngspice's .noise needs an AC value on its input source; the supply had
+  none. Fix: the supply carries `ac 1`; the figure used is the integrated output noise, which is
+  the rms voltage (checked on an RC of 1 kohm and 10 fF: 0.643 mV, the kT/C value).
