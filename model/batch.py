@@ -8,17 +8,18 @@ import spice
 
 ROOT = spice.ROOT
 SAMPLES = 30
-CODE_REF = 4           # the samples run at one fixed code, so the model's spread does not follow the table
-T_STOP = 1.4e-9
+CODE_REF = 4           # the offset samples' code; the split samples run at SPLIT_CODES
+SPLIT_CODES = (3, 7)   # the same samples read at two codes, so the spread is known at every code
+T_STOP = 1.4e-9        # the first split samples' transient, at the lower code
 DV_START = 0.02        # second bitline split of the offset search, V
-DV_LIMIT = 0.25
+DV_LIMIT = 0.8          # largest bitline split the search applies, V
 BRACKET = 5e-3         # widest pair of runs around the trip, bitline split, V
 MAX_RUNS = 5           # offset search runs at most; it stops once every sample has closed in
 CLOSE = 2e-3          # probe differential of a run that landed on the trip, V
 PROBE = 80e-12         # latch differential this long after SAE 50 %
 
 
-def body(samples, dv, read, t_stop):
+def body(samples, dv, read, t_stop, code=None):
     """The batch deck after its header and cells."""
     lines = ["GAVSA trim batch: one column a sample",
              f".include {ROOT}/benches/chain_copy.sp",
@@ -30,7 +31,7 @@ def body(samples, dv, read, t_stop):
              "VRSEL rsel_in 0 PWL(0 {vdd} 0.15n {vdd} 0.2n 0)",
              "VREP rep_in 0 PWL(0 {vdd} 0.25n {vdd} 0.3n 0)",
              "VROW row_in 0 PWL(0 {vdd} 0.25n {vdd} 0.3n 0)" if read else "VROW row_in 0 {vdd}",
-             f".param code_ref = {CODE_REF}",
+             f".param code_ref = {CODE_REF if code is None else code}",
              "VT0 trim0_in 0 {vdd * (code_ref - 2 * floor(code_ref / 2))}",
              "VT1 trim1_in 0 {vdd * (floor(code_ref / 2) - 2 * floor(code_ref / 4))}",
              "VT2 trim2_in 0 {vdd * floor(code_ref / 4)}",
@@ -62,8 +63,8 @@ def body(samples, dv, read, t_stop):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(head, netlist, samples, dv, read, t_stop):
-    text = body(samples, dv, read, t_stop)
+def deck_text(head, netlist, samples, dv, read, t_stop, code=None):
+    text = body(samples, dv, read, t_stop, code)
     title, _, rest = text.partition("\n")
     return f"{title}\n{head}.include {netlist}\n{rest}"
 
@@ -90,8 +91,8 @@ def early(w, k, t_at):
     return float(np.interp(t_at, w["time"], w[f"v(x{k}.sat)"] - w[f"v(x{k}.sac)"]))
 
 
-def run_batch(head, netlist, folder, name, dv, read, vdd, t_stop):
-    log = spice.run(deck_text(head, netlist, len(dv), dv, read, t_stop), folder, name)
+def run_batch(head, netlist, folder, name, dv, read, vdd, t_stop, code=None):
+    log = spice.run(deck_text(head, netlist, len(dv), dv, read, t_stop, code), folder, name)
     if "batch_code" not in log:
         raise RuntimeError(f"{folder}/{name}: the batch deck did not finish")
     w = spice.waves(Path(folder) / "batch.txt")
@@ -99,10 +100,11 @@ def run_batch(head, netlist, folder, name, dv, read, vdd, t_stop):
     return w, [sample_figures(w, k, vdd, read) for k in range(1, len(dv) + 1)]
 
 
-def column_split(head, netlist, folder, vdd, samples=SAMPLES):
+def column_split(head, netlist, folder, vdd, code, t_stop=T_STOP, samples=SAMPLES):
     """Latch split at ISO, bitline split at SAE and RWL-to-ISO delay of every sample reading
-    row 4 (a 0), all at the reference code."""
-    _, figures = run_batch(head, netlist, folder, "split", [0.0] * samples, True, vdd, T_STOP)
+    row 4 (a 0) at one code."""
+    _, figures = run_batch(head, netlist, folder, f"split{code}", [0.0] * samples, True, vdd,
+                           t_stop, code)
     bad = [k + 1 for k, f in enumerate(figures) if not f["start_ok"] or f["decision"] > -0.5 * vdd]
     if bad:
         raise RuntimeError(f"column split: samples {bad} started off their rails or misread")

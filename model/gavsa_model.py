@@ -61,30 +61,23 @@ def latch_lag(slope, t0, t_iso, latch_split):
     return t_iso - t0 - latch_split / slope
 
 
-def split_spread(splits, delays):
-    """The read path's spread from mismatch samples, split into its two causes.
+def spread_along(low, high, reach):
+    """Relative spread of the latch split at a code between two measured codes, or past them.
 
-    Returns (r_s, r_d): the cell and mux part as a fraction of the split, and the chain's spread
-    as a fraction of its RWL-to-ISO delay. The chain part is taken out of the split's variance with
-    the samples' own slope of split against delay.
+    low and high are the same mismatch samples' latch splits at two codes; each sample's split
+    grows along its own ramp, so at a code whose ISO lies a fraction reach of the way from the low
+    code's ISO to the high code's, each sample sits at low + reach (high - low).
     """
-    splits = np.asarray(splits, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if splits.ndim != 1 or splits.shape != delays.shape or splits.size < 3:
-        raise ValueError("split spread needs at least three samples of split and delay")
-    if not (np.all(np.isfinite(splits)) and np.all(np.isfinite(delays))):
-        raise ValueError("a split or delay sample is not a finite number")
-    if not (splits.mean() > 0 and delays.mean() > 0):
-        raise ValueError("mean split and mean delay must be positive")
-    slope = np.polyfit(delays, splits, 1)[0]
-    timing = (slope * delays.std(ddof=1)) ** 2
-    cell = max(splits.var(ddof=1) - timing, 0.0)
-    return math.sqrt(cell) / splits.mean(), delays.std(ddof=1) / delays.mean()
-
-
-def sigma_split(r_s, r_d, slope, split, delay):
-    """Spread of the latch split at one code: cell and mux part, and the chain's timing part."""
-    return math.hypot(r_s * split, slope * r_d * delay)
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 3:
+        raise ValueError("the spread needs at least three samples at both codes")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high)) and math.isfinite(reach)):
+        raise ValueError("a split sample or the reach is not a finite number")
+    splits = low + reach * (high - low)
+    if not splits.mean() > 0:
+        raise ValueError("the samples' mean split is not positive at this code")
+    return float(splits.std(ddof=1) / splits.mean())
 
 
 def sigma_margin(sigma_o, sigma_n, sigma_s):

@@ -26,6 +26,7 @@ NEED_SPLIT = 0.120     # bitline split at SAE, V
 NEED_CPK = 2.0
 SEED_SPLIT = 1101
 SEED_OFFSET = 2203
+READ_STOP = {1.08: 1.5e-9, 1.2: 1.2e-9, 1.32: 1.05e-9}   # past SAE at code 7 and the fit's 250 mV
 CHAIN_MATCH = 0.05e-12  # the table's bits must time like the copy wired to the table's code
 
 
@@ -48,10 +49,10 @@ def edges(w, vdd, suffix, start):
 
 def read_point(head, netlist, folder, vdd, temp, code=None):
     """One slice read with the row held open: the ramp, the latch lag and the chain at every code."""
-    extra = f".param code_read = {code}\n" if code is not None else ""
     text = spice.deck(ROOT / "benches/trim_read.sp", head, netlist)
-    if extra:
-        text = text.replace(".param code_read = {trim_code}\n", extra)
+    if code is not None:
+        text = text.replace(".param code_read = {trim_code}\n", f".param code_read = {code}\n")
+    text = text.replace("t_stop = 1.5n", f"t_stop = {READ_STOP[vdd]:g}")
     name = f"read_{vdd:g}_{temp:g}" + ("" if code is None else f"_code{code}")
     log = spice.run(text, folder, name)
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in log.splitlines()
@@ -108,13 +109,16 @@ def noise(head_text, netlist, folder, vdd, temp):
     raise RuntimeError(f"{folder}/noise: no integrated noise printed")
 
 
-def model(points, mean_o, sigma_o, sigma_n, r_s, r_d):
-    """Split, latch split and Cpk of every code at every point."""
+def model(points, mean_o, sigma_o, sigma_n, split_low, split_high):
+    """Split, latch split, its spread and Cpk of every code at every point."""
+    low, high = batch.SPLIT_CODES
     for p in points:
         p["split_bl_model"] = [gm.split_bl(p["slope"], p["t0"], t) for t in p["t_sae"]]
         p["split_sa_model"] = [gm.split_sa(p["slope"], p["t0"], t, p["tau"]) for t in p["t_iso"]]
-        p["sigma_s"] = [gm.sigma_split(r_s, r_d, p["slope"], max(s, 0.0), t - p["t_rwl"])
-                        for s, t in zip(p["split_sa_model"], p["t_iso"])]
+        span = p["t_iso"][high] - p["t_iso"][low]
+        p["reach"] = [(t - p["t_iso"][low]) / span for t in p["t_iso"]]
+        p["sigma_s"] = [gm.spread_along(split_low, split_high, r) * max(s, 0.0)
+                        for r, s in zip(p["reach"], p["split_sa_model"])]
         p["cpk"] = [gm.cpk(s, mean_o, gm.sigma_margin(sigma_o, sigma_n, spread))
                     for s, spread in zip(p["split_sa_model"], p["sigma_s"])]
     return points
@@ -140,44 +144,55 @@ def main():
 
     # mismatch of the sense path at the corner's own V and T: the column's split, then the offset
     split_head = spice.header(head_text, vdd0, temp0, mismatch=True, seed=SEED_SPLIT)
-    split_iso, split_sae, delays, last_sae = batch.column_split(split_head, netlist, folder / "seeds",
-                                                                vdd0)
-    if len({round(x, 7) for x in split_iso}) < 2:
+    low_code, high_code = batch.SPLIT_CODES
+    split_low, _, delays_low, last_sae = batch.column_split(split_head, netlist, folder / "seeds",
+                                                            vdd0, low_code)
+    if len({round(x, 7) for x in split_low}) < 2:
         print("seeds_distinct = 1")
         print("trim: every sample gave one split: the mismatch sections are not in force")
         return 0
+    # code 7's SAE comes 0.1 to 0.2 ns after code 3's, and its latch decides within 0.3 ns
+    split_high, _, delays_high, _ = batch.column_split(split_head, netlist, folder / "seeds", vdd0,
+                                                       high_code, last_sae + 0.6e-9)
+    # the offset samples run at code 4, a step or so behind code 3's last SAE; the probe is 80 ps on
     offset_head = spice.header(head_text, vdd0, temp0, mismatch=True, seed=SEED_OFFSET)
-    offsets = batch.offsets(offset_head, netlist, folder / "seeds", vdd0, last_sae + 120e-12)
-    distinct = min(len({round(x, 7) for x in split_iso}), len({round(x, 7) for x in offsets}))
+    offsets = batch.offsets(offset_head, netlist, folder / "seeds", vdd0, last_sae + 160e-12)
+    distinct = min(len({round(x, 7) for x in split_low}), len({round(x, 7) for x in offsets}))
     print(f"seeds_distinct = {distinct}")
     if distinct < 2:
         print("trim: every sample gave one offset: the mismatch sections are not in force")
         return 0
     mean_o, sigma_o = gm.offset_stats(offsets)
-    r_s, r_d = gm.split_spread(split_iso, delays)
     sigma_n = noise(head_text, netlist, folder, vdd0, temp0)
 
-    # nominal slice reads at every V and T
-    nominal = [(v, t) for v in VDDS for t in TEMPS]
-    points = []
-    for vdd, temp in nominal:
-        head = spice.header(head_text, vdd, temp)
-        points.append(read_point(head, netlist, folder / "reads", vdd, temp))
-    model(points, mean_o, sigma_o, sigma_n, r_s, r_d)
-    code, met = choose(points)
+    # nominal slice reads at every V and T, at the table's code
+    def reads(code=None):
+        out = []
+        for vdd, temp in [(v, t) for v in VDDS for t in TEMPS]:
+            head = spice.header(head_text, vdd, temp)
+            out.append(read_point(head, netlist, folder / "reads", vdd, temp, code=code))
+        return model(out, mean_o, sigma_o, sigma_n, split_low, split_high)
+
+    points = reads()
     table = points[0]["table_code"]
     bits_ok = all(p["table_bits_ok"] for p in points)
-    table_ok = int(code == table and bits_ok)
+    code, met = choose(points)
 
-    # transistors at the chosen code: the reads above when the table agrees
-    checks = points
-    if code != points[0]["read_code"]:
-        checks = []
-        for vdd, temp in nominal:
-            head = spice.header(head_text, vdd, temp)
-            checks.append(read_point(head, netlist, folder / "reads", vdd, temp, code=code))
-    errors = [100.0 * abs(p["split_bl_model"][code] - c["split_sae_tran"]) / c["split_sae_tran"]
-              for p, c in zip(points, checks)]
+    # tau is fitted at the read's code, so a code away from it is read again at that code; where
+    # the two reads disagree, the higher code is the one that holds at its own read
+    if code != table:
+        other = reads(code)
+        second, second_met = choose(other)
+        if second == code:
+            points, met = other, second_met
+        else:
+            code = max(code, second)
+            points = points if code == table else other if code == other[0]["read_code"] else reads(code)
+            met = all(p["split_bl_model"][code] >= NEED_SPLIT and p["cpk"][code] >= NEED_CPK
+                      for p in points)
+    table_ok = int(code == table and bits_ok)
+    errors = [100.0 * abs(p["split_bl_model"][code] - p["split_sae_tran"]) / p["split_sae_tran"]
+              for p in points]
 
     cpks = [p["cpk"][code] for p in points]
     worst = int(np.argmin(cpks))
@@ -187,14 +202,16 @@ def main():
            "table_code": table, "code": code, "met": met, "table_ok": table_ok,
            "table_bits_ok": bits_ok, "codes": list(CODES),
            "sigma_o_mv": 1e3 * sigma_o, "mean_o_mv": 1e3 * mean_o, "sigma_n_mv": 1e3 * sigma_n,
-           "sigma_s_rel": r_s, "sigma_d_rel": r_d, "code_ref": batch.CODE_REF, "offsets_mv": [1e3 * x for x in offsets],
-           "split_iso_seeds_mv": [1e3 * x for x in split_iso],
-           "split_sae_seeds_mv": [1e3 * x for x in split_sae],
-           "delay_seeds_ps": [1e12 * x for x in delays],
+           "sigma_s_rel": gm.spread_along(split_low, split_high, 1.0),
+           "split_codes": list(batch.SPLIT_CODES), "offset_code": batch.CODE_REF, "offsets_mv": [1e3 * x for x in offsets],
+           "split_low_seeds_mv": [1e3 * x for x in split_low],
+           "split_high_seeds_mv": [1e3 * x for x in split_high],
+           "delay_low_seeds_ps": [1e12 * x for x in delays_low],
+           "delay_high_seeds_ps": [1e12 * x for x in delays_high],
            "cpk": cpks[worst], "fail_ppm": 1e6 * gm.fail_die(cpks[worst]),
            "margin_mv": 1e3 * margin, "split_mv": 1e3 * split, "split_error_pct": max(errors),
            "points": []}
-    for p, c, err in zip(points, checks, errors):
+    for p, err in zip(points, errors):
         out["points"].append({
             "vdd": p["vdd"], "temp": p["temp"], "S_mv_per_ps": p["slope"] * 1e-9,
             "t0_ps": 1e12 * p["t0"], "tau_ps": 1e12 * p["tau"],
@@ -202,8 +219,8 @@ def main():
             "split_bl_model_mv": [1e3 * x for x in p["split_bl_model"]],
             "split_sa_model_mv": [1e3 * x for x in p["split_sa_model"]],
             "sigma_s_mv": [1e3 * x for x in p["sigma_s"]], "cpk": p["cpk"],
-            "split_bl_tran_mv": 1e3 * c["split_sae_tran"], "split_sa_tran_mv": 1e3 * c["split_iso_tran"],
-            "read_code": c["read_code"], "split_error_pct": err})
+            "split_bl_tran_mv": 1e3 * p["split_sae_tran"], "split_sa_tran_mv": 1e3 * p["split_iso_tran"],
+            "read_code": p["read_code"], "split_error_pct": err})
     (folder / "trim.json").write_text(json.dumps(out, indent=1) + "\n")
 
     for p in out["points"]:
@@ -217,8 +234,8 @@ def main():
     print(f"margin_mv = {out['margin_mv']:.2f}")
     print(f"sigma_o_mv = {out['sigma_o_mv']:.3f}")
     print(f"mean_o_mv = {out['mean_o_mv']:.3f}")
-    print(f"sigma_cell_pct = {100 * r_s:.2f}")
-    print(f"sigma_chain_pct = {100 * r_d:.2f}")
+    print(f"sigma_s_low_pct = {100 * gm.spread_along(split_low, split_high, 0.0):.2f}")
+    print(f"sigma_s_high_pct = {100 * gm.spread_along(split_low, split_high, 1.0):.2f}")
     print(f"sigma_n_mv = {out['sigma_n_mv']:.3f}")
     print(f"cpk = {out['cpk']:.3f}")
     print(f"fail_ppm = {out['fail_ppm']:.4g}")

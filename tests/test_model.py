@@ -125,26 +125,32 @@ def test_crossing_direction_and_missing():
     assert math.isfinite(gm.crossing(t, v, 0.25))
 
 
-# split spread: cell part and chain part
+# spread of the latch split along the codes
 
-def test_split_spread_separates_known_parts():
-    delays = 100e-12 * (1.0 + 0.05 * samples(0.0, 1.0))
-    cell = 0.004 * samples(0.0, 1.0)[::-1] ** 2
-    cell = (cell - cell.mean()) / cell.std(ddof=1) * 0.004
-    splits = 0.080 + 1.0e9 * (delays - 100e-12) + cell
-    r_s, r_d = gm.split_spread(splits, delays)
-    assert r_d == pytest.approx(0.05, rel=1e-6)
-    assert r_s == pytest.approx(0.004 / 0.080, rel=0.05)
+def test_spread_along_known_answers():
+    low = np.array([0.04, 0.05, 0.06])
+    high = low * 2.0 + np.array([0.0, 0.01, -0.01])
+    # at the low code: sigma 0.01 on 0.05
+    assert gm.spread_along(low, high, 0.0) == pytest.approx(0.2)
+    # at the high code: 0.08, 0.11, 0.11
+    expected = np.std([0.08, 0.11, 0.11], ddof=1) / 0.1
+    assert gm.spread_along(low, high, 1.0) == pytest.approx(expected)
+    # halfway, each sample halfway along its own ramp
+    mid = (low + high) / 2
+    assert gm.spread_along(low, high, 0.5) == pytest.approx(np.std(mid, ddof=1) / mid.mean())
 
 
-def test_split_spread_garbled_fails():
+def test_spread_along_order_matters():
+    low = np.array([0.04, 0.05, 0.06])
+    high = np.array([0.10, 0.10, 0.10])
+    assert gm.spread_along(low, high, 1.0) == pytest.approx(0.0, abs=1e-12)
+    assert gm.spread_along(high, low, 1.0) == pytest.approx(0.2)
+
+
+def test_spread_along_garbled_fails():
     with pytest.raises(ValueError):
-        gm.split_spread([0.1, 0.1], [1e-10, 1e-10])
+        gm.spread_along([0.1, 0.1], [0.2, 0.2], 0.5)
     with pytest.raises(ValueError):
-        gm.split_spread([0.1, float("nan"), 0.1], [1e-10, 1e-10, 1e-10])
-
-
-def test_sigma_split_both_parts():
-    assert gm.sigma_split(0.1, 0.0, 1e9, 0.05, 1e-10) == pytest.approx(0.005)
-    assert gm.sigma_split(0.0, 0.1, 1e9, 0.05, 1e-10) == pytest.approx(0.01)
-    assert gm.sigma_split(0.1, 0.1, 1e9, 0.05, 1e-10) == pytest.approx(math.hypot(0.005, 0.01))
+        gm.spread_along([0.1, float("nan"), 0.1], [0.2, 0.2, 0.2], 0.5)
+    with pytest.raises(ValueError):
+        gm.spread_along([-0.1, -0.1, -0.1], [-0.2, -0.2, -0.2], 0.5)

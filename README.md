@@ -92,10 +92,20 @@ and are on signoff/pending with their reasons.
 `make typ` runs `signoff sim signoff/gavsa.toml pattern --corner tt` and prints bits_correct (256 of
 256 is the pass). `make test` runs pytest, draws the slice and signs it off (DRC, LVS, extraction,
 its own rows and planted fault, signoff/slice.toml), then runs the whole sign-off of the macro:
-every bench at every corner with the extracted slice, and every planted fault. Long runs are make
-targets outside CI, with their results below: `make corners` (the pattern at every corner),
-`make mc`, `make sweep` and `make codes` (the trim table), `make energy`, `make crossings`. `make
-gen` rewrites the generated files.
+every bench at every corner with the extracted slice, the trim search, the BIST's bench and flow,
+and every planted fault. Other targets:
+
+| target | what it runs |
+|---|---|
+| `make trim CORNER=ss` | the production trim search at one corner; prints the chosen code, its margin and Cpk, and fails where no code holds the split and Cpk or where the committed table differs |
+| `make codes` | the search at every corner, then trim/codes.sp from it |
+| `make bist` | the BIST's Icarus testbench (benches/bist.sh) |
+| `make flow` | the BIST through the stock OpenROAD flow, and doc/bist_routed.png |
+| `make datasheet RUN=...` | doc/datasheet.md and its plots from a sign-off run's folder |
+| `make access_vt` | the read bench at ss over 1.08-1.32 V and -40-105 C, for the datasheet |
+| `make corners`, `make mc`, `make sweep`, `make energy`, `make crossings` | the pattern at every corner, 30 seeds of the sense path at every corner, the eight codes at every corner, the read energy by block, the crossings of the ranges |
+| `make layout` | the slice drawn, checked, extracted and signed off |
+| `make gen` | the generated netlists, start states, stimulus and energy copy |
 
 The project needs `signoff`, the project's sign-off tool (installed on the machine, as are ngspice,
 Magic, Netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT), and Python 3 with numpy, scipy,
@@ -155,7 +165,9 @@ writes, macro with the extracted slice, CI run below).
 `make mc`, 30 fixed seeds a corner (macro blocks as transistors, extracted slice in the column
 split bench; runs build/mc/offset_CORNER and build/mc/colsplit_CORNER of 2026-12-25). The offset is
 the latch split at ISO at which the decision flips (offset bench: the amplifier behind its column,
-one bitline precharged from a supply at VDD - dv, dv found by bisection in one run a seed). The
+one bitline precharged from a supply at VDD - dv, dv found by bisection in one run a seed; these
+runs bisected ten times with a 5 ps print step, the bench now bisects eight times with a 10 ps
+print step, and the CI run's offset row gives its figure). The
 column split is the latch split at ISO of a slice read with the corner's code (cell, mux, chain
 and sense driver mismatch).
 
@@ -228,7 +240,8 @@ stage, runs me_ch2 and me_ch2t); the read bench at every corner with its code (8
 build/gear_check against build/sweep) within 0.17 % on access, 0.73 % on the bitline split, 1.7 %
 on the latch split, 2.6 % on their ratio and 0.11 % on energy; the write bench at every corner
 (build/gear_check against the CI run) within 0.7 % on the flip time and 0.1 % on energy. The hold,
-offset and slice benches were not run with gear. The pattern bench has no gear run of this design;
+offset and slice benches were not run with gear. The trim command's decks take the same options
+from signoff's header, except its noise run, which drops KLU because KLU breaks .noise. The pattern bench has no gear run of this design;
 it read 256 of 256 bits at every corner with its settings in the CI run below.
 
 ## Bench run times
@@ -271,11 +284,19 @@ split at ss and sf was run again after the fix in doc/failures.md).
 - layout/: slice.tcl (the slice, from the kit's device generators), rules.py (LU.b and the
   wide-line spaces, measured on the GDS), schematic.py (the LVS netlist), png.py, layout.mk.
 - benches/: read, pattern, write, hold, offset, colsplit, chain, slice and energy decks, their post
-  scripts (Python, numpy), the pin driver and the generated start states, stimulus and energy copy.
+  scripts (Python, numpy), the pin driver and the generated start states, stimulus and energy copy;
+  the trim command's decks (trim_read, trim_column, trim_noise, chain_copy) and the BIST's bench
+  script (bist.sh).
+- model/: the error-budget model (gavsa_model.py), the trim command (trim.py) with its decks and
+  mismatch samples (spice.py, batch.py) and its report (report.py).
+- rtl/: the BIST (gavsa_bist.sv), the macro's reference model and the testbench; flow/ holds the
+  OpenROAD configuration, constraints and run script.
 - trim/: codes.sp (the trim table, generated) and gen_codes.py.
 - signoff/: gavsa.toml (cells, the slice's layout, benches, the project's own rows, planted
   faults), the locked gavsa.limits.toml, slice.toml (the drawn slice alone) and pending.
-- tests/: pytest of the access-time extractor, the offset post script and the rule script;
-  faults/ holds the planted faults (patches).
-- doc/: design_review.rst (each review finding, its test and last result), failures.md (each
-  design failure: what, cause, fix), slice.png.
+- tests/: pytest of the access-time extractor, the offset post script, the rule script, the error
+  model and Cpk extractor, the trim search's header and offset search, and the datasheet
+  generator; faults/ holds the planted faults (patches).
+- doc/: datasheet.md and its plots (gen_datasheet.py), design_review.rst (each review finding, its
+  test and last result), failures.md (each design failure: what, cause, fix), slice.png,
+  bist_routed.png.
