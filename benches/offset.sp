@@ -4,7 +4,7 @@ GAVSA offset bench: gavsa_sa behind its column, input split found by bisection
 .csparam vdd_c = {vdd}
 .csparam trim_code_c = {trim_code}
 .param dv = 0
-.param t_pre = 0.2n t_col = 0.35n t_rwl = 0.6n t_edge = 50p t_stop = 1.6n
+.param t_pre = 0.1n t_col = 0.25n t_rwl = 0.5n t_edge = 50p t_stop = 1.3n
 .csparam t_stop_c = {t_stop}
 .csparam t_open_c = {t_col - 20p}
 

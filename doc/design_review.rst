@@ -21,21 +21,21 @@ results table names; "pending" marks an item on signoff/pending.
    * - R1
      - A command bench's header loads nominal MOS sections, so every seed gives one offset and Cpk is huge.
      - high
-     - The trim command builds its own header with the _mismatch sections and fails when all seeds agree.
-     - trim bench (not built)
-     - not built: the trim command and its mismatch header (signoff/pending: model, trim_search)
+     - The trim command builds its own header from signoff's with every MOS section swapped for its _mismatch twin and fixed seeds; its 30 samples are separate instances of one column; it stops and prints seeds_distinct = 1 when every sample gives one figure.
+     - row trim_seeds (trim bench, every corner); fault trim_mismatch_dropped; trim prints sigma_o_mv
+     - 30 distinct samples at every corner; offset sigma 5.31 (ss) to 7.99 mV (ff), 6.92 mV at tt against 8.68 mV from the offset bench (trim bench, schematic column, CI run); trim_mismatch_dropped caught (CI run)
    * - R2
      - The code is chosen at V, T points that no transistor run checks; a model from WL 50 % is ~50 % optimistic.
      - high
-     - The trim command compares model and transistor split at all nine V, T points.
-     - trim bench, row model_split (not built)
-     - not built (signoff/pending: model_split, trim_search)
+     - The model fits the ramp's slope and intercept to the bitline differential of a slice read at each of the nine V, T points and is held against the transistors' split at SAE at all nine, at the chosen code.
+     - row model_split (trim bench, every corner)
+     - worst 10.54 % (fs, limit 15 %); 9.15 to 10.54 % at the five corners (trim bench, model against the extracted slice, CI run); against the macro's worst read at each corner's own V and T (read bench split_mv) the model is 22 to 32 % high, because the slice read of row 4 keeps 25 to 28 % more split than the macro's worst words (pending: model_macro)
    * - R3 + O5
      - A symmetric cell or latch starts metastable; a write flips a cell already there; a read's Q never moves.
      - high
      - Cells, latches and Q start opposite to what the edge produces (benches/gen_ic.py); CLK starts low; reads go 0, 1, 0.
      - rows read_start, pattern_start, write_start; faults write_pu_strong, write_wdrv_quarter, read_q_preset
-     - read_start 4 of 4, pattern_start 1, write_start 16 of 16 at every corner (extracted slice, CI run); read_q_preset caught; write_pu_strong and write_wdrv_quarter not caught (pending)
+     - read_start 4 of 4, pattern_start 1, write_start 16 of 16 at every corner (extracted slice, CI run); read_q_preset caught; write_pu_strong and write_wdrv_quarter not caught, so planted only at a release (pending)
    * - R4 + O2
      - RSEL_B ungated opens the read path in a write; Q glitches while nobody reads.
      - high
@@ -45,9 +45,9 @@ results table names; "pending" marks an item on signoff/pending.
    * - R5
      - A swapped line of trim/codes.sp or reversed TRIM bits runs every bench at the wrong code.
      - medium
-     - Every bench prints trim_code and its WL-to-SAE delay; the trim command checks the table.
-     - read, pattern, write, hold, chain print trim_code; trim check (not built)
-     - every macro bench and the chain bench print trim_code; the trim command's check is not built (pending)
+     - Every bench prints trim_code and its WL-to-SAE delay; the chain bench and the trim bench each time a chain copy on the table's bits against the copy wired to the table's code; the trim bench fails where the table differs from its search.
+     - rows chain_code (chain bench) and trim_table (trim bench), every corner; faults trim_bits_reversed (chain_code) and codes_sf_fs_swapped (make trim CORNER=sf)
+     - chain_code 1 and trim_table 1 at every corner (CI run); both faults caught (CI run)
    * - O1
      - The input latches reopen before the row closes; the next address opens a second row during a write.
      - high
@@ -63,15 +63,15 @@ results table names; "pending" marks an item on signoff/pending.
    * - O4 + B3
      - The mux and isolation lag the bitlines, so the latch decides on less split than the bitlines show.
      - medium
-     - Mux and isolation sized with the read line's load; the model fits the ramp's intercept and the lag.
-     - row split_ratio (read bench, both splits at ISO); fault read_pass_minwidth
-     - unmet: 0.39 (fs) to 0.51 (sf) at each corner's code (read bench, extracted slice, run build/sweep); the fault has no passing item to turn (pending)
+     - Mux and isolation sized with the read line's load; the model fits the ramp's intercept t0, not WL 50 %, and the lag tau from the latch split at ISO in the same read.
+     - row split_ratio (read bench, both splits at ISO); fault read_pass_minwidth; the model's t0 and tau (trim bench)
+     - unmet: 0.42 (fs) to 0.51 (sf) at each corner's code (read bench, extracted slice, CI run); the fault has no passing item to turn, so it is planted only at a release (pending); the model's tau is 42 to 107 ps over the nine points of the five corners (trim bench, CI run)
    * - B2
      - The Cpk leaves out the split's own spread and counts failure one-sided.
      - high
      - sigma_m includes offset, noise and split spread; failure 2 Phi(-3 Cpk) a pair, 256 times a die.
-     - make mc (offset and column split, 30 seeds a corner); Cpk extractor and its pytest (not built)
-     - make mc, 30 seeds a corner: offset sigma 8.1 to 9.6 mV, column split sigma 10.7 to 12.0 mV at ISO (runs build/mc, schematic periphery, extracted slice in the column split); the Cpk extractor is not built (pending)
+     - Cpk extractor and the model's pytest (tests/test_model.py); row cpk (trim bench, every corner)
+     - pytest passes (known mean offset, both polarities, a factor of 2, a swapped sign, both orders of a worst, garbled input); Cpk 2.045 (sf) to 2.403 (ss) at each corner's code, sigma_m 10.9 to 13.2 mV at the worst point, 1.08 V and -40 C at every corner (trim bench, model, CI run)
    * - B4
      - The pattern bench may take hours; a naive trim search is 360 transistor points a corner.
      - medium
@@ -153,15 +153,15 @@ results table names; "pending" marks an item on signoff/pending.
    * - F12
      - The model took the split at SAE, but the latch freezes at ISO.
      - high
-     - s_SA = S (t_ISO - t0 - tau); the chain bench prints t_iso_ps per code.
-     - chain bench t_iso_ps; model_split (not built)
-     - the chain bench prints t_iso_ps for all eight codes at every corner; the model is not built (pending)
+     - s_SA = S (t_ISO - t0 - tau) in model/gavsa_model.py; the chain bench prints t_iso_ps per code.
+     - row model_split; the trim bench's latch split against the read's latch split at ISO
+     - model_split met at every corner (worst 10.54 %, CI run); at each read's own code the model's latch split equals the read's by the fit of tau
    * - F13
      - Narrow read pass gates leave the latch ~20 mV of a 120 mV bitline split.
      - high
-     - Chain and read path sized for the latch split at ISO; the code rule asks 6 sigma at the latch.
-     - split_ratio; make sweep; row cpk (not built)
-     - the code rule asks 6 sigma of the offset at the latch (52 mV); with the split spread sigma_m is ~14 mV, so Cpk 2 needs ~86 mV (model not built, pending)
+     - Chain and read path sized for the latch split at ISO; the code is now the trim search's, which holds Cpk 2.0 at the latch over the whole range.
+     - split_ratio; the trim search (row cpk)
+     - codes tt 6, ss 6, ff 5, sf 6, fs 5 (trim search, CI run); at the worst point (1.08 V, -40 C) the latch holds 73 to 85 mV at ISO against sigma_m of 10.9 to 13.2 mV, Cpk 2.045 to 2.403 (model, CI run)
    * - F14
      - Row close in 0.2 ns at ss and a 45-minute CI fail on arithmetic.
      - medium

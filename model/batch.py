@@ -102,15 +102,17 @@ def run_batch(head, netlist, folder, name, dv, read, vdd, t_stop, code=None):
 
 def column_split(head, netlist, folder, vdd, code, t_stop=T_STOP, samples=SAMPLES):
     """Latch split at ISO, bitline split at SAE and RWL-to-ISO delay of every sample reading
-    row 4 (a 0) at one code."""
+    row 4 (a 0) at one code, the last SAE, and how many samples misread."""
     _, figures = run_batch(head, netlist, folder, f"split{code}", [0.0] * samples, True, vdd,
                            t_stop, code)
-    bad = [k + 1 for k, f in enumerate(figures) if not f["start_ok"] or f["decision"] > -0.5 * vdd]
+    bad = [k + 1 for k, f in enumerate(figures) if not f["start_ok"]]
     if bad:
-        raise RuntimeError(f"column split: samples {bad} started off their rails or misread")
+        raise RuntimeError(f"column split: samples {bad} started off their rails")
+    # a sample whose offset beats its split reads 1 or stays undecided; its split still counts
+    misread = sum(f["decision"] > -0.5 * vdd for f in figures)
     last_sae = max(f["t_sae"] for f in figures)
     return ([-f["split_iso"] for f in figures], [-f["split_sae"] for f in figures],
-            [f["t_iso"] - f["t_rwl"] for f in figures], last_sae)
+            [f["t_iso"] - f["t_rwl"] for f in figures], last_sae, misread)
 
 
 def offsets(head, netlist, folder, vdd, t_stop, samples=SAMPLES):

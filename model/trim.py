@@ -26,7 +26,7 @@ NEED_SPLIT = 0.120     # bitline split at SAE, V
 NEED_CPK = 2.0
 SEED_SPLIT = 1101
 SEED_OFFSET = 2203
-READ_STOP = {1.08: 1.5e-9, 1.2: 1.2e-9, 1.32: 1.05e-9}   # past SAE at code 7 and the fit's 250 mV
+READ_STOP = {1.08: 1.4e-9, 1.2: 1.2e-9, 1.32: 1.05e-9}   # past SAE at code 7 and the fit's 250 mV
 CHAIN_MATCH = 0.05e-12  # the table's bits must time like the copy wired to the table's code
 
 
@@ -145,15 +145,15 @@ def main():
     # mismatch of the sense path at the corner's own V and T: the column's split, then the offset
     split_head = spice.header(head_text, vdd0, temp0, mismatch=True, seed=SEED_SPLIT)
     low_code, high_code = batch.SPLIT_CODES
-    split_low, _, delays_low, last_sae = batch.column_split(split_head, netlist, folder / "seeds",
-                                                            vdd0, low_code)
+    split_low, _, delays_low, last_sae, misread_low = batch.column_split(
+        split_head, netlist, folder / "seeds", vdd0, low_code)
     if len({round(x, 7) for x in split_low}) < 2:
         print("seeds_distinct = 1")
         print("trim: every sample gave one split: the mismatch sections are not in force")
         return 0
     # code 7's SAE comes 0.1 to 0.2 ns after code 3's, and its latch decides within 0.3 ns
-    split_high, _, delays_high, _ = batch.column_split(split_head, netlist, folder / "seeds", vdd0,
-                                                       high_code, last_sae + 0.6e-9)
+    split_high, _, delays_high, _, misread_high = batch.column_split(
+        split_head, netlist, folder / "seeds", vdd0, high_code, last_sae + 0.6e-9)
     # the offset samples run at code 4, a step or so behind code 3's last SAE; the probe is 80 ps on
     offset_head = spice.header(head_text, vdd0, temp0, mismatch=True, seed=SEED_OFFSET)
     offsets = batch.offsets(offset_head, netlist, folder / "seeds", vdd0, last_sae + 160e-12)
@@ -204,6 +204,7 @@ def main():
            "sigma_o_mv": 1e3 * sigma_o, "mean_o_mv": 1e3 * mean_o, "sigma_n_mv": 1e3 * sigma_n,
            "sigma_s_rel": gm.spread_along(split_low, split_high, 1.0),
            "split_codes": list(batch.SPLIT_CODES), "offset_code": batch.CODE_REF, "offsets_mv": [1e3 * x for x in offsets],
+           "split_misreads": [misread_low, misread_high],
            "split_low_seeds_mv": [1e3 * x for x in split_low],
            "split_high_seeds_mv": [1e3 * x for x in split_high],
            "delay_low_seeds_ps": [1e12 * x for x in delays_low],
@@ -237,6 +238,8 @@ def main():
     print(f"sigma_s_low_pct = {100 * gm.spread_along(split_low, split_high, 0.0):.2f}")
     print(f"sigma_s_high_pct = {100 * gm.spread_along(split_low, split_high, 1.0):.2f}")
     print(f"sigma_n_mv = {out['sigma_n_mv']:.3f}")
+    print(f"split_misreads_low = {misread_low}")
+    print(f"split_misreads_high = {misread_high}")
     print(f"cpk = {out['cpk']:.3f}")
     print(f"fail_ppm = {out['fail_ppm']:.4g}")
     print(f"split_error_pct = {out['split_error_pct']:.2f}")

@@ -6,7 +6,10 @@ cell, for the lookup and descriptor tables of a network switch. One access a clo
 reads or writes, the low phase precharges. A replica wordline starts a current-starved delay chain
 with binary-weighted starving devices; its last stage raises ISO, which cuts the latch sense
 amplifier off the read lines, and then SAE fires the latch and DONE closes the row. An output latch
-holds Q through writes and idle cycles. Headline: 3.5 ns read access at ss, 1.08 V.
+holds Q through writes and idle cycles. Headline: 3.5 ns read access at ss, 1.08 V. The trim
+code of each process corner comes from an error-budget model (model/) that holds the sense margin
+to a Cpk of 2.0 over the supply and temperature range, and a synthesisable BIST (rtl/) runs March
+C- and the checkerboard through the macro's pins.
 
 ## Block diagram
 
@@ -114,26 +117,129 @@ verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 signoff/pending, the list of every figure not yet met and every part of the specification not yet
 built, with its reason; CI prints it.
 
-## Trim codes
+## Error budget and trim
 
-The trim table (trim/codes.sp) comes from the code sweep (`make sweep`: the read bench at all
-eight codes at each corner's own V and T, macro with the extracted slice, run build/sweep of
-2026-12-25) by the rule of trim/gen_codes.py: the lowest code with a correct read, at least 120 mV
-on the bitlines at SAE and at least 6 sigma of the offset on the latch at ISO (sigma 8.69 mV,
-make mc at tt, so 52 mV). The production search over the supply and temperature range and the
-model's Cpk replace this rule later (signoff/pending).
+The margin of a read is the split that the latch holds when ISO cuts it off the read lines, less
+the amplifier's offset (taken before trim, since trim moves only timing). model/trim.py, the trim
+bench, finds it for every code at nine supply and temperature points of a process corner (1.08,
+1.2 and 1.32 V by -40, 27 and 105 C) from simulations that it runs itself through signoff's header
+and cells, then picks the lowest code that holds 120 mV on the bitlines at SAE and a Cpk of 2.0 at
+all nine. model/gavsa_model.py holds the equations:
 
-| corner | code | bitline split at SAE | latch split at ISO | WL to ISO | WL to SAE | access | energy |
-|---|---|---|---|---|---|---|---|
-| tt | 5 | 248 mV | 54.1 mV | 120 ps | 202 ps | 1.530 ns | 2.161 pJ |
-| ss | 6 | 235 mV | 60.4 mV | 229 ps | 363 ps | 2.531 ns | 1.725 pJ |
-| ff | 4 | 261 mV | 53.9 mV | 71 ps | 126 ps | 0.987 ns | 2.666 pJ |
-| sf | 6 | 201 mV | 52.7 mV | 164 ps | 270 ps | 1.981 ns | 1.728 pJ |
-| fs | 3 | 275 mV | 53.3 mV | 95 ps | 168 ps | 1.334 ns | 2.660 pJ |
+| quantity | equation | from |
+|---|---|---|
+| S, t0 | straight line through the read column's bitline differential from 50 to 250 mV | a slice read with the row held open (extracted slice, its real row and replica drivers, chain and ISO and SAE drivers), one a point |
+| t_ISO(c), t_SAE(c) | the chain's ISO and SAE times at code c | eight chain copies in the same deck, moved onto the slice's own path at the table's code |
+| tau | t_ISO - t0 - s_latch / S | the latch split at ISO in the same read |
+| s_BL(c) | S (t_SAE(c) - t0) | |
+| s_SA(c) | S (t_ISO(c) - t0 - tau) | |
+| sigma_o, mean o | the amplifier's trip, referred to the latch split at ISO | 30 mismatch samples of the column behind its amplifier, the corner's own V and T |
+| sigma_s(c) | the same 30 samples' latch split at codes 3 and 7, each sample moved along its own ramp to code c, relative to the mean | a second set of 30 samples, read of a 0 |
+| sigma_n | rms noise on the latch nodes while they track the read lines, integrated from 1 MHz to 100 GHz | .noise, an estimate (run without KLU) |
+| Cpk | (s_SA - abs(mean o)) / (3 sqrt(sigma_o^2 + sigma_n^2 + sigma_s^2)), least of the nine points | |
+| failure | 2 Phi(-3 Cpk) a cell, 256 times that a die | |
 
-At tt the code that meets the need is 5, inside the range 2 to 5 that the plan asks; at ss code 7
-gives 95 mV at the latch and 310 mV on the bitlines, 1.8 and 2.6 times the need. Code 0 at ff puts
-SAE 115 ps after the wordline (row sense_after_wl).
+The mismatch samples are separate instances of one column in one deck (benches/trim_column.sp),
+drawn from a header whose MOS sections are swapped for their _mismatch twins with a fixed seed;
+the bench fails when every sample gives one figure (row trim_seeds). The 15 idle cells of the
+column are lumped by the level behind their pass gates and the other slices' loads are lumped
+devices, so the samples' mean split sits above the slice's; only their spread enters the model.
+The offset search needs no bisection: 80 ps after SAE the latch differential is still a linear
+function of the split that it holds less the offset, so two runs and one or two secant steps put
+every sample on its trip. The model's split is then held against the transistors' at the chosen
+code at all nine points (row model_split); the read with the row held open is also the transistor
+read, because the row closes only after SAE. Where the search's code differs from the committed
+table, or the table's bits do not time like its code, the bench prints table_ok = 0 (row
+trim_table). `make trim CORNER=ss` runs the bench at one corner and prints the code, its margin and
+Cpk; it fails where no code holds both conditions or where the table differs. `make codes` runs it
+at every corner and writes trim/codes.sp (trim/gen_codes.py).
+
+The trim bench in the CI run of commit 5b2fd04 (model, with its slice reads on the extracted slice
+and its mismatch samples on the schematic column; every corner's table line equals the search's
+code, row trim_table). The worst point is 1.08 V and -40 C at every corner. The noise is an
+estimate from .noise of the latch nodes while they track the read lines. Failing dies are those
+of 256 cells with at least one misread, 256 x 2 Phi(-3 Cpk).
+
+| corner | code | least bitline split (model) | latch split at the worst point | offset mean, sigma | split spread there | noise (estimate) | Cpk | failing dies | model against transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 298 mV | 84.5 mV (1.08 V, -40 C) | 0.89 mV, 6.92 mV | 9.32 mV | 1.14 mV | 2.388 | 0.0002 ppm | 10.10 % |
+| ss | 6 | 290 mV | 79.7 mV (1.08 V, -40 C) | 0.60 mV, 5.31 mV | 9.51 mV | 1.31 mV | 2.403 | 0.000145 ppm | 10.06 % |
+| ff | 5 | 280 mV | 75.8 mV (1.08 V, -40 C) | 1.28 mV, 7.99 mV | 9.02 mV | 0.97 mV | 2.055 | 0.179 ppm | 9.47 % |
+| sf | 6 | 265 mV | 81.7 mV (1.08 V, -40 C) | 0.53 mV, 6.15 mV | 11.67 mV | 1.00 mV | 2.045 | 0.218 ppm | 9.15 % |
+| fs | 5 | 313 mV | 72.9 mV (1.08 V, -40 C) | 1.35 mV, 7.58 mV | 7.75 mV | 1.28 mV | 2.186 | 0.0141 ppm | 10.54 % |
+
+The offset samples give 5.3 to 8.0 mV of sigma at the five corners (6.9 mV at tt against 8.68 mV
+from the offset bench's own 30 seeds, which see the whole column and every bench driver). The
+model's bitline split sits 9 to 11 % under the transistors' at every corner, because the ramp
+still steepens past the fit window as the wordline finishes rising; the error is on the safe side
+for the split, and the latch split at the read's own code is exact by the fit of tau. The read
+bench's split_mv at each corner's own V and T checks the trim read against the macro: 275, 235,
+276, 201 and 304 mV (tt, ss, ff, sf, fs; macro, least over slices and reads of words 0 and 63)
+against 375, 314, 382, 276 and 410 mV from the trim read of row 4 in slice 0, and 342, 295, 346,
+265 and 371 mV from the model. The macro's worst read keeps 25 to 28 % less split than the slice
+read that the model is fitted to and held against, so the model is 22 to 32 % above the macro's
+worst read; both still clear 120 mV, but the Cpk above is that of the slice read's row and column
+and is optimistic for the macro's worst words by that much split. This stands on signoff/pending
+(model_macro); the next step is to read, in the trim bench, the row and column that the macro
+reads worst, through the row decoder's wordline edge.
+
+## BIST
+
+rtl/gavsa_bist.sv is a synthesisable SystemVerilog self-test that drives the macro's pins from the
+same 200 MHz clock: March C- over all 64 words with all-0 and all-1 word backgrounds (up w0; up r0
+w1; up r1 w0; down r0 w1; down r1 w0; up r0), then the pattern of `make typ` (the checkerboard
+D = {4{A[2] ^ A[0]}} to all 64 words, its inverse to row 2, all 64 read back), 772 accesses back to
+back. Every pin to the macro is launched from a falling-edge flop, so it is valid half a cycle
+before the rising edge that samples it and stays half a cycle after (the pins need 0.3 ns of setup
+and 0.5 ns of hold). A read's Q is compared at the rising edge one cycle after the edge that
+sampled the read, 5 ns after it, against at most 3.5 ns of access at ss.
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | 200 MHz clock, also the macro's CLK |
+| rst_n | in | 1 | reset, asserted at once, released through two flops |
+| start | in | 1 | a rising level starts a run; ignored while one runs |
+| ce, we, a, d | out | 1, 1, 6, 4 | the macro's CE, WE, A and D; d carries the expected word during reads |
+| q | in | 4 | the macro's Q |
+| pass | out | 1 | 1 when a run finished with no miscompare; held until reset or a new start |
+| done | out | 1 | 1 one edge after the last read's compare; held until reset or a new start |
+| fail | out | 1 | 1 once any miscompare has been seen |
+| fail_addr | out | 6 | word of the first failing read |
+| fail_bit | out | 2 | lowest failing bit of that read |
+
+The testbench (rtl/gavsa_bist_tb.sv, Icarus) wraps the BIST around a reference model of the macro
+(rtl/gavsa_model.sv: 64 x 4 words, pins sampled at the rising edge with their setup and hold
+checked, Q a parameterised access time after a read's edge and held otherwise, stuck bits and a
+flipped read on request). The bench builds the expected access stream itself and compares every
+access on the pins and every read's Q with its own copy of the memory, then checks pass, done,
+fail_addr and fail_bit. benches/bist.sh runs nine cases, each after a reset test that counts
+unknown output bits: good memory at 3.5 ns and 0.99 ns access (the first with two runs), stuck-at-0
+and stuck-at-1 bits at words 5, 42, 63 and 10, two stuck bits in word 27, a single flipped bit in
+the last read, and a reset in the middle of a run.
+
+In the CI run of commit 5b2fd04 the bench (benches/bist.sh, command bench bist) gave 0 mismatches
+and 0 unknown output bits over its nine cases, and the planted slip bist_march_slip (both down
+elements of March C- run upwards) gave 2570 mismatches. The BIST synthesises to 182 cells with
+yosys (45 flops, 10 of them on the falling edge).
+
+rtl/flow/run.sh takes it through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2, its SystemVerilog front end) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty as CORNERS, the Liberty fanout limit of 8 on the clock tree, tracks of 0.48 x 0.42 um on
+Metal1 to Metal5 and fill cells without decap. The constraints (rtl/flow/constraint.sdc) give the
+macro's pins their 0.3 ns setup and 0.5 ns hold as output delays, and Q 3.5 ns of input delay at
+most and 0.9 ns at least (the fast corner's access, 0.99 ns). After the flow, OpenSTA times the
+routed block with its extracted parasitics at each corner alone, with a 5 % derate on cell and net
+delays (early 0.95, late 1.05). Results from the same CI run (logic, stock flow):
+
+| figure | value |
+|---|---|
+| route violations | 0 |
+| least slack, slow corner | 0.245 ns (setup: Q to fail_addr); hold 0.355 ns |
+| least slack, fast corner | 0.122 ns (hold); setup 0.926 ns |
+| die | 136.1 x 136.1 um, 321 cells after the flow |
+| run time | about 2 CPU-minutes |
+
+![routed BIST](doc/bist_routed.png)
 
 ## Read energy by block
 
@@ -184,9 +290,9 @@ loads, so its mean split sits above the macro's (54 mV at tt); only its spread f
 runs at tt, ff and fs used a 2.7 ns second read, those at ss and sf the macro's 5 ns cycle (the
 shorter one left the output latch too little time at ss); the least of the two reads is taken.
 
-With the offset and the split spread together, sigma_m is about 14 mV at tt, so the latch split
-that Cpk 2 asks is about 86 mV, more than the 54 mV that the code rule gives; the model's Cpk row
-will show it (signoff/pending).
+These runs were made before the trim search existed, with the codes of the first trim table. The
+trim bench now draws its own samples at every corner (Error budget and trim, above), and its codes
+replaced that table.
 
 ## Crossings
 

@@ -208,8 +208,8 @@ slice was drawn are all from the schematic.
   whole column (16 cells, four precharges, every bench driver) a sample; 30 samples and a bisection
   would have taken more than 15 minutes a corner. Fix: the 15 idle cells' pass gates are lumped by
   the level behind them, the other columns' bitlines and the write lines rest at VDD, the static
-  pins are shared, and the access starts 0.1 ns after time zero (0.9 to 1.0 s a sample and run,
-  run build/t7/batch).
+  pins are shared, and the access starts 0.1 ns after time zero (0.9 to 1.0 s a sample and run, run
+  build/t7/batch).
 - **The secant search on the latch differential 25 ps after SAE did not find the trip.** At that
   moment the latch still follows its input split, so the differential changes sign where the split
   does, not where the decision does (tt, seed 3: the differential was +0.07 mV while the latch
@@ -221,8 +221,26 @@ slice was drawn are all from the schematic.
   as the trip; otherwise two runs on opposite sides within 5 mV of bitline split are needed.
 - **At ff one sample did not close in after three runs.** Its latch leaned hard (-208 mV at no
   split), the differential saturates there, and the secant through two saturated runs overshot to
-  +3.5 mV, 43 mV of split from its partner (run build/trim/all, ff, sample 27). Fix: the search
-  runs until every sample has closed in, at most five runs.
+  +3.5 mV, 43 mV of split from its partner (make codes, log build/t7/codes.log, ff, sample 27). Fix: the search runs
+  until every sample has closed in, at most five runs.
 - **The noise run stopped.** ngspice's .noise needs an AC value on its input source; the supply had
-  none. Fix: the supply carries `ac 1`; the figure used is the integrated output noise, which is
-  the rms voltage (checked on an RC of 1 kohm and 10 fF: 0.643 mV, the kT/C value).
+  none. Fix: the supply carries `ac 1`; the figure used is the integrated output noise, which is the
+  rms voltage (checked on an RC of 1 kohm and 10 fF: 0.643 mV, the kT/C value).
+- **The search's codes moved with the committed table.** The split samples first ran at the table's
+  code and their spread was scaled with the split as one fraction; at a higher code the fraction is
+  smaller, so the choice followed the table it was meant to check (make codes, logs
+  build/t7/codes.log, ff_only.log and codes2.log: ss 5 then 6, ff 6 then 5, sf 7 then 6). Fixing the
+  samples at code 4 instead made the fraction overstate the spread at high codes, where the read
+  path's lag no longer grows with the split: Cpk could not pass 1.79 at sf at any code (log
+  build/t7/codes3.log). Fix: the same 30 samples are read at codes 3 and 7, and each is moved along
+  its own ramp to the code in question.
+- **fs flipped between codes 4 and 5.** tau is fitted at the read's own code, and code 4's Cpk came
+  out 2.02 from a read at code 3 and 1.96 from a read at code 4 (make codes, log
+  build/t7/codes4.log, and run build/trim/all of build/t7/codes5.log). Fix: a code away from the
+  table is read again at that code, and where the two reads disagree the higher code, the one that
+  holds at its own read, is taken.
+- **At ss the split samples at code 7 had not decided by 1.4 ns.** Fix: their transient ends 0.6 ns
+  after code 3's last SAE.
+- **With the amplifier's pair at the least size, one sample's trip lay past the search's 250 mV
+  clamp** (planted fault sa_minpair_cpk at tt, sample 27). Fix: the clamp is 0.8 V of bitline split,
+  so a planted fault ends in a figure, not a crash.
