@@ -77,7 +77,7 @@ results table names; "pending" marks an item on signoff/pending.
      - medium
      - Time the benches, set minutes, keep faults off long benches.
      - README run-time table from the CI run
-     - the whole CI run took 35 min and 158 CPU-minutes on 8 cores; the pattern 17.6 to 21.5 minutes a corner (README, Bench run times)
+     - the whole CI run of 0fa3e39 took 27 min and 166.9 CPU-minutes on 8 cores (the run of 5b2fd04 took 217.2 and was cut back, doc/failures.md); the pattern 14.6 to 18.7 minutes a corner, the trim search 3.3 to 3.8 (README, Bench run times)
    * - Case 1
      - Inputs need a hold time after CLK rises, but no figure was given or checked.
      - medium
@@ -113,7 +113,7 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - The offset bench behind the real column with a copy of the ISO and SAE drivers; bisection in one run.
      - row offset (30 seeds, tt); fault offset_sa_minpair
-     - offset sigma 8.69 mV at tt (make mc, run build/mc/offset_tt); offset_sa_minpair caught (CI run)
+     - offset sigma 8.68 mV at tt, 30 seeds (offset bench, CI run of 0fa3e39); offset_sa_minpair caught there only because 5 of its 30 searches did not converge (the least-size pair's offsets pass the bench's 160 mV bracket of bitline split), which is no clean figure; the same patch fails the trim search's Cpk at sf cleanly (sa_minpair_cpk: Cpk 1.29, CI run)
    * - F6
      - Pins driven by ideal 50 ps sources.
      - medium
@@ -143,7 +143,7 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - trap, klu and reltol 1e-3 on the pattern bench; trap and klu on the others; faults on short benches; the sweep out of CI.
      - README run-time table from the CI run
-     - 158.4 CPU-minutes and 35 min wall for the whole CI run, under 200 CPU-minutes (README, Bench run times)
+     - 166.9 CPU-minutes and 27 min wall for the whole CI run of 0fa3e39, under 200 CPU-minutes; the three planted faults that catch nothing run only at a release (README, Bench run times)
    * - F11
      - Comments were design histories, some wrong.
      - low

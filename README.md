@@ -36,13 +36,16 @@ the nets between blocks.
 
 ## Results
 
-From the CI run of commit aa1c71d (`.ci/run` on a clean clone with an empty HOME, 2026-12-25;
+From the CI run of commit 0fa3e39 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25;
 `signoff run signoff/gavsa.toml -j 8`, verdict SIGNOFF OPEN: everything that failed is on
 signoff/pending). Every macro bench simulates the drawn slice's extraction (C only) inside the
-schematic periphery with estimated wires; the offset and chain benches are schematic; cpk and
-model_split wait for the Python model. "figure" is the worst over the row's corners with each
-corner's trim code, "where" the corner it occurs at. Rows access to flow_slack_fast are the
-specification's (locked), the rest the project's own (design review findings).
+schematic periphery with estimated wires; the offset and chain benches are schematic; cpk,
+model_split, trim_table and trim_seeds come from the trim bench's model, whose slice reads are
+on the extracted slice; the bist and flow rows are logic. "figure" is the worst over the row's
+corners with each corner's trim code, "where" the corner it occurs at. Rows access to
+flow_slack_fast are the specification's (locked), the rest the project's own (design review
+findings). The table is printed by `python3 doc/gen_datasheet.py RUN --results-only`, the same
+function that writes the datasheet's.
 
 | row | limit | figure (worst) | where | source | status |
 |---|---|---|---|---|---|
@@ -50,42 +53,55 @@ specification's (locked), the rest the project's own (design review findings).
 | pattern | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
 | typ | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
 | split | >= 100 mV | 200.52 | sf | transistors, extracted slice | met |
-| offset | <= 15 mV | 8.68409 | tt, sigma of 30 samples | transistors, schematic | met |
-| cpk | >= 2.0 | not measured | | model | pending |
-| model_split | <= 15 % | not measured | | model | pending |
+| offset | <= 15 mV | 8.6761 | tt, sigma of 30 samples | transistors, schematic | met |
+| cpk | >= 2 | 2.045 | sf | model | met |
+| model_split | <= 15 % | 10.54 | fs | model | met |
 | write | <= 0.8 ns | 0.1512 | ss vdd=1.08 | transistors, extracted slice | met |
-| energy | <= 2.0 pJ | 2.1606 | tt | transistors, extracted slice | unmet, pending |
+| energy | <= 2 pJ | 2.1761 | tt | transistors, extracted slice | unmet, pending |
 | access_stretch | <= 2.5 ns (stretch) | 2.5346 | ss temp=-40 | transistors, extracted slice | unmet, stretch |
 | trim_monotonic | >= 1 ps (stretch) | 1.5576 | ff | transistors, schematic | met |
-| bist_bench | <= 0 | not measured | | logic | pending |
-| bist_reset | <= 0 | not measured | | logic | pending |
-| flow_routed | <= 0 | not measured | | logic | pending |
-| flow_slack_slow | >= 0 ns | not measured | | logic | pending |
-| flow_slack_fast | >= 0 ns | not measured | | logic | pending |
+| bist_bench | <= 0 | 0 | tt | logic | met |
+| bist_reset | <= 0 | 0 | tt | logic | met |
+| flow_routed | <= 0 | 0 | tt | logic | met |
+| flow_slack_slow | >= 0 ns | 0.2453 | tt | logic | met |
+| flow_slack_fast | >= 0 ns | 0.1218 | tt | logic | met |
 | read_start | >= 4 of 4 | 4 | tt | transistors, extracted slice | met |
 | read_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
-| split_ratio | >= 0.8 | 0.3899 | fs | transistors, extracted slice | unmet, pending |
-| iso_first | >= 0 ps | 33.49 | ff | transistors, extracted slice | met |
-| row_close | <= 200 ps | 109.33 | tt | transistors, extracted slice | met |
+| split_ratio | >= 0.8 | 0.4184 | fs | transistors, extracted slice | unmet, pending |
+| iso_first | >= 0 ps | 33.19 | ff | transistors, extracted slice | met |
+| row_close | <= 200 ps | 109.51 | tt | transistors, extracted slice | met |
 | row_close_all | <= 400 ps | 173.11 | ss | transistors, extracted slice | met |
-| energy_budget | <= 1.4 pJ | 2.1606 | tt | transistors, extracted slice | unmet, pending |
+| energy_budget | <= 1.4 pJ | 2.1761 | tt | transistors, extracted slice | unmet, pending |
 | pattern_start | >= 1 | 1 | tt period_ns=5 | transistors, extracted slice | met |
 | write_start | >= 16 of 16 | 16 | tt vdd=1.08 | transistors, extracted slice | met |
 | write_readback | >= 1 | 1 | tt vdd=1.08 | transistors, extracted slice | met |
 | q_hold | <= 10 % of VDD | 0.414 | ff | transistors, extracted slice | met |
-| read_lines_shut | <= 10 % of VDD | 1.328 | fs | transistors, extracted slice | met |
+| read_lines_shut | <= 10 % of VDD | 1.311 | fs | transistors, extracted slice | met |
 | wl_unaddressed | <= 10 % of VDD | 0.417 | ff | transistors, extracted slice | met |
 | hold_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
 | sense_after_wl | >= 40 ps | 115.01 | ff code_sel=0 | transistors, extracted slice | met |
+| trim_table | >= 1 | 1 | tt | model | met |
+| trim_seeds | >= 2 | 30 | tt | model | met |
+| chain_code | >= 1 | 1 | tt | transistors, schematic | met |
 
 The drawn slice alone (signoff/slice.toml, same CI run, SIGNOFF PASS): DRC clean, LVS match,
 453 devices, 1532 um2; slice_reads 2 of 2 at every corner, lu_b 5.65 um (at most 20), wide_space
 0 violations, pitch 18.0 um; the planted fault slice_tie_far (substrate ties removed) is caught
 (LU.b 27.2 um).
 
-Planted faults of the macro (same CI run): read_q_preset, hold_rsel_ungated, chain_from_gclk and
-offset_sa_minpair are caught; write_pu_strong, write_wdrv_quarter and read_pass_minwidth are not,
-and are on signoff/pending with their reasons.
+Planted faults of the macro (same CI run): read_q_preset, hold_rsel_ungated, chain_from_gclk,
+offset_sa_minpair, trim_mismatch_dropped (row trim_seeds), trim_bits_reversed (row chain_code),
+codes_sf_fs_swapped and sa_minpair_cpk (both through `make trim CORNER=sf`, which stops on a table
+that differs from the search and on a Cpk below 2.0) and bist_march_slip are caught.
+write_pu_strong, write_wdrv_quarter and read_pass_minwidth are not; they stay in signoff/gavsa.toml
+but are planted only at a release (release = true), because their runs, 22 CPU-minutes in the CI
+run of 5b2fd04 that caught nothing, would take CI past 200 CPU-minutes. signoff/pending lists them
+with their reasons.
+
+The datasheet (doc/datasheet.md, with its plots) is built from this same run by `make datasheet
+RUN=build/ci_0fa3e39 VT_RUN=build/access_vt`, where build/ci_0fa3e39 is the run's
+build/signoff/gavsa folder copied from the clean clone; its access plot over V and T comes from
+the `make access_vt` run of 010b867 (the read bench, its cells and ss's code 6 are unchanged since).
 
 ## Commands
 
@@ -154,7 +170,7 @@ trim_table). `make trim CORNER=ss` runs the bench at one corner and prints the c
 Cpk; it fails where no code holds both conditions or where the table differs. `make codes` runs it
 at every corner and writes trim/codes.sp (trim/gen_codes.py).
 
-The trim bench in the CI run of commit 5b2fd04 (model, with its slice reads on the extracted slice
+The trim bench in the CI run of commit 0fa3e39 (model, with its slice reads on the extracted slice
 and its mismatch samples on the schematic column; every corner's table line equals the search's
 code, row trim_table). The worst point is 1.08 V and -40 C at every corner. The noise is an
 estimate from .noise of the latch nodes while they track the read lines. Failing dies are those
@@ -217,7 +233,7 @@ unknown output bits: good memory at 3.5 ns and 0.99 ns access (the first with tw
 and stuck-at-1 bits at words 5, 42, 63 and 10, two stuck bits in word 27, a single flipped bit in
 the last read, and a reset in the middle of a run.
 
-In the CI run of commit 5b2fd04 the bench (benches/bist.sh, command bench bist) gave 0 mismatches
+In the CI run of commit 0fa3e39 the bench (benches/bist.sh, command bench bist) gave 0 mismatches
 and 0 unknown output bits over its nine cases, and the planted slip bist_march_slip (both down
 elements of March C- run upwards) gave 2570 mismatches. The BIST synthesises to 182 cells with
 yosys (45 flops, 10 of them on the falling edge).
@@ -246,7 +262,7 @@ delays (early 0.95, late 1.05). Results from the same CI run (logic, stock flow)
 `make energy` runs a copy of the read bench (benches/gen_energy.py) with every block on its own
 zero-volt supply branch; the slices are extracted as one netlist with one supply each, so the four
 slices are one block. Worst read of three, tt, code 0, run build/me_en10 (macro with the extracted
-slice; the code-5 read of the table above costs 0.023 pJ more):
+slice; the read at tt's code, 6, cost 2.176 pJ in the CI run above):
 
 | block | energy |
 |---|---|
@@ -264,7 +280,7 @@ slice; the code-5 read of the table above costs 0.023 pJ more):
 
 The read misses the specification's 2 pJ (on signoff/pending with its three attempts in
 doc/failures.md). A write costs 1.38 to 1.41 pJ at the five corners at 1.08 V (write bench, worse of its two
-writes, macro with the extracted slice, CI run below).
+writes, macro with the extracted slice, CI run of 0fa3e39).
 
 ## Mismatch
 
@@ -352,37 +368,44 @@ it read 256 of 256 bits at every corner with its settings in the CI run below.
 
 ## Bench run times
 
-From the CI run of commit aa1c71d (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
-whole run took 34 min 59 s of wall time and 158.4 CPU-minutes (user 9472 s, system 33 s, all child
-processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes. The same
-`.ci/run` on d2a8fe9, which changed only documents and a reason on signoff/pending, gave the same
-figures in 36 min 56 s and 187.7 CPU-minutes. The table gives
-minutes from each run's deck being written to its post script's end (one ngspice thread a run, up
-to eight at a time, so a run may also have waited for a core); faults are the sum over their runs.
+From the CI run of commit 0fa3e39 (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
+whole run took 27 min 21 s of wall time and 166.9 CPU-minutes (user 9951 s, system 65 s, all child
+processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes. The run before
+it, of 5b2fd04, took 217.2 CPU-minutes with the same benches and three more planted faults, and led
+to the changes in doc/failures.md (CI took 217 CPU-minutes); earlier runs of the same work have
+differed by up to 19 % in CPU time on this machine. The tables give minutes from each run's first
+file to its last (one ngspice thread a run, up to eight at a time, so a run may also have waited
+for a core); a fault's minutes span its runs, which run side by side.
 
 | bench | tt | ss | ff | sf | fs | other runs |
 |---|---|---|---|---|---|---|
-| read | 2.5 | 2.0 | 1.9 | 2.0 | 2.1 | ss -40 C 2.4, ss 105 C 2.3, ff code 0 1.4 |
-| pattern | 19.7 | 17.6 | 21.5 | 19.3 | 19.5 | |
-| write | 1.4 | 1.3 | 1.4 | 1.4 | 1.3 | |
-| hold | 2.1 | 1.8 | 2.4 | 1.9 | 2.1 | |
-| chain | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | |
-| offset | 15.3 | | | | | 30 samples at tt, 0.8 at most each |
+| read | 1.3 | 1.3 | 1.4 | 1.3 | 1.4 | ff code_sel 0 1.4, ss -40 C 1.2, ss 105 C 1.2 |
+| pattern | 16.4 | 14.6 | 18.7 | 15.9 | 16.6 |  |
+| write | 1.2 | 1.2 | 1.2 | 1.2 | 1.1 |  |
+| hold | 1.9 | 1.8 | 2.1 | 1.9 | 2.0 |  |
+| chain | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |  |
+| offset |  |  |  |  |  | 30 samples at tt, 7.4 in all, 0.3 at most each |
+| trim | 3.3 | 3.5 | 3.8 | 3.3 | 3.3 |  |
+| bist | 0.0 |  |  |  |  |  |
+| flow | 1.7 |  |  |  |  |  |
 
-| planted fault | runs | minutes |
-|---|---|---|
-| offset_sa_minpair | 30 | 25.3 |
-| read_pass_minwidth | 5 | 12.3 |
-| write_wdrv_quarter | 5 | 11.2 |
-| write_pu_strong | 5 | 11.1 |
-| hold_rsel_ungated | 2 | 8.2 |
-| read_q_preset | 2 | 5.1 |
-| chain_from_gclk | 1 | 1.5 |
+| planted fault | minutes |
+|---|---|
+| bist_march_slip | 0.0 |
+| chain_from_gclk | 1.5 |
+| codes_sf_fs_swapped | 4.3 |
+| hold_rsel_ungated | 4.0 |
+| offset_sa_minpair | 7.0 |
+| read_q_preset | 2.5 |
+| sa_minpair_cpk | 4.7 |
+| trim_bits_reversed | 0.5 |
+| trim_mismatch_dropped | 2.2 |
 
 The drawn slice's own sign-off (make layout: Magic, DRC, LVS, extraction, its rows and its fault)
 took under 2 minutes. The longer sweeps are outside CI: make sweep took 75.7 CPU-minutes (56 read
-runs), make mc 98.7 CPU-minutes for the offset and the column split at every corner (the column
-split at ss and sf was run again after the fix in doc/failures.md).
+runs), make mc 98.7 CPU-minutes for the offset and the column split at every corner, make codes
+about 21 CPU-minutes (the trim search at five corners, 5 min 4 s on 5 cores), make access_vt 31
+CPU-minutes (18 read runs).
 
 ## Tree
 

@@ -244,3 +244,11 @@ slice was drawn are all from the schematic.
 - **With the amplifier's pair at the least size, one sample's trip lay past the search's 250 mV
   clamp** (planted fault sa_minpair_cpk at tt, sample 27). Fix: the clamp is 0.8 V of bitline split,
   so a planted fault ends in a figure, not a crash.
+- **CI took 217 CPU-minutes, past its 200.** The CI run of 5b2fd04 (33 min 33 s on 8 cores) added
+  the trim search at five corners (about 18 minutes of runs), its planted faults (two command faults
+  each with its own clean run, about 10 minutes) and the flow (2 minutes) to the 158 to 188
+  CPU-minutes of the runs before; the three planted faults that catch nothing took 22 minutes of
+  runs. Fix: those three are planted only at a release (release = true) and stay listed on
+  signoff/pending; both trim command faults run `make trim CORNER=sf`, so they share one clean run;
+  the offset bench starts its access 0.1 ns sooner and stops at 1.3 ns instead of 1.6 ns (offsets
+  within 0.03 mV on two seeds, run build/t7/off3 against build/t7/off2).
