@@ -1,4 +1,4 @@
-GAVSA trim read: one slice read of row 4 with the wordline held open, and the chain at every code
+GAVSA trim read: one slice read of row 15, column 3 with the wordline held open, and the chain at every code
 .include $ROOT/benches/chain_copy.sp
 .include $ROOT/trim/codes.sp
 .param code_read = {trim_code}
@@ -15,7 +15,7 @@ VDD vdd 0 {vdd}
 
 * one access from t_first; the row enable stays on, so the row is open to the end
 VCLK clk_in 0 PWL(0 0 {t_first} 0 {t_first + t_edge} {vdd})
-VRS0 rsel0_in 0 PWL(0 {vdd} {t_first + 0.1n} {vdd} {t_first + 0.1n + t_edge} 0)
+VRS3 rsel3_in 0 PWL(0 {vdd} {t_first + 0.1n} {vdd} {t_first + 0.1n + t_edge} 0)
 VROW row_in 0 PWL(0 {vdd} {t_first + 0.15n} {vdd} {t_first + 0.15n + t_edge} 0)
 VPRE pre_in 0 PWL(0 0 {t_first} 0 {t_first + t_edge} {vdd})
 VHIGH high_in 0 {vdd}
@@ -26,7 +26,7 @@ VT2 trim2_in 0 {vdd * read_b2}
 XDCLK clk_in clk vdd 0 bench_driver
 XDRDEN clk_in rden vdd 0 bench_driver
 XDPRE pre_in pre_b vdd 0 bench_driver
-XDRS0 rsel0_in rsel_b0 vdd 0 bench_driver
+XDRS3 rsel3_in rsel_b3 vdd 0 bench_driver
 XDRSX high_in rsel_off vdd 0 bench_driver
 XDWS low_in wsel vdd 0 bench_driver
 XDWD low_in wden vdd 0 bench_driver
@@ -39,9 +39,9 @@ XDT0 trim0_in trim0 vdd 0 bench_driver
 XDT1 trim1_in trim1 vdd 0 bench_driver
 XDT2 trim2_in trim2 vdd 0 bench_driver
 
-* slice, row 4 addressed, column 0 read
-XS wl_idle wl_idle wl_idle wl_idle wl4 wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
-+ wl_idle wl_idle wl_idle wl_idle pre_b rsel_b0 rsel_off rsel_off rsel_off wsel wsel wsel wsel
+* slice, row 15 addressed, column 3 read: word 63, the read bench's worst
+XS wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
++ wl_idle wl_idle wl_idle wl15 pre_b rsel_off rsel_off rsel_off rsel_b3 wsel wsel wsel wsel
 + wden data iso sae q vdd 0 gavsa_slice
 CQ q 0 10f
 
@@ -53,11 +53,11 @@ XC3 vss vdd wl vdd vss gavsa_bitcell
 .ends trim_cells
 
 * addressed row: its driver with DONE held low, the other slices' 12 cells and the wire
-XWL pa_b pb_b 0 wl4 vdd 0 gavsa_wldrv
-XRL0 wl4 vdd 0 trim_cells
-XRL1 wl4 vdd 0 trim_cells
-XRL2 wl4 vdd 0 trim_cells
-CWL wl4 0 18.4f
+XWL pa_b pb_b 0 wl15 vdd 0 gavsa_wldrv
+XRL0 wl15 vdd 0 trim_cells
+XRL1 wl15 vdd 0 trim_cells
+XRL2 wl15 vdd 0 trim_cells
+CWL wl15 0 18.4f
 
 * replica row into the chain at the read's code
 XWR pa_b_replica 0 0 rwl vdd 0 gavsa_wldrv
@@ -100,7 +100,7 @@ X6 open clk_in 0   vdd vdd in6 iso6 sae6 vdd 0 chain_copy
 X7 open clk_in vdd vdd vdd in7 iso7 sae7 vdd 0 chain_copy
 XTC open clk_in tc0 tc1 tc2 intc isotc saetc vdd 0 chain_copy
 
-* checkerboard, load cells at 0, output latch opposite to the read
+* checkerboard with word 63's cell at 1, load cells at 0, output latch opposite to the read
 .ic v(xs.xc0_0_q)=0 v(xs.xc0_1_q)={vdd} v(xs.xc0_2_q)=0 v(xs.xc0_3_q)={vdd} v(xs.xc1_0_q)={vdd}
 + v(xs.xc1_1_q)=0 v(xs.xc1_2_q)={vdd} v(xs.xc1_3_q)=0 v(xs.xc2_0_q)=0 v(xs.xc2_1_q)={vdd}
 + v(xs.xc2_2_q)=0 v(xs.xc2_3_q)={vdd} v(xs.xc3_0_q)={vdd} v(xs.xc3_1_q)=0 v(xs.xc3_2_q)={vdd}
@@ -113,24 +113,24 @@ XTC open clk_in tc0 tc1 tc2 intc isotc saetc vdd 0 chain_copy
 + v(xs.xc11_1_q)=0 v(xs.xc11_2_q)={vdd} v(xs.xc11_3_q)=0 v(xs.xc12_0_q)=0 v(xs.xc12_1_q)={vdd}
 + v(xs.xc12_2_q)=0 v(xs.xc12_3_q)={vdd} v(xs.xc13_0_q)={vdd} v(xs.xc13_1_q)=0 v(xs.xc13_2_q)={vdd}
 + v(xs.xc13_3_q)=0 v(xs.xc14_0_q)=0 v(xs.xc14_1_q)={vdd} v(xs.xc14_2_q)=0 v(xs.xc14_3_q)={vdd}
-+ v(xs.xc15_0_q)={vdd} v(xs.xc15_1_q)=0 v(xs.xc15_2_q)={vdd} v(xs.xc15_3_q)=0 v(xrr0.xc0.q)=0
++ v(xs.xc15_0_q)={vdd} v(xs.xc15_1_q)=0 v(xs.xc15_2_q)={vdd} v(xs.xc15_3_q)={vdd} v(xrr0.xc0.q)=0
 + v(xrr0.xc1.q)=0 v(xrr0.xc2.q)=0 v(xrr0.xc3.q)=0 v(xrr1.xc0.q)=0 v(xrr1.xc1.q)=0 v(xrr1.xc2.q)=0
 + v(xrr1.xc3.q)=0 v(xrr2.xc0.q)=0 v(xrr2.xc1.q)=0 v(xrr2.xc2.q)=0 v(xrr2.xc3.q)=0 v(xrr3.xc0.q)=0
 + v(xrr3.xc1.q)=0 v(xrr3.xc2.q)=0 v(xrr3.xc3.q)=0 v(xrl0.xc0.q)=0 v(xrl0.xc1.q)=0 v(xrl0.xc2.q)=0
 + v(xrl0.xc3.q)=0 v(xrl1.xc0.q)=0 v(xrl1.xc1.q)=0 v(xrl1.xc2.q)=0 v(xrl1.xc3.q)=0 v(xrl2.xc0.q)=0
-+ v(xrl2.xc1.q)=0 v(xrl2.xc2.q)=0 v(xrl2.xc3.q)=0 v(xs.xdo_x)={vdd} v(xdo1.x)={vdd} v(xdo2.x)={vdd}
++ v(xrl2.xc1.q)=0 v(xrl2.xc2.q)=0 v(xrl2.xc3.q)=0 v(xs.xdo_x)=0 v(xdo1.x)={vdd} v(xdo2.x)={vdd}
 + v(xdo3.x)={vdd}
 
 .control
 set num_threads=1
-save v(wl4) v(rwl) v(iso) v(sae) v(xs.sat) v(xs.sac) v(xs.bl0) v(xs.blb0)
+save v(wl15) v(rwl) v(iso) v(sae) v(xs.sat) v(xs.sac) v(xs.bl3) v(xs.blb3)
 + v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(intc)
 + v(iso0) v(iso1) v(iso2) v(iso3) v(iso4) v(iso5) v(iso6) v(iso7) v(isotc)
 + v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(saetc)
 tran 10p $&t_stop_c
 set wr_singlescale
 set wr_vecnames
-wrdata trim_read.txt v(wl4) v(rwl) v(iso) v(sae) v(xs.sat) v(xs.sac) v(xs.bl0) v(xs.blb0)
+wrdata trim_read.txt v(wl15) v(rwl) v(iso) v(sae) v(xs.sat) v(xs.sac) v(xs.bl3) v(xs.blb3)
 + v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(intc)
 + v(iso0) v(iso1) v(iso2) v(iso3) v(iso4) v(iso5) v(iso6) v(iso7) v(isotc)
 + v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(saetc)

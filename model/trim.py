@@ -66,10 +66,10 @@ def read_point(head, netlist, folder, vdd, temp, code=None):
 
     t = w["time"]
     half = vdd / 2
-    for node in ("xs.bl0", "xs.blb0", "xs.sat", "xs.sac"):
+    for node in ("xs.bl3", "xs.blb3", "xs.sat", "xs.sac"):
         if abs(w[f"v({node})"][0] - vdd) > 0.1 * vdd:
             raise RuntimeError(f"{name}: {node} starts {w[f'v({node})'][0]:.3f} V, off its rail")
-    bitline = w["v(xs.bl0)"] - w["v(xs.blb0)"]
+    bitline = w["v(xs.bl3)"] - w["v(xs.blb3)"]
     latch = w["v(xs.sat)"] - w["v(xs.sac)"]
     slope, t0 = gm.fit_ramp(t, bitline)
     t_rwl = gm.crossing(t, w["v(rwl)"], half)
@@ -77,8 +77,8 @@ def read_point(head, netlist, folder, vdd, temp, code=None):
     t_sae = gm.crossing(t, w["v(sae)"], half)
     split_iso = abs(float(np.interp(t_iso, t, latch)))
     split_sae = abs(float(np.interp(t_sae, t, bitline)))
-    if float(np.interp(t_iso, t, latch)) >= 0 or float(np.interp(t_sae, t, bitline)) >= 0:
-        raise RuntimeError(f"{name}: a read of 0 split the wrong way")
+    if float(np.interp(t_iso, t, latch)) <= 0 or float(np.interp(t_sae, t, bitline)) <= 0:
+        raise RuntimeError(f"{name}: a read of 1 split the wrong way")
 
     copies = [edges(w, vdd, k, f"in{k}") for k in CODES]
     table_copy = edges(w, vdd, "tc", "intc")
