@@ -29,7 +29,7 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - The model fits the ramp's slope and intercept to the bitline differential of a slice read at each of the nine V, T points and is held against the transistors' split at SAE at all nine, at the chosen code.
      - row model_split (trim bench, every corner)
-     - worst 10.54 % (fs, limit 15 %); 9.15 to 10.54 % at the five corners (trim bench, model against the extracted slice, CI run); against the macro's worst read at each corner's own V and T (read bench split_mv) the model is 22 to 32 % high, because the slice read of row 4 keeps 25 to 28 % more split than the macro's worst words (pending: model_macro)
+     - worst 10.34 % (sf, limit 15 %); 6.28 to 10.34 % at the five corners (trim bench, model against the extracted slice, CI run of 8fb295b); the trim read takes word 63, the macro's worst read, and keeps within 3 % of the read bench's split_mv at each corner's own V and T, the model 1 to 7 % under it (same run)
    * - R3 + O5
      - A symmetric cell or latch starts metastable; a write flips a cell already there; a read's Q never moves.
      - high
@@ -65,19 +65,19 @@ results table names; "pending" marks an item on signoff/pending.
      - medium
      - Mux and isolation sized with the read line's load; the model fits the ramp's intercept t0, not WL 50 %, and the lag tau from the latch split at ISO in the same read.
      - row split_ratio (read bench, both splits at ISO); fault read_pass_minwidth; the model's t0 and tau (trim bench)
-     - unmet: 0.42 (fs) to 0.51 (sf) at each corner's code (read bench, extracted slice, CI run); the fault has no passing item to turn, so it is planted only at a release (pending); the model's tau is 42 to 107 ps over the nine points of the five corners (trim bench, CI run)
+     - unmet: 0.44 (fs) to 0.55 at each corner's code (read bench, extracted slice, CI run of 8fb295b); the fault has no passing item to turn, so it is planted only at a release (pending); the model's tau is 45 to 103 ps over the nine points of the five corners (trim bench, CI run of 8fb295b)
    * - B2
      - The Cpk leaves out the split's own spread and counts failure one-sided.
      - high
      - sigma_m includes offset, noise and split spread; failure 2 Phi(-3 Cpk) a pair, 256 times a die.
      - Cpk extractor and the model's pytest (tests/test_model.py); row cpk (trim bench, every corner)
-     - pytest passes (known mean offset, both polarities, a factor of 2, a swapped sign, both orders of a worst, garbled input); Cpk 2.045 (sf) to 2.403 (ss) at each corner's code, sigma_m 10.9 to 13.2 mV at the worst point, 1.08 V and -40 C at every corner (trim bench, model, CI run)
+     - pytest passes (known mean offset, both polarities, a factor of 2, a swapped sign, both orders of a worst, garbled input); Cpk 2.087 (tt) to 2.661 (sf) at each corner's code, sigma_m 8.9 to 11.3 mV at the worst point, 1.08 V and -40 C at every corner (trim bench, model, CI run of 8fb295b)
    * - B4
      - The pattern bench may take hours; a naive trim search is 360 transistor points a corner.
      - medium
      - Time the benches, set minutes, keep faults off long benches.
      - README run-time table from the CI run
-     - the whole CI run of 0fa3e39 took 27 min and 166.9 CPU-minutes on 8 cores (the run of 5b2fd04 took 217.2 and was cut back, doc/failures.md); the pattern 14.6 to 18.7 minutes a corner, the trim search 3.3 to 3.8 (README, Bench run times)
+     - the whole CI run of 8fb295b took 27 min and 167.3 CPU-minutes on 8 cores (the run of 5b2fd04 took 217.2 and was cut back, doc/failures.md); the pattern 15.0 to 18.8 minutes a corner, the trim search 3.3 to 3.9 (README, Bench run times)
    * - Case 1
      - Inputs need a hold time after CLK rises, but no figure was given or checked.
      - medium
@@ -95,7 +95,7 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - A starved chain with parallel starving devices; the fixed part of WL to ISO shortened.
      - make sweep and trim/gen_codes.py; row trim_monotonic
-     - codes tt 5, ss 6, ff 4, sf 6, fs 3 (make sweep, run build/sweep); code 7 at ss gives 1.8 times the latch need; chain least step 1.56 ps at ff (row trim_monotonic, CI run)
+     - codes tt 5, ss 6, ff 4, sf 6, fs 3 from the first rule (make sweep, run build/sweep), now tt 6, ss 6, ff 6, sf 7, fs 6 from the trim search (CI run of 8fb295b); chain least step 1.56 ps at ff (row trim_monotonic, CI run)
    * - F3
      - Isolation and tail shared one SAE edge; the latch regenerated while tied to the read lines.
      - high
@@ -107,13 +107,13 @@ results table names; "pending" marks an item on signoff/pending.
      - medium
      - Read pass gates and isolation 2.0 um.
      - row split_ratio; rows energy and energy_budget
-     - split_ratio unmet (see O4 + B3); read energy 2.161 pJ at tt, unmet (pending)
+     - split_ratio unmet (see O4 + B3); read energy 2.176 pJ at tt with code 6, unmet (CI run of 8fb295b, pending)
    * - F5
      - The offset was measured through ideal switches with a 30 ps ideal SAE.
      - high
      - The offset bench behind the real column with a copy of the ISO and SAE drivers; bisection in one run.
      - row offset (30 seeds, tt); fault offset_sa_minpair
-     - offset sigma 8.68 mV at tt, 30 seeds (offset bench, CI run of 0fa3e39); offset_sa_minpair caught there only because 5 of its 30 searches did not converge (the least-size pair's offsets pass the bench's 160 mV bracket of bitline split), which is no clean figure; the same patch fails the trim search's Cpk at sf cleanly (sa_minpair_cpk: Cpk 1.29, CI run)
+     - offset sigma 8.68 mV at tt, 30 seeds (offset bench, CI run of 8fb295b); offset_sa_minpair caught there only because 5 of its 30 searches did not converge (the least-size pair's offsets pass the bench's 160 mV bracket of bitline split), which is no clean figure; the same patch fails the trim search's Cpk at sf cleanly (sa_minpair_cpk: Cpk 0.98, CI run of 8fb295b)
    * - F6
      - Pins driven by ideal 50 ps sources.
      - medium
@@ -125,7 +125,7 @@ results table names; "pending" marks an item on signoff/pending.
      - medium
      - The read bench changes the row on every read; e_read_pj is the worst read.
      - rows energy, energy_budget; make energy
-     - 2.161 pJ at tt with code 5 (read bench, extracted slice, run build/sweep), over the 2 pJ limit and the 1.4 pJ budget (pending)
+     - 2.176 pJ at tt with code 6 (read bench, extracted slice, CI run of 8fb295b), over the 2 pJ limit and the 1.4 pJ budget (pending)
    * - F8
      - No wire on WLEN, AL, DL, SAIN, or RWL to the control block and chain.
      - medium
@@ -143,7 +143,7 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - trap, klu and reltol 1e-3 on the pattern bench; trap and klu on the others; faults on short benches; the sweep out of CI.
      - README run-time table from the CI run
-     - 166.9 CPU-minutes and 27 min wall for the whole CI run of 0fa3e39, under 200 CPU-minutes; the three planted faults that catch nothing run only at a release (README, Bench run times)
+     - 167.3 CPU-minutes and 27 min wall for the whole CI run of 8fb295b, under 200 CPU-minutes; the three planted faults that catch nothing run only at a release (README, Bench run times)
    * - F11
      - Comments were design histories, some wrong.
      - low
@@ -155,13 +155,13 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - s_SA = S (t_ISO - t0 - tau) in model/gavsa_model.py; the chain bench prints t_iso_ps per code.
      - row model_split; the trim bench's latch split against the read's latch split at ISO
-     - model_split met at every corner (worst 10.54 %, CI run); at each read's own code the model's latch split equals the read's by the fit of tau
+     - model_split met at every corner (worst 10.34 %, CI run of 8fb295b); at each read's own code the model's latch split equals the read's by the fit of tau
    * - F13
      - Narrow read pass gates leave the latch ~20 mV of a 120 mV bitline split.
      - high
      - Chain and read path sized for the latch split at ISO; the code is now the trim search's, which holds Cpk 2.0 at the latch over the whole range.
      - split_ratio; the trim search (row cpk)
-     - codes tt 6, ss 6, ff 5, sf 6, fs 5 (trim search, CI run); at the worst point (1.08 V, -40 C) the latch holds 73 to 85 mV at ISO against sigma_m of 10.9 to 13.2 mV, Cpk 2.045 to 2.403 (model, CI run)
+     - codes tt 6, ss 6, ff 6, sf 7, fs 6 (trim search, CI run of 8fb295b); at the worst point (1.08 V, -40 C) the latch holds 59 to 90 mV at ISO against sigma_m of 8.9 to 11.3 mV, Cpk 2.087 to 2.661 (model, same run)
    * - F14
      - Row close in 0.2 ns at ss and a 45-minute CI fail on arithmetic.
      - medium

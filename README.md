@@ -36,7 +36,7 @@ the nets between blocks.
 
 ## Results
 
-From the CI run of commit 0fa3e39 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25;
+From the CI run of commit 8fb295b (`.ci/run` on a clean clone with an empty HOME, 2026-12-25;
 `signoff run signoff/gavsa.toml -j 8`, verdict SIGNOFF OPEN: everything that failed is on
 signoff/pending). Every macro bench simulates the drawn slice's extraction (C only) inside the
 schematic periphery with estimated wires; the offset and chain benches are schematic; cpk,
@@ -52,10 +52,10 @@ function that writes the datasheet's.
 | access | <= 3.5 ns | 2.5346 | ss temp=-40 | transistors, extracted slice | met |
 | pattern | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
 | typ | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
-| split | >= 100 mV | 200.52 | sf | transistors, extracted slice | met |
+| split | >= 100 mV | 235.32 | ss | transistors, extracted slice | met |
 | offset | <= 15 mV | 8.6761 | tt, sigma of 30 samples | transistors, schematic | met |
-| cpk | >= 2 | 2.045 | sf | model | met |
-| model_split | <= 15 % | 10.54 | fs | model | met |
+| cpk | >= 2 | 2.087 | tt | model | met |
+| model_split | <= 15 % | 10.34 | sf | model | met |
 | write | <= 0.8 ns | 0.1512 | ss vdd=1.08 | transistors, extracted slice | met |
 | energy | <= 2 pJ | 2.1761 | tt | transistors, extracted slice | unmet, pending |
 | access_stretch | <= 2.5 ns (stretch) | 2.5346 | ss temp=-40 | transistors, extracted slice | unmet, stretch |
@@ -67,8 +67,8 @@ function that writes the datasheet's.
 | flow_slack_fast | >= 0 ns | 0.1218 | tt | logic | met |
 | read_start | >= 4 of 4 | 4 | tt | transistors, extracted slice | met |
 | read_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
-| split_ratio | >= 0.8 | 0.4184 | fs | transistors, extracted slice | unmet, pending |
-| iso_first | >= 0 ps | 33.19 | ff | transistors, extracted slice | met |
+| split_ratio | >= 0.8 | 0.4438 | fs | transistors, extracted slice | unmet, pending |
+| iso_first | >= 0 ps | 32.5 | ff | transistors, extracted slice | met |
 | row_close | <= 200 ps | 109.51 | tt | transistors, extracted slice | met |
 | row_close_all | <= 400 ps | 173.11 | ss | transistors, extracted slice | met |
 | energy_budget | <= 1.4 pJ | 2.1761 | tt | transistors, extracted slice | unmet, pending |
@@ -76,7 +76,7 @@ function that writes the datasheet's.
 | write_start | >= 16 of 16 | 16 | tt vdd=1.08 | transistors, extracted slice | met |
 | write_readback | >= 1 | 1 | tt vdd=1.08 | transistors, extracted slice | met |
 | q_hold | <= 10 % of VDD | 0.414 | ff | transistors, extracted slice | met |
-| read_lines_shut | <= 10 % of VDD | 1.311 | fs | transistors, extracted slice | met |
+| read_lines_shut | <= 10 % of VDD | 1.3 | fs | transistors, extracted slice | met |
 | wl_unaddressed | <= 10 % of VDD | 0.417 | ff | transistors, extracted slice | met |
 | hold_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
 | sense_after_wl | >= 40 ps | 115.01 | ff code_sel=0 | transistors, extracted slice | met |
@@ -99,7 +99,7 @@ run of 5b2fd04 that caught nothing, would take CI past 200 CPU-minutes. signoff/
 with their reasons.
 
 The datasheet (doc/datasheet.md, with its plots) is built from this same run by `make datasheet
-RUN=build/ci_0fa3e39 VT_RUN=build/access_vt`, where build/ci_0fa3e39 is the run's
+RUN=build/ci_8fb295b VT_RUN=build/access_vt`, where build/ci_8fb295b is the run's
 build/signoff/gavsa folder copied from the clean clone; its access plot over V and T comes from
 the `make access_vt` run of 010b867 (the read bench, its cells and ss's code 6 are unchanged since).
 
@@ -144,13 +144,13 @@ all nine. model/gavsa_model.py holds the equations:
 
 | quantity | equation | from |
 |---|---|---|
-| S, t0 | straight line through the read column's bitline differential from 50 to 250 mV | a slice read with the row held open (extracted slice, its real row and replica drivers, chain and ISO and SAE drivers), one a point |
+| S, t0 | straight line through the read column's bitline differential from 50 to 250 mV | a slice read of word 63 (row 15, column 3, a 1, the read bench's worst read) with the row held open (extracted slice, its real row and replica drivers, chain and ISO and SAE drivers), one a point |
 | t_ISO(c), t_SAE(c) | the chain's ISO and SAE times at code c | eight chain copies in the same deck, moved onto the slice's own path at the table's code |
 | tau | t_ISO - t0 - s_latch / S | the latch split at ISO in the same read |
 | s_BL(c) | S (t_SAE(c) - t0) | |
 | s_SA(c) | S (t_ISO(c) - t0 - tau) | |
 | sigma_o, mean o | the amplifier's trip, referred to the latch split at ISO | 30 mismatch samples of the column behind its amplifier, the corner's own V and T |
-| sigma_s(c) | the same 30 samples' latch split at codes 3 and 7, each sample moved along its own ramp to code c, relative to the mean | a second set of 30 samples, read of a 0 |
+| sigma_s(c) | the same 30 samples' latch split at codes 3 and 7, each sample moved along its own ramp to code c, relative to the mean | a second set of 30 samples, each reading a 0 from row 4 of its column |
 | sigma_n | rms noise on the latch nodes while they track the read lines, integrated from 1 MHz to 100 GHz | .noise, an estimate (run without KLU) |
 | Cpk | (s_SA - abs(mean o)) / (3 sqrt(sigma_o^2 + sigma_n^2 + sigma_s^2)), least of the nine points | |
 | failure | 2 Phi(-3 Cpk) a cell, 256 times that a die | |
@@ -170,7 +170,7 @@ trim_table). `make trim CORNER=ss` runs the bench at one corner and prints the c
 Cpk; it fails where no code holds both conditions or where the table differs. `make codes` runs it
 at every corner and writes trim/codes.sp (trim/gen_codes.py).
 
-The trim bench in the CI run of commit 0fa3e39 (model, with its slice reads on the extracted slice
+The trim bench in the CI run of commit 8fb295b (model, with its slice reads on the extracted slice
 and its mismatch samples on the schematic column; every corner's table line equals the search's
 code, row trim_table). The worst point is 1.08 V and -40 C at every corner. The noise is an
 estimate from .noise of the latch nodes while they track the read lines. Failing dies are those
@@ -178,26 +178,23 @@ of 256 cells with at least one misread, 256 x 2 Phi(-3 Cpk).
 
 | corner | code | least bitline split (model) | latch split at the worst point | offset mean, sigma | split spread there | noise (estimate) | Cpk | failing dies | model against transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 298 mV | 84.5 mV (1.08 V, -40 C) | 0.89 mV, 6.92 mV | 9.32 mV | 1.14 mV | 2.388 | 0.0002 ppm | 10.10 % |
-| ss | 6 | 290 mV | 79.7 mV (1.08 V, -40 C) | 0.60 mV, 5.31 mV | 9.51 mV | 1.31 mV | 2.403 | 0.000145 ppm | 10.06 % |
-| ff | 5 | 280 mV | 75.8 mV (1.08 V, -40 C) | 1.28 mV, 7.99 mV | 9.02 mV | 0.97 mV | 2.055 | 0.179 ppm | 9.47 % |
-| sf | 6 | 265 mV | 81.7 mV (1.08 V, -40 C) | 0.53 mV, 6.15 mV | 11.67 mV | 1.00 mV | 2.045 | 0.218 ppm | 9.15 % |
-| fs | 5 | 313 mV | 72.9 mV (1.08 V, -40 C) | 1.35 mV, 7.58 mV | 7.75 mV | 1.28 mV | 2.186 | 0.0141 ppm | 10.54 % |
+| tt | 6 | 234 mV | 62.5 mV (1.08 V, -40 C) | 0.89 mV, 6.92 mV | 6.89 mV | 1.14 mV | 2.087 | 0.0988 ppm | 6.60 % |
+| ss | 6 | 227 mV | 59.0 mV (1.08 V, -40 C) | 0.60 mV, 5.31 mV | 7.04 mV | 1.31 mV | 2.183 | 0.0147 ppm | 6.28 % |
+| ff | 6 | 240 mV | 67.6 mV (1.08 V, -40 C) | 1.28 mV, 7.99 mV | 6.74 mV | 0.97 mV | 2.106 | 0.0681 ppm | 6.87 % |
+| sf | 7 | 254 mV | 90.4 mV (1.08 V, -40 C) | 0.53 mV, 6.15 mV | 9.37 mV | 1.00 mV | 2.661 | 3.69e-07 ppm | 10.34 % |
+| fs | 6 | 269 mV | 64.5 mV (1.08 V, -40 C) | 1.35 mV, 7.58 mV | 5.72 mV | 1.28 mV | 2.197 | 0.0111 ppm | 8.92 % |
 
 The offset samples give 5.3 to 8.0 mV of sigma at the five corners (6.9 mV at tt against 8.68 mV
 from the offset bench's own 30 seeds, which see the whole column and every bench driver). The
-model's bitline split sits 9 to 11 % under the transistors' at every corner, because the ramp
+model's bitline split sits 6 to 10 % under the transistors' at every corner, because the ramp
 still steepens past the fit window as the wordline finishes rising; the error is on the safe side
 for the split, and the latch split at the read's own code is exact by the fit of tau. The read
 bench's split_mv at each corner's own V and T checks the trim read against the macro: 275, 235,
-276, 201 and 304 mV (tt, ss, ff, sf, fs; macro, least over slices and reads of words 0 and 63)
-against 375, 314, 382, 276 and 410 mV from the trim read of row 4 in slice 0, and 342, 295, 346,
-265 and 371 mV from the model. The macro's worst read keeps 25 to 28 % less split than the slice
-read that the model is fitted to and held against, so the model is 22 to 32 % above the macro's
-worst read; both still clear 120 mV, but the Cpk above is that of the slice read's row and column
-and is optimistic for the macro's worst words by that much split. This stands on signoff/pending
-(model_macro); the next step is to read, in the trim bench, the row and column that the macro
-reads worst, through the row decoder's wordline edge.
+306, 260 and 339 mV (tt, ss, ff, sf, fs; macro, least over slices and reads) against 282, 237,
+315, 266 and 344 mV from the trim read of the same word and 269, 232, 294, 254 and 315 mV from the
+model, so the trim read is within 3 % of the macro and the model 1 to 7 % under it. The trim read
+takes word 63 (row 15, column 3, a 1) because that is the macro's worst read; word 0 keeps about
+40 % more split at tt (doc/failures.md).
 
 ## BIST
 
@@ -233,7 +230,7 @@ unknown output bits: good memory at 3.5 ns and 0.99 ns access (the first with tw
 and stuck-at-1 bits at words 5, 42, 63 and 10, two stuck bits in word 27, a single flipped bit in
 the last read, and a reset in the middle of a run.
 
-In the CI run of commit 0fa3e39 the bench (benches/bist.sh, command bench bist) gave 0 mismatches
+In the CI run of commit 8fb295b the bench (benches/bist.sh, command bench bist) gave 0 mismatches
 and 0 unknown output bits over its nine cases, and the planted slip bist_march_slip (both down
 elements of March C- run upwards) gave 2570 mismatches. The BIST synthesises to 182 cells with
 yosys (45 flops, 10 of them on the falling edge).
@@ -262,7 +259,7 @@ delays (early 0.95, late 1.05). Results from the same CI run (logic, stock flow)
 `make energy` runs a copy of the read bench (benches/gen_energy.py) with every block on its own
 zero-volt supply branch; the slices are extracted as one netlist with one supply each, so the four
 slices are one block. Worst read of three, tt, code 0, run build/me_en10 (macro with the extracted
-slice; the read at tt's code, 6, cost 2.176 pJ in the CI run above):
+slice; the read at tt's code, 6, cost 2.176 pJ in the CI run of 8fb295b):
 
 | block | energy |
 |---|---|
@@ -280,7 +277,7 @@ slice; the read at tt's code, 6, cost 2.176 pJ in the CI run above):
 
 The read misses the specification's 2 pJ (on signoff/pending with its three attempts in
 doc/failures.md). A write costs 1.38 to 1.41 pJ at the five corners at 1.08 V (write bench, worse of its two
-writes, macro with the extracted slice, CI run of 0fa3e39).
+writes, macro with the extracted slice, CI run of 8fb295b).
 
 ## Mismatch
 
@@ -368,38 +365,39 @@ it read 256 of 256 bits at every corner with its settings in the CI run below.
 
 ## Bench run times
 
-From the CI run of commit 0fa3e39 (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
-whole run took 27 min 21 s of wall time and 166.9 CPU-minutes (user 9951 s, system 65 s, all child
-processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes. The run before
-it, of 5b2fd04, took 217.2 CPU-minutes with the same benches and three more planted faults, and led
-to the changes in doc/failures.md (CI took 217 CPU-minutes); earlier runs of the same work have
-differed by up to 19 % in CPU time on this machine. The tables give minutes from each run's first
-file to its last (one ngspice thread a run, up to eight at a time, so a run may also have waited
-for a core); a fault's minutes span its runs, which run side by side.
+From the CI run of commit 8fb295b (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
+whole run took 26 min 42 s of wall time and 167.3 CPU-minutes (user 9972 s, system 64 s, all child
+processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes. The run of
+0fa3e39 before it took 166.9 CPU-minutes; the run of 5b2fd04, with the same benches and three more
+planted faults, took 217.2 and led to the changes in doc/failures.md (CI took 217 CPU-minutes).
+Earlier runs of the same work have differed by up to 19 % in CPU time on this machine. The tables
+give minutes from each run's first file to its last (one ngspice thread a run, up to eight at a
+time, so a run may also have waited for a core); a fault's minutes span its runs, which run side
+by side.
 
 | bench | tt | ss | ff | sf | fs | other runs |
 |---|---|---|---|---|---|---|
-| read | 1.3 | 1.3 | 1.4 | 1.3 | 1.4 | ff code_sel 0 1.4, ss -40 C 1.2, ss 105 C 1.2 |
-| pattern | 16.4 | 14.6 | 18.7 | 15.9 | 16.6 |  |
+| read | 1.4 | 1.3 | 1.4 | 1.4 | 1.4 | ff code_sel 0 1.4, ss -40 C 1.4, ss 105 C 1.3 |
+| pattern | 16.8 | 15.0 | 18.8 | 16.3 | 17.2 |  |
 | write | 1.2 | 1.2 | 1.2 | 1.2 | 1.1 |  |
-| hold | 1.9 | 1.8 | 2.1 | 1.9 | 2.0 |  |
+| hold | 2.1 | 1.9 | 2.3 | 1.9 | 2.2 |  |
 | chain | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |  |
-| offset |  |  |  |  |  | 30 samples at tt, 7.4 in all, 0.3 at most each |
-| trim | 3.3 | 3.5 | 3.8 | 3.3 | 3.3 |  |
+| offset |  |  |  |  |  | 30 samples at tt, 7.5 in all, 0.3 at most each |
+| trim | 3.4 | 3.6 | 3.9 | 3.3 | 3.3 |  |
 | bist | 0.0 |  |  |  |  |  |
-| flow | 1.7 |  |  |  |  |  |
+| flow | 1.6 |  |  |  |  |  |
 
 | planted fault | minutes |
 |---|---|
 | bist_march_slip | 0.0 |
-| chain_from_gclk | 1.5 |
+| chain_from_gclk | 1.4 |
 | codes_sf_fs_swapped | 4.3 |
-| hold_rsel_ungated | 4.0 |
-| offset_sa_minpair | 7.0 |
-| read_q_preset | 2.5 |
-| sa_minpair_cpk | 4.7 |
+| hold_rsel_ungated | 3.7 |
+| offset_sa_minpair | 6.7 |
+| read_q_preset | 2.4 |
+| sa_minpair_cpk | 3.5 |
 | trim_bits_reversed | 0.5 |
-| trim_mismatch_dropped | 2.2 |
+| trim_mismatch_dropped | 2.0 |
 
 The drawn slice's own sign-off (make layout: Magic, DRC, LVS, extraction, its rows and its fault)
 took under 2 minutes. The longer sweeps are outside CI: make sweep took 75.7 CPU-minutes (56 read

@@ -252,3 +252,10 @@ slice was drawn are all from the schematic.
   signoff/pending; both trim command faults run `make trim CORNER=sf`, so they share one clean run;
   the offset bench starts its access 0.1 ns sooner and stops at 1.3 ns instead of 1.6 ns (offsets
   within 0.03 mV on two seeds, run build/t7/off3 against build/t7/off2).
+- **The trim read kept 25 to 28 % more split than the macro's worst read.** It read row 4 of column
+  0 (a 0), while the read bench's least split comes from word 63 (row 15, column 3, a 1): at tt its
+  bitline ramp rises at 1.33 mV/ps against 1.57 mV/ps for word 0, and SAE comes 16 ps sooner after
+  its wordline (read bench at tt, CI run of 0fa3e39: 275 mV against 391 mV for word 0). The model,
+  fitted to the trim read, was 22 to 32 % above the macro's worst read. Fix: the trim read reads
+  word 63; the search then moved ff from code 5 to 6, sf from 6 to 7 and fs from 5 to 6 (make codes,
+  logs build/t7/codes6.log and codes7.log).
