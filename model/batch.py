@@ -54,8 +54,6 @@ def body(samples, dv, read, t_stop, code=None):
     vectors = []
     for k in range(1, samples + 1):
         vectors += [f"v(x{k}.sat)", f"v(x{k}.sac)", f"v(x{k}.iso)", f"v(x{k}.sae)", f"v(x{k}.rwl)"]
-        if read:
-            vectors += [f"v(x{k}.bl0)", f"v(x{k}.blb0)"]
     saved = " ".join(vectors)
     lines += [".control", "set num_threads=1", f"save {saved}", f"tran 10p {t_stop:.4g}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata batch.txt {saved}",
@@ -63,14 +61,8 @@ def body(samples, dv, read, t_stop, code=None):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(head, netlist, samples, dv, read, t_stop, code=None):
-    text = body(samples, dv, read, t_stop, code)
-    title, _, rest = text.partition("\n")
-    return f"{title}\n{head}.include {netlist}\n{rest}"
-
-
-def sample_figures(w, k, vdd, read):
-    """Times and splits of sample k from a batch's waveforms."""
+def sample_figures(w, k, vdd):
+    """Times and latch split of sample k from a batch's waveforms."""
     t = w["time"]
     sat, sac = w[f"v(x{k}.sat)"], w[f"v(x{k}.sac)"]
     diff = sat - sac
@@ -80,9 +72,6 @@ def sample_figures(w, k, vdd, read):
            "split_iso": float(np.interp(t_iso, t, diff)),
            "decision": float(diff[-1]),
            "start_ok": abs(sat[0] - vdd) <= 0.1 * vdd and abs(sac[0] - vdd) <= 0.1 * vdd}
-    if read:
-        bl = w[f"v(x{k}.bl0)"] - w[f"v(x{k}.blb0)"]
-        out["split_sae"] = float(np.interp(t_sae, t, bl))
     return out
 
 
@@ -92,17 +81,17 @@ def early(w, k, t_at):
 
 
 def run_batch(head, netlist, folder, name, dv, read, vdd, t_stop, code=None):
-    log = spice.run(deck_text(head, netlist, len(dv), dv, read, t_stop, code), folder, name)
+    log = spice.run(spice.assemble(body(len(dv), dv, read, t_stop, code), head, netlist), folder, name)
     if "batch_code" not in log:
         raise RuntimeError(f"{folder}/{name}: the batch deck did not finish")
     w = spice.waves(Path(folder) / "batch.txt")
     (Path(folder) / "batch.txt").rename(Path(folder) / f"{name}.txt")
-    return w, [sample_figures(w, k, vdd, read) for k in range(1, len(dv) + 1)]
+    return w, [sample_figures(w, k, vdd) for k in range(1, len(dv) + 1)]
 
 
 def column_split(head, netlist, folder, vdd, code, t_stop=T_STOP, samples=SAMPLES):
-    """Latch split at ISO, bitline split at SAE and RWL-to-ISO delay of every sample reading
-    row 4 (a 0) at one code, the last SAE, and how many samples misread."""
+    """Latch split at ISO and RWL-to-ISO delay of every sample reading row 4 (a 0) at one code,
+    the last SAE, and how many samples misread."""
     _, figures = run_batch(head, netlist, folder, f"split{code}", [0.0] * samples, True, vdd,
                            t_stop, code)
     bad = [k + 1 for k, f in enumerate(figures) if not f["start_ok"]]
@@ -111,8 +100,8 @@ def column_split(head, netlist, folder, vdd, code, t_stop=T_STOP, samples=SAMPLE
     # a sample whose offset beats its split reads 1 or stays undecided; its split still counts
     misread = sum(f["decision"] > -0.5 * vdd for f in figures)
     last_sae = max(f["t_sae"] for f in figures)
-    return ([-f["split_iso"] for f in figures], [-f["split_sae"] for f in figures],
-            [f["t_iso"] - f["t_rwl"] for f in figures], last_sae, misread)
+    return ([-f["split_iso"] for f in figures], [f["t_iso"] - f["t_rwl"] for f in figures],
+            last_sae, misread)
 
 
 def offsets(head, netlist, folder, vdd, t_stop, samples=SAMPLES):

@@ -44,11 +44,22 @@ def header(text, vdd, temp, mismatch=False, seed=None, klu=True):
     return "\n".join(out) + "\n"
 
 
-def deck(body_path, head, netlist, extra=""):
-    """A deck: the body's title line, the header, the cells, the body with $ROOT resolved."""
-    body = Path(body_path).read_text().replace("$ROOT", str(ROOT))
+def assemble(body, head, netlist):
+    """A deck: the body's title line, the header, the cells, then the rest of the body."""
     title, _, rest = body.partition("\n")
-    return f"{title}\n{head}.include {netlist}\n{extra}{rest}"
+    return f"{title}\n{head}.include {netlist}\n{rest}"
+
+
+def deck(body_path, head, netlist):
+    """A deck from a body file in benches/, with $ROOT resolved."""
+    return assemble(Path(body_path).read_text().replace("$ROOT", str(ROOT)), head, netlist)
+
+
+def set_line(text, old, new):
+    """The deck with its one line old replaced; a deck without that line is an error, not a no-op."""
+    if text.count(old) != 1:
+        raise RuntimeError(f"the deck holds {text.count(old)} copies of {old!r}, expected one")
+    return text.replace(old, new)
 
 
 def run(text, folder, name):

@@ -51,8 +51,8 @@ def read_point(head, netlist, folder, vdd, temp, code=None):
     """One slice read with the row held open: the ramp, the latch lag and the chain at every code."""
     text = spice.deck(ROOT / "benches/trim_read.sp", head, netlist)
     if code is not None:
-        text = text.replace(".param code_read = {trim_code}\n", f".param code_read = {code}\n")
-    text = text.replace("t_stop = 1.5n", f"t_stop = {READ_STOP[vdd]:g}")
+        text = spice.set_line(text, ".param code_read = {trim_code}\n", f".param code_read = {code}\n")
+    text = spice.set_line(text, "t_stop = 1.5n", f"t_stop = {READ_STOP[vdd]:g}")
     name = f"read_{vdd:g}_{temp:g}" + ("" if code is None else f"_code{code}")
     log = spice.run(text, folder, name)
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in log.splitlines()
@@ -145,14 +145,14 @@ def main():
     # mismatch of the sense path at the corner's own V and T: the column's split, then the offset
     split_head = spice.header(head_text, vdd0, temp0, mismatch=True, seed=SEED_SPLIT)
     low_code, high_code = batch.SPLIT_CODES
-    split_low, _, delays_low, last_sae, misread_low = batch.column_split(
+    split_low, delays_low, last_sae, misread_low = batch.column_split(
         split_head, netlist, folder / "seeds", vdd0, low_code)
     if len({round(x, 7) for x in split_low}) < 2:
         print("seeds_distinct = 1")
         print("trim: every sample gave one split: the mismatch sections are not in force")
         return 0
     # code 7's SAE comes 0.1 to 0.2 ns after code 3's, and its latch decides within 0.3 ns
-    split_high, _, delays_high, _, misread_high = batch.column_split(
+    split_high, delays_high, _, misread_high = batch.column_split(
         split_head, netlist, folder / "seeds", vdd0, high_code, last_sae + 0.6e-9)
     # the offset samples run at code 4, a step or so behind code 3's last SAE; the probe is 80 ps on
     offset_head = spice.header(head_text, vdd0, temp0, mismatch=True, seed=SEED_OFFSET)
