@@ -5,13 +5,13 @@ GAVSA chain bench: replica wordline, gavsa_dchain and the sense drivers, one cop
 .csparam trim_code_c = {trim_code}
 .csparam vhalf = {vdd/2}
 .csparam vtenth = {vdd/10}
-.param t_clock = 0.2n t_open = 0.4n t_shut = 2.4n t_edge = 30p t_stop = 3.5n
-.csparam t_pre = {t_open}
+.param t_clock = 0.2n t_shut = 2.4n t_edge = 30p t_stop = 5n
+.csparam t_pre = {t_clock}
 
 VDD vdd 0 {vdd}
-* clock high and the row opened after it, then both back, all through bench drivers in each copy
-VCLK clock 0 PWL(0 0 {t_clock} 0 {t_clock + t_edge} {vdd} {t_shut} {vdd} {t_shut + t_edge} 0)
-VOPEN open 0 PWL(0 {vdd} {t_open} {vdd} {t_open + t_edge} 0 {t_shut} 0 {t_shut + t_edge} {vdd})
+* clock high from t_clock to t_shut, inverted into each copy's bench driver; each copy's replica
+* row opens and closes from it
+VCLKB clockb 0 PWL(0 {vdd} {t_clock} {vdd} {t_clock + t_edge} 0 {t_shut} 0 {t_shut + t_edge} {vdd})
 * static TRIM pins of the copy at the committed code
 VT0 tc0 0 {vdd * trim_b0}
 VT1 tc1 0 {vdd * trim_b1}
@@ -19,15 +19,15 @@ VT2 tc2 0 {vdd * trim_b2}
 
 .include $ROOT/benches/chain_copy.sp
 
-X0 open clock 0   0   0   in0 iso0 sae0 vdd 0 chain_copy
-X1 open clock vdd 0   0   in1 iso1 sae1 vdd 0 chain_copy
-X2 open clock 0   vdd 0   in2 iso2 sae2 vdd 0 chain_copy
-X3 open clock vdd vdd 0   in3 iso3 sae3 vdd 0 chain_copy
-X4 open clock 0   0   vdd in4 iso4 sae4 vdd 0 chain_copy
-X5 open clock vdd 0   vdd in5 iso5 sae5 vdd 0 chain_copy
-X6 open clock 0   vdd vdd in6 iso6 sae6 vdd 0 chain_copy
-X7 open clock vdd vdd vdd in7 iso7 sae7 vdd 0 chain_copy
-XTC open clock tc0 tc1 tc2 intc isotc saetc vdd 0 chain_copy
+X0 clockb 0   0   0   in0 iso0 sae0 vdd 0 chain_copy
+X1 clockb vdd 0   0   in1 iso1 sae1 vdd 0 chain_copy
+X2 clockb 0   vdd 0   in2 iso2 sae2 vdd 0 chain_copy
+X3 clockb vdd vdd 0   in3 iso3 sae3 vdd 0 chain_copy
+X4 clockb 0   0   vdd in4 iso4 sae4 vdd 0 chain_copy
+X5 clockb vdd 0   vdd in5 iso5 sae5 vdd 0 chain_copy
+X6 clockb 0   vdd vdd in6 iso6 sae6 vdd 0 chain_copy
+X7 clockb vdd vdd vdd in7 iso7 sae7 vdd 0 chain_copy
+XTC clockb tc0 tc1 tc2 intc isotc saetc vdd 0 chain_copy
 
 .tran 5p {t_stop}
 .control
@@ -38,7 +38,7 @@ save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(intc)
 run
 echo "trim_code = $&trim_code_c"
 
-* start state: every measured node of every copy near VSS until the row opens
+* start state: every measured node of every copy near VSS until the clock rises
 let early = time lt $&t_pre
 let n_start = 0
 foreach k 0 1 2 3 4 5 6 7 tc

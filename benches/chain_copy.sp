@@ -1,4 +1,4 @@
-* replica row, chain and sense drivers with their lumped loads, one copy per code
+* replica row, chain and sense block with the macro's loads on their nets, one copy per code
 .subckt bench_driver A Y VDD VSS
 XP1 M A VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN1 M A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -6,35 +6,49 @@ XP2 Y M VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN2 Y M VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bench_driver
 
-.subckt chain_copy OPEN CLOCK T0 T1 T2 IN ISO SAE VDD VSS
-* bench drivers
-XDO OPEN PAB VDD VSS bench_driver
-XDR CLOCK RDEN VDD VSS bench_driver
-XDC CLOCK CLK VDD VSS bench_driver
+.subckt chain_copy CLOCK_B T0 T1 T2 IN ISO SAE VDD VSS
+* bench drivers; RD stands for WELB, which holds through a read
+XDC CLOCK_B GCLKB VDD VSS bench_driver
+XDR VDD RD VDD VSS bench_driver
+XRDB RD RDB VDD VSS gavsa_ctrl_inv wn=0.5u wp=1.0u
+CRDB RDB VSS 4f
 
-* replica row driver and its load; the replica row is not closed by DONE
-XWL PAB PAB VSS IN VDD VSS gavsa_wldrv
+* replica row path as in the row decoder: opened by REN from the clock, held open while SAE is high
+XPR VDD VSS VDD VSS REN RP0B RP1B RP2B RPB VDD VSS gavsa_predec
+CREN REN VSS 6f
+CWRP RPB VSS 14.36f
+XWL RPB VSS VSS IN VDD VSS gavsa_wldrv
 * 16 cells' pass gates as two devices of equal gate: the Q = 0 side and the QB = VDD side
 XPGQ VSS IN VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 XPGB VDD IN VDD VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-* LOPEN nor input, LOPEN low while the clock is high
+* LOPEN nor and precharge oai21 inputs, both outputs low while the clock is high
 XLON VSS IN VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLOP VSS IN VSS VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-CRW IN VSS 12f
+XLOP VSS IN VSS VDD sg13_lv_pmos w=4.4u l=0.13u as=1.496p ad=1.496p ps=9.48u pd=9.48u
+* replica row wire and its run to the control block
+CRW IN VSS 18.4f
 
-* chain, its last stage driving ISO
-XCH IN T0 T1 T2 ISO VDD VSS gavsa_dchain
-* sense drivers
-XSNS ISO RDEN CLK SAE DONE VDD VSS gavsa_ctrl_sense
-* isolation gates of four slices
-XISL VDD ISO VDD VDD sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-CISO ISO VSS 12f
-* four tails and four output latches' SAE inputs
-XTAL VSS SAE VSS VSS sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XDOL VSS SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-CSAE SAE VSS 8f
-* DONE into the 16 other row drivers' nor3
-XDNP VSS DONE VSS VDD sg13_lv_pmos w=28.8u l=0.13u as=9.792p ad=9.792p ps=58.28u pd=58.28u
-XDNN VSS DONE VSS VSS sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-CDN DONE VSS 13f
+* chain and sense block
+XCH IN T0 T1 T2 RDB ISO DONE VDD VSS gavsa_dchain
+XSNS ISO RD GCLKB SAE RST_B REN VDD VSS gavsa_ctrl_sense
+
+* isolation gates of four slices; ISO, SAE and RST_B wires run to the slices' edge and across
+* the four slices (their extraction)
+XISL VDD ISO VDD VDD sg13_lv_pmos w=16.0u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+CISO ISO VSS 25.6f
+
+* four tails and four output latches' SAE gates
+XTAL VSS SAE VSS VSS sg13_lv_nmos w=12.0u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XDOL VSS SAE VSS VSS sg13_lv_nmos w=12.0u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+CSAE SAE VSS 26.3f
+
+* twelve reset gates, their latch nodes at VDD, and the precharge's inverter
+XRSL VDD RST_B VDD VDD sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+XRSN VSS RST_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+CRST RST_B VSS 21.9f
+
+* DONE into the 16 row drivers' nor3; four rows share the addressed PB line, their stacks at VDD
+XDNA VDD DONE VDD VDD sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XDNP VSS DONE VSS VDD sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
+XDNN VSS DONE VSS VSS sg13_lv_nmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+CDN DONE VSS 10.96f
 .ends chain_copy

@@ -19,9 +19,9 @@ XP2 out mid vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XN2 out mid vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bench_driver
 
-* access phases: high from t_first and from t_second, each for t_high
-VCLK clk_in 0 PWL(0 0 {t_first} 0 {t_first + t_edge} {vdd} {t_first + t_high} {vdd} {t_first + t_high + t_edge} 0
-+ {t_second} 0 {t_second + t_edge} {vdd} {t_second + t_high} {vdd} {t_second + t_high + t_edge} 0)
+* access phases, as the clock gate's GCLKB: low from t_first and from t_second, each for t_high
+VCLKB clkb_in 0 PWL(0 {vdd} {t_first} {vdd} {t_first + t_edge} 0 {t_first + t_high} 0 {t_first + t_high + t_edge} {vdd}
++ {t_second} {vdd} {t_second + t_edge} 0 {t_second + t_high} 0 {t_second + t_high + t_edge} {vdd})
 * precharge returns 0.1 ns after the clock falls, once the row has closed
 VPRE pre_in 0 PWL(0 0 {t_first} 0 {t_first + t_edge} {vdd} {t_first + t_high + 0.1n} {vdd}
 + {t_first + t_high + 0.1n + t_edge} 0 {t_second} 0 {t_second + t_edge} {vdd})
@@ -29,17 +29,13 @@ VRS0 rsel0_in 0 PWL(0 {vdd} {t_first + 0.1n} {vdd} {t_first + 0.1n + t_edge} 0 {
 + {t_first + t_high + t_edge} {vdd})
 VRS1 rsel1_in 0 PWL(0 {vdd} {t_second + 0.1n} {vdd} {t_second + 0.1n + t_edge} 0 {t_second + t_high} 0
 + {t_second + t_high + t_edge} {vdd})
-* row enable: leaves 50 ps before the clock falls, so the row is shut before DONE clears
-VROW row_in 0 PWL(0 {vdd} {t_first + 0.15n} {vdd} {t_first + 0.15n + t_edge} 0 {t_first + t_high - 50p} 0
-+ {t_first + t_high} {vdd} {t_second + 0.15n} {vdd} {t_second + 0.15n + t_edge} 0 {t_second + t_high - 50p} 0
-+ {t_second + t_high} {vdd})
 VHIGH high_in 0 {vdd}
 VLOW low_in 0 0
 VT0 trim0_in 0 {vdd * trim_b0}
 VT1 trim1_in 0 {vdd * trim_b1}
 VT2 trim2_in 0 {vdd * trim_b2}
-XDCLK clk_in clk vdd 0 bench_driver
-XDRDEN clk_in rden vdd 0 bench_driver
+XDCLKB clkb_in gclkb vdd 0 bench_driver
+XDRD high_in rd vdd 0 bench_driver
 XDPRE pre_in pre_b vdd 0 bench_driver
 XDRS0 rsel0_in rsel_b0 vdd 0 bench_driver
 XDRS1 rsel1_in rsel_b1 vdd 0 bench_driver
@@ -48,8 +44,6 @@ XDWS low_in wsel vdd 0 bench_driver
 XDWD low_in wden vdd 0 bench_driver
 XDD low_in data vdd 0 bench_driver
 XDWL low_in wl_idle vdd 0 bench_driver
-XDPA row_in pa_b vdd 0 bench_driver
-XDPR row_in pa_b_replica vdd 0 bench_driver
 XDPB low_in pb_b vdd 0 bench_driver
 XDT0 trim0_in trim0 vdd 0 bench_driver
 XDT1 trim1_in trim1 vdd 0 bench_driver
@@ -58,7 +52,7 @@ XDT2 trim2_in trim2 vdd 0 bench_driver
 * slice, row 4 addressed
 XS wl_idle wl_idle wl_idle wl_idle wl4 wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
 + wl_idle wl_idle wl_idle wl_idle pre_b rsel_b0 rsel_b1 rsel_off rsel_off wsel wsel wsel wsel
-+ wden data iso sae q vdd 0 gavsa_slice
++ wden data iso sae rst_b q vdd 0 gavsa_slice
 CQ q 0 10f
 
 * four cells whose bitlines hold them at 0 and draw no read current, as on the replica row
@@ -69,40 +63,62 @@ XC2 vss vdd wl vdd vss gavsa_bitcell
 XC3 vss vdd wl vdd vss gavsa_bitcell
 .ends bench_cells
 
-* addressed row: its driver, the other slices' 12 cells and the wire
-XWL pa_b pb_b done wl4 vdd 0 gavsa_wldrv
+* row 4 and the replica row opened as in the row decoder: WLEN from GCLKB through row
+* 4's predecoder, REN from the sense block through the replica's
+XWLEN gclkb wlen vdd 0 gavsa_ctrl_inv wn=2.0u wp=5.0u
+CWLEN wlen 0 6f
+XPA 0 vdd 0 vdd wlen pa0b pa1b pa2b pa3b vdd 0 gavsa_predec
+CWPA pa0b 0 8.96f
+* the other three rows on pa0b
+XLPP 0 pa0b 0 vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XLPN 0 pa0b 0 0 sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* row 4's driver, the other slices' 12 cells on the row and the wire
+XWL pa0b pb_b done wl4 vdd 0 gavsa_wldrv
 XRL0 wl4 vdd 0 bench_cells
 XRL1 wl4 vdd 0 bench_cells
 XRL2 wl4 vdd 0 bench_cells
 CWL wl4 0 18.4f
-
-* replica row into the chain, and the precharge gate's nor input on rwl
-XWR pa_b_replica 0 0 rwl vdd 0 gavsa_wldrv
+* the replica's predecoder on REN and its driver
+XPR vdd 0 vdd 0 ren rp0b rp1b rp2b rpb vdd 0 gavsa_predec
+CWRP rpb 0 14.36f
+CREN ren 0 6f
+XWR rpb 0 0 rwl vdd 0 gavsa_wldrv
 XRR0 rwl vdd 0 bench_cells
 XRR1 rwl vdd 0 bench_cells
 XRR2 rwl vdd 0 bench_cells
 XRR3 rwl vdd 0 bench_cells
 CRWL rwl 0 18.4f
-XLRP 0 rwl vdd vdd sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRN 0 rwl 0 0 sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCH rwl trim0 trim1 trim2 iso vdd 0 gavsa_dchain
-* sense timing and its load in the macro
-XSNS iso rden clk sae done vdd 0 gavsa_ctrl_sense
-CISO iso 0 8f
-CSAE sae 0 8f
-CDONE done 0 10.96f
-XSA1 vdd vdd sat1 sac1 iso sae vdd 0 gavsa_sa
-XSA2 vdd vdd sat2 sac2 iso sae vdd 0 gavsa_sa
-XSA3 vdd vdd sat3 sac3 iso sae vdd 0 gavsa_sa
+* the control block's nor and oai21 inputs on rwl
+XLRWP 0 rwl 0 vdd sg13_lv_pmos w=4.4u l=0.13u as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XLRWN 0 rwl 0 0 sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* sense timing and its load in the macro; rd stands for WELB
+XRDB rd rdb vdd 0 gavsa_ctrl_inv wn=0.5u wp=1.0u
+XCH rwl trim0 trim1 trim2 rdb iso done vdd 0 gavsa_dchain
+XSNS iso rd gclkb sae rst_b ren vdd 0 gavsa_ctrl_sense
+CRDB rdb 0 4f
+XSA1 vdd vdd sat1 sac1 iso sae rst_b vdd 0 gavsa_sa
+XSA2 vdd vdd sat2 sac2 iso sae rst_b vdd 0 gavsa_sa
+XSA3 vdd vdd sat3 sac3 iso sae rst_b vdd 0 gavsa_sa
 XDO1 sat1 sac1 sae q1 vdd 0 gavsa_dout
 XDO2 sat2 sac2 sae q2 vdd 0 gavsa_dout
 XDO3 sat3 sac3 sae q3 vdd 0 gavsa_dout
 CQ1 q1 0 10f
 CQ2 q2 0 10f
 CQ3 q3 0 10f
-* done into the other 15 row drivers' nor3, p 1.8 and n 0.4 each
-XLDP 0 done 0 vdd sg13_lv_pmos w=27.0u l=0.13u as=9.18p ad=9.18p ps=54.68u pd=54.68u
-XLDN 0 done 0 0 sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* wires of the other three slices and to the slices' edge, from the extraction and the macro
+CISO iso 0 21.2f
+CSAE sae 0 20.7f
+CRST rst_b 0 17.4f
+* done into the other 15 row drivers' nor3; the three rows beside row 4 on its PB line have
+* their p stacks at vdd
+XLDA vdd done vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XLDP 0 done 0 vdd sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
+XLDN 0 done 0 0 sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+CDONE done 0 10.96f
+* rst_b into the precharge's inverter
+XLRP vdd rst_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XLRN 0 rst_b 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * checkerboard, load cells at 0, output latches opposite to the first read
 .ic v(xs.xc0_0_q)=0 v(xs.xc0_1_q)={vdd} v(xs.xc0_2_q)=0 v(xs.xc0_3_q)={vdd} v(xs.xc1_0_q)={vdd}

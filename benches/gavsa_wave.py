@@ -150,6 +150,27 @@ def energy(t, i, vdd, t_from, t_to):
     return vdd * float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm)))
 
 
+def charge(t, i, t_from, t_to):
+    """The charge that current i carries from t_from to t_to, with i interpolated at both ends."""
+    t, i = _check(t, i)
+    if not t_from < t_to:
+        raise ValueError(f"empty window [{t_from:g}, {t_to:g}] s")
+    if t_from < t[0] or t_to > t[-1]:
+        raise ValueError(f"window [{t_from:g}, {t_to:g}] s is not inside the waveform "
+                         f"[{t[0]:g}, {t[-1]:g}] s")
+    inside = (t > t_from) & (t < t_to)
+    if inside.sum() < 10:
+        raise ValueError(f"too few samples between {t_from:g} and {t_to:g} s for the charge")
+    tm = np.concatenate(([t_from], t[inside], [t_to]))
+    im = np.concatenate(([np.interp(t_from, t, i)], i[inside], [np.interp(t_to, t, i)]))
+    return float(np.sum(0.5 * (im[1:] + im[:-1]) * np.diff(tm)))
+
+
+def mean_current(t, i, t_from, t_to):
+    """The mean of current i from t_from to t_to."""
+    return charge(t, i, t_from, t_to) / (t_to - t_from)
+
+
 def split_at(t, a, b, t0):
     """|a - b| at t0 (the bitline split at sense enable)."""
     return abs(value_at(t, a, t0) - value_at(t, b, t0))

@@ -1,4 +1,4 @@
-GAVSA hold bench: Q and the read lines held through a write and idle cycles; no stray wordline
+GAVSA hold bench: Q and the read lines held through a write and idle cycles; no stray wordline; supply with CE low
 .include $ROOT/cells/gavsa_rowdec.sp
 .include $ROOT/cells/gavsa.sp
 .include $ROOT/trim/codes.sp
@@ -7,26 +7,32 @@ GAVSA hold bench: Q and the read lines held through a write and idle cycles; no 
 .csparam trim_code = {trim_code}
 * th: the hold limit of the pins table
 .param per = 5n t0 = 2n th = 0.5n tr = 50p
+* A and D move with CE low in cycles 9 and 10
+.param tmove = {t0 + 9*per + th}
 
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 VCLK s_clk 0 PULSE(0 {vdd} {t0 - tr/2} {tr} {tr} {per/2 - tr} {per})
-* CE: 1 1 1 0 0 1
-VCE s_ce 0 PWL(0 {vdd} {t0+2*per+th-tr/2} {vdd} {t0+2*per+th+tr/2} 0 {t0+4*per+th-tr/2} 0 {t0+4*per+th+tr/2} {vdd})
-* WE and D: 0 1 0 1 0 0
+* CE: 1 1 1 0 0 1, then low from cycle 6 on
+VCE s_ce 0 PWL(0 {vdd} {t0+2*per+th-tr/2} {vdd} {t0+2*per+th+tr/2} 0 {t0+4*per+th-tr/2} 0 {t0+4*per+th+tr/2} {vdd}
++ {t0+5*per+th-tr/2} {vdd} {t0+5*per+th+tr/2} 0)
+* WE: 0 1 0 1 0 0, then 0. D: the same, then 1 in cycle 9
 VWE s_we 0 PWL(0 0 {t0+th-tr/2} 0 {t0+th+tr/2} {vdd} {t0+per+th-tr/2} {vdd} {t0+per+th+tr/2} 0
 + {t0+2*per+th-tr/2} 0 {t0+2*per+th+tr/2} {vdd} {t0+3*per+th-tr/2} {vdd} {t0+3*per+th+tr/2} 0)
 VD s_d 0 PWL(0 0 {t0+th-tr/2} 0 {t0+th+tr/2} {vdd} {t0+per+th-tr/2} {vdd} {t0+per+th+tr/2} 0
-+ {t0+2*per+th-tr/2} 0 {t0+2*per+th+tr/2} {vdd} {t0+3*per+th-tr/2} {vdd} {t0+3*per+th+tr/2} 0)
-* A = 21, 17, 21, 17, 21, 17: only A2 moves (A0 = 1, A1 = 0, A3 = 0, A4 = 1, A5 = 0)
++ {t0+2*per+th-tr/2} 0 {t0+2*per+th+tr/2} {vdd} {t0+3*per+th-tr/2} {vdd} {t0+3*per+th+tr/2} 0
++ {tmove-tr/2} 0 {tmove+tr/2} {vdd} {tmove+per-tr/2} {vdd} {tmove+per+tr/2} 0)
+* A = 21, 17, 21, 17, 21, 17: only A2 moves (A0 = 1, A1 = 0, A3 = 0, A4 = 1, A5 = 0).
+* Then 17 until every bit flips in cycle 9 (46) and back in cycle 10.
 VA2 s_a2 0 PWL(0 {vdd} {t0+th-tr/2} {vdd} {t0+th+tr/2} 0 {t0+per+th-tr/2} 0 {t0+per+th+tr/2} {vdd}
 + {t0+2*per+th-tr/2} {vdd} {t0+2*per+th+tr/2} 0 {t0+3*per+th-tr/2} 0 {t0+3*per+th+tr/2} {vdd}
-+ {t0+4*per+th-tr/2} {vdd} {t0+4*per+th+tr/2} 0)
-VA0 s_a0 0 {vdd}
-VA1 s_a1 0 0
-VA3 s_a3 0 0
-VA4 s_a4 0 {vdd}
-VA5 s_a5 0 0
++ {t0+4*per+th-tr/2} {vdd} {t0+4*per+th+tr/2} 0
++ {tmove-tr/2} 0 {tmove+tr/2} {vdd} {tmove+per-tr/2} {vdd} {tmove+per+tr/2} 0)
+VA0 s_a0 0 PWL(0 {vdd} {tmove-tr/2} {vdd} {tmove+tr/2} 0 {tmove+per-tr/2} 0 {tmove+per+tr/2} {vdd})
+VA1 s_a1 0 PWL(0 0 {tmove-tr/2} 0 {tmove+tr/2} {vdd} {tmove+per-tr/2} {vdd} {tmove+per+tr/2} 0)
+VA3 s_a3 0 PWL(0 0 {tmove-tr/2} 0 {tmove+tr/2} {vdd} {tmove+per-tr/2} {vdd} {tmove+per+tr/2} 0)
+VA4 s_a4 0 PWL(0 {vdd} {tmove-tr/2} {vdd} {tmove+tr/2} 0 {tmove+per-tr/2} 0 {tmove+per+tr/2} {vdd})
+VA5 s_a5 0 PWL(0 0 {tmove-tr/2} 0 {tmove+tr/2} {vdd} {tmove+per-tr/2} {vdd} {tmove+per+tr/2} 0)
 VT0 s_trim0 0 {vdd * trim_b0}
 VT1 s_trim1 0 {vdd * trim_b1}
 VT2 s_trim2 0 {vdd * trim_b2}
@@ -58,14 +64,16 @@ CQ3 q3 0 10f
 * Q = 1111, the opposite of the first read
 .include $ROOT/benches/ic_hold.sp
 
-.tran 20p {t0 + 6*per + 0.5n}
+* cycle 6 settles, 7 and 8 hold every input still for the standby current. The stop lies 0.3 ns
+* past the edge after cycle 10, so that edge is not counted.
+.tran 20p {t0 + 11*per + 0.3n}
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(xdut.xs0.rdl) v(xdut.xs0.rdlb) v(xdut.xs1.rdl) v(xdut.xs1.rdlb)
-+ v(xdut.xs2.rdl) v(xdut.xs2.rdlb) v(xdut.xs3.rdl) v(xdut.xs3.rdlb)
++ v(xdut.xs2.rdl) v(xdut.xs2.rdlb) v(xdut.xs3.rdl) v(xdut.xs3.rdlb) i(vdd)
 run
 set wr_singlescale
 set wr_vecnames
@@ -74,7 +82,7 @@ wrdata hold_wave.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(xdut.xs0.rdl) v(xdut.xs0.rdlb) v(xdut.xs1.rdl) v(xdut.xs1.rdlb)
-+ v(xdut.xs2.rdl) v(xdut.xs2.rdlb) v(xdut.xs3.rdl) v(xdut.xs3.rdlb)
++ v(xdut.xs2.rdl) v(xdut.xs2.rdlb) v(xdut.xs3.rdl) v(xdut.xs3.rdlb) i(vdd)
 echo "vdd_v = $&vdd_c"
 echo "trim_code = $&trim_code"
 .endc

@@ -2,9 +2,12 @@
 """Figures of the GAVSA hold bench (benches/hold.sp), from hold_wave.txt in $SIGNOFF_DIR.
 
 Cycles: 0 read word 21 (0000), 1 write word 17 <- 1111, 2 read word 21, 3 and 4 CE low, 5 read
-word 17 (1111). Prints q_hold_pct, rdl_hold_pct, wl_unaddr_pct (each % of VDD), reads_correct (of
-12), n_start_ok (of 20: four Q at 1 and sixteen wordlines at 0 at t = 0) and t_wl_sae_ps (least WL
-to SAE of the three reads). A missing edge or file stops it with an error, never a number.
+word 17 (1111), 6 to 10 CE low, with every input still in 6 to 8 and A and D flipping in 9 and 10.
+Prints q_hold_pct, rdl_hold_pct, wl_unaddr_pct (each % of VDD), reads_correct (of 12), n_start_ok
+(of 20: four Q at 1 and sixteen wordlines at 0 at t = 0) and t_wl_sae_ps (least WL to SAE of the
+three reads), all from cycles 0 to 5. i_standby_ua is the mean supply current over cycles 7 and 8,
+and e_idle_pj the supply energy of cycle 9 or 10, the larger. A missing edge or file stops it with
+an error, never a number.
 """
 import sys
 from pathlib import Path
@@ -16,10 +19,14 @@ import gavsa_wave as wv  # noqa: E402
 
 # (row addressed or None for CE low, read value or None for no read) of each cycle
 CYCLES = [(5, 0), (4, None), (5, 0), (None, None), (None, None), (4, 1)]
+# CE low from cycle 6 on: the inputs still over two cycles, then A and D moving
+STANDBY = (7, 9)
+MOVING = (9, 10)
+EDGES = 11
 
 
 def main():
-    d, t, vdd, edges = wv.load_run("hold_wave.txt", len(CYCLES))
+    d, t, vdd, edges = wv.load_run("hold_wave.txt", EDGES)
     per = float(np.median(np.diff(edges)))
     ends = list(edges[1:]) + [edges[-1] + per]
     start = sum(abs(d[f"v(q{b})"][0] - vdd) <= 0.1 * vdd for b in range(4))
@@ -53,12 +60,20 @@ def main():
             if sae.size != 1 or wl.size != 1:
                 raise ValueError(f"read of cycle {k}: {sae.size} SAE and {wl.size} WL edges")
             wlsae.append(sae[0] - wl[0])
+
+    # supply with CE low
+    i_standby = -wv.mean_current(t, d["i(vdd)"], edges[STANDBY[0]], edges[STANDBY[1]])
+    if i_standby <= 0:
+        raise ValueError(f"standby current {i_standby:g} A is not positive")
+    e_idle = max(-wv.energy(t, d["i(vdd)"], vdd, edges[k], ends[k]) for k in MOVING)
     print(f"n_start_ok = {start}")
     print(f"reads_correct = {correct}")
     print(f"q_hold_pct = {100 * q_hold / vdd:.3f}")
     print(f"rdl_hold_pct = {100 * rdl / vdd:.3f}")
     print(f"wl_unaddr_pct = {100 * wl_un / vdd:.3f}")
     print(f"t_wl_sae_ps = {min(wlsae) * 1e12:.2f}")
+    print(f"i_standby_ua = {i_standby * 1e6:.4f}")
+    print(f"e_idle_pj = {e_idle * 1e12:.4f}")
 
 
 if __name__ == "__main__":

@@ -24,8 +24,8 @@ XN2 out mid vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * control pins
 VPRE pre_in 0 PWL(0 0 {t_pre} 0 {t_pre + t_edge} {vdd})
-VCLK clk_in 0 PWL(0 0 {t_pre} 0 {t_pre + t_edge} {vdd})
-VRDEN rden_in 0 PWL(0 0 {t_col} 0 {t_col + t_edge} {vdd})
+VCLKB clkb_in 0 PWL(0 {vdd} {t_pre} {vdd} {t_pre + t_edge} 0)
+VRD rd_in 0 {vdd}
 VRSEL rsel_in 0 PWL(0 {vdd} {t_col} {vdd} {t_col + t_edge} 0)
 VRWL rwl_in 0 PWL(0 0 {t_rwl} 0 {t_rwl + t_edge} {vdd})
 VT0 trim0_in 0 {vdd * trim_b0}
@@ -34,8 +34,8 @@ VT2 trim2_in 0 {vdd * trim_b2}
 VOFF off_in 0 {vdd}
 VWSEL wsel_in 0 0
 XDPRE pre_in pre_b vdd 0 bench_driver
-XDCLK clk_in clk vdd 0 bench_driver
-XDRDEN rden_in rden vdd 0 bench_driver
+XDCLKB clkb_in gclkb vdd 0 bench_driver
+XDRD rd_in rd vdd 0 bench_driver
 XDRSEL rsel_in rsel_b0 vdd 0 bench_driver
 XDRWL rwl_in rwl vdd 0 bench_driver
 XDT0 trim0_in trim0 vdd 0 bench_driver
@@ -45,9 +45,9 @@ XDOFF off_in rsel_off vdd 0 bench_driver
 XDWSEL wsel_in wsel vdd 0 bench_driver
 
 * column 0 is read; the equaliser of its pair is held off and kept for its junctions
-XPL bl0 pre_b vbl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPR blb0 pre_b vblb vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPE bl0 vdd blb0 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPL bl0 pre_b vbl vdd sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XPR blb0 pre_b vblb vdd sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XPE bl0 vdd blb0 vdd sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XP1 bl1 blb1 pre_b vdd gavsa_pre
 XP2 bl2 blb2 pre_b vdd gavsa_pre
 XP3 bl3 blb3 pre_b vdd gavsa_pre
@@ -89,29 +89,40 @@ CRDLB rdlb 0 4.6f
 CWDL wdl 0 4.6f
 CWDLB wdlb 0 4.6f
 
-XSA rdl rdlb sat sac iso sae vdd 0 gavsa_sa
+XSA rdl rdlb sat sac iso sae rst_b vdd 0 gavsa_sa
 XDO sat sac sae q vdd 0 gavsa_dout
 CQ q 0 10f
 
-* sense timing from the replica row's edge, and its load in the macro
-XCH rwl trim0 trim1 trim2 iso vdd 0 gavsa_dchain
-XSNS iso rden clk sae done vdd 0 gavsa_ctrl_sense
-CISO iso 0 8f
-CSAE sae 0 8f
-CDONE done 0 10.96f
-XSA1 vdd vdd sat1 sac1 iso sae vdd 0 gavsa_sa
-XSA2 vdd vdd sat2 sac2 iso sae vdd 0 gavsa_sa
-XSA3 vdd vdd sat3 sac3 iso sae vdd 0 gavsa_sa
+* sense timing from the replica row's edge, and its load in the macro; rd stands for WELB
+XRDB rd rdb vdd 0 gavsa_ctrl_inv wn=0.5u wp=1.0u
+XCH rwl trim0 trim1 trim2 rdb iso done vdd 0 gavsa_dchain
+XSNS iso rd gclkb sae rst_b ren vdd 0 gavsa_ctrl_sense
+CRDB rdb 0 4f
+XSA1 vdd vdd sat1 sac1 iso sae rst_b vdd 0 gavsa_sa
+XSA2 vdd vdd sat2 sac2 iso sae rst_b vdd 0 gavsa_sa
+XSA3 vdd vdd sat3 sac3 iso sae rst_b vdd 0 gavsa_sa
 XDO1 sat1 sac1 sae q1 vdd 0 gavsa_dout
 XDO2 sat2 sac2 sae q2 vdd 0 gavsa_dout
 XDO3 sat3 sac3 sae q3 vdd 0 gavsa_dout
 CQ1 q1 0 10f
 CQ2 q2 0 10f
 CQ3 q3 0 10f
-* done into the 16 row drivers' nor3, p 1.8 and n 0.4 each; the addressed row's p stack is at vdd
-XLDP 0 done 0 vdd sg13_lv_pmos w=27.0u l=0.13u as=9.18p ad=9.18p ps=54.68u pd=54.68u
-XLDA vdd done vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XLDN 0 done 0 0 sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u
+* wires of four slices and to their edge, from the extraction and the macro
+CISO iso 0 25.6f
+CSAE sae 0 26.3f
+CRST rst_b 0 21.9f
+* done into the 16 row drivers' nor3; the four rows on the addressed PB line have their p stacks
+* at vdd
+XLDA vdd done vdd vdd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XLDP 0 done 0 vdd sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
+XLDN 0 done 0 0 sg13_lv_nmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+CDONE done 0 10.96f
+* ren into the replica predecoder's four enables, rst_b into the precharge's inverter
+XLNP vdd ren vdd vdd sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLNN 0 ren 0 0 sg13_lv_nmos w=10.0u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+CREN ren 0 6f
+XLRP vdd rst_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XLRN 0 rst_b 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * stored data and output latches
 .ic v(xc0.q)=0 v(xc1.q)={vdd} v(xc2.q)=0 v(xc3.q)={vdd} v(xc4.q)=0 v(xc5.q)={vdd}
@@ -121,7 +132,7 @@ XLDN 0 done 0 0 sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.
 
 .control
 set num_threads=1
-save v(sat) v(sac) v(iso) v(bl0) v(blb0)
+save v(sat) v(sac) v(iso) v(sae) v(bl0) v(blb0)
 let vdd = vdd_c
 let vhalf = vdd / 2
 let lo = -0.16
@@ -131,6 +142,9 @@ let d = 0
 let n = 0
 let split = 0
 let step = 0
+
+* the decision is the latch's as SAE falls (its last sample above half), before the reset clears
+* it, or at the end of a run that ends first
 
 * bracket ends, with the start state from the first run. The read lines and the latch start at
 * VDD and share charge with the bitlines, so the latch sees about a third of dv: each step prints
@@ -147,7 +161,7 @@ echo "offset_start $&start_sat $&start_sac $&open_split"
 meas tran lo_iso when v(iso)=$&vhalf rise=1
 meas tran lo_sat find v(sat) at=$&lo_iso
 meas tran lo_sac find v(sac) at=$&lo_iso
-let n = length(v(sat)) - 1
+let n = maximum((v(sae) gt vhalf) * vector(length(v(sae))))
 let d = v(sat)[n] - v(sac)[n]
 let split = lo_sat - lo_sac
 echo "offset_step $&step $&lo $&d $&split"
@@ -160,7 +174,7 @@ tran 10p $&t_stop_c
 meas tran hi_iso when v(iso)=$&vhalf rise=1
 meas tran hi_sat find v(sat) at=$&hi_iso
 meas tran hi_sac find v(sac) at=$&hi_iso
-let n = length(v(sat)) - 1
+let n = maximum((v(sae) gt vhalf) * vector(length(v(sae))))
 let d = v(sat)[n] - v(sac)[n]
 let split = hi_sat - hi_sac
 echo "offset_step $&step $&hi $&d $&split"
@@ -176,7 +190,7 @@ repeat 8
   meas tran mid_iso when v(iso)=$&vhalf rise=1
   meas tran mid_sat find v(sat) at=$&mid_iso
   meas tran mid_sac find v(sac) at=$&mid_iso
-  let n = length(v(sat)) - 1
+  let n = maximum((v(sae) gt vhalf) * vector(length(v(sae))))
   let d = v(sat)[n] - v(sac)[n]
   let split = mid_sat - mid_sac
   echo "offset_step $&step $&mid $&d $&split"

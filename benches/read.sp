@@ -1,4 +1,4 @@
-GAVSA read bench: read word 0 (0000), word 63 (1111), word 0
+GAVSA read bench: words 0 (0000), 63 (1111) and 0 read at 250 MHz
 .include $ROOT/cells/gavsa_rowdec.sp
 .include $ROOT/cells/gavsa.sp
 .include $ROOT/trim/codes.sp
@@ -11,7 +11,7 @@ GAVSA read bench: read word 0 (0000), word 63 (1111), word 0
 .param rb2 = {floor(code_used / 4)}
 .csparam vdd_c = {vdd}
 .csparam trim_used = {code_used}
-.param per = 5n t0 = 2n th = 0.5n tr = 50p
+.param per = 4n t0 = 2n th = 0.5n tr = 50p
 .csparam per_c = {per}
 .csparam t0_c = {t0}
 
@@ -60,19 +60,19 @@ CQ3 q3 0 10f
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.iso) v(xdut.wl0) v(xdut.wl15) i(vdd)
-+ v(xdut.xs0.bl0) v(xdut.xs0.blb0) v(xdut.xs0.bl3) v(xdut.xs0.blb3) v(xdut.xs0.sat) v(xdut.xs0.sac)
-+ v(xdut.xs1.bl0) v(xdut.xs1.blb0) v(xdut.xs1.bl3) v(xdut.xs1.blb3) v(xdut.xs1.sat) v(xdut.xs1.sac)
-+ v(xdut.xs2.bl0) v(xdut.xs2.blb0) v(xdut.xs2.bl3) v(xdut.xs2.blb3) v(xdut.xs2.sat) v(xdut.xs2.sac)
-+ v(xdut.xs3.bl0) v(xdut.xs3.blb0) v(xdut.xs3.bl3) v(xdut.xs3.blb3) v(xdut.xs3.sat) v(xdut.xs3.sac)
++ v(xdut.xs0.bl0) v(xdut.xs0.blb0) v(xdut.xs0.bl3) v(xdut.xs0.blb3) v(xdut.xs0.sat) v(xdut.xs0.sac) v(xdut.xs0.rdl) v(xdut.xs0.rdlb)
++ v(xdut.xs1.bl0) v(xdut.xs1.blb0) v(xdut.xs1.bl3) v(xdut.xs1.blb3) v(xdut.xs1.sat) v(xdut.xs1.sac) v(xdut.xs1.rdl) v(xdut.xs1.rdlb)
++ v(xdut.xs2.bl0) v(xdut.xs2.blb0) v(xdut.xs2.bl3) v(xdut.xs2.blb3) v(xdut.xs2.sat) v(xdut.xs2.sac) v(xdut.xs2.rdl) v(xdut.xs2.rdlb)
++ v(xdut.xs3.bl0) v(xdut.xs3.blb0) v(xdut.xs3.bl3) v(xdut.xs3.blb3) v(xdut.xs3.sat) v(xdut.xs3.sac) v(xdut.xs3.rdl) v(xdut.xs3.rdlb)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata read_wave.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.iso) v(xdut.wl0) v(xdut.wl15) i(vdd)
-+ v(xdut.xs0.bl0) v(xdut.xs0.blb0) v(xdut.xs0.bl3) v(xdut.xs0.blb3) v(xdut.xs0.sat) v(xdut.xs0.sac)
-+ v(xdut.xs1.bl0) v(xdut.xs1.blb0) v(xdut.xs1.bl3) v(xdut.xs1.blb3) v(xdut.xs1.sat) v(xdut.xs1.sac)
-+ v(xdut.xs2.bl0) v(xdut.xs2.blb0) v(xdut.xs2.bl3) v(xdut.xs2.blb3) v(xdut.xs2.sat) v(xdut.xs2.sac)
-+ v(xdut.xs3.bl0) v(xdut.xs3.blb0) v(xdut.xs3.bl3) v(xdut.xs3.blb3) v(xdut.xs3.sat) v(xdut.xs3.sac)
++ v(xdut.xs0.bl0) v(xdut.xs0.blb0) v(xdut.xs0.bl3) v(xdut.xs0.blb3) v(xdut.xs0.sat) v(xdut.xs0.sac) v(xdut.xs0.rdl) v(xdut.xs0.rdlb)
++ v(xdut.xs1.bl0) v(xdut.xs1.blb0) v(xdut.xs1.bl3) v(xdut.xs1.blb3) v(xdut.xs1.sat) v(xdut.xs1.sac) v(xdut.xs1.rdl) v(xdut.xs1.rdlb)
++ v(xdut.xs2.bl0) v(xdut.xs2.blb0) v(xdut.xs2.bl3) v(xdut.xs2.blb3) v(xdut.xs2.sat) v(xdut.xs2.sac) v(xdut.xs2.rdl) v(xdut.xs2.rdlb)
++ v(xdut.xs3.bl0) v(xdut.xs3.blb0) v(xdut.xs3.bl3) v(xdut.xs3.blb3) v(xdut.xs3.sat) v(xdut.xs3.sac) v(xdut.xs3.rdl) v(xdut.xs3.rdlb)
 echo "vdd_v = $&vdd_c"
 echo "trim_code = $&trim_used"
 .endc

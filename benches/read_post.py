@@ -14,6 +14,11 @@ each read. For each read this prints, from read_wave.txt in $SIGNOFF_DIR:
   t_iso_first_ps  ISO rising through VDD - 0.4 V to SAE rising through 0.4 V, least (isolation off
                 before the tail conducts)
   t_close_ps    SAE 50 % rise to the read row's WL 50 % fall, worst read
+  t_iso_close_ps  ISO 50 % rise to the read row's WL 50 % fall, worst read
+  t_clk_wl_ps   CLK 50 % rise to the read row's WL 50 % rise, worst read
+  t_sae_q_ps    SAE 50 % rise to the last Q 50 % crossing, worst read
+  rest_mv       largest distance from VDD of a latch node or read line of any slice at the clock
+                edge of a read that follows a read
   e_read_pj     energy from the macro's supply over one whole read cycle (access and precharge), worst read
 with counts beside them: n_start_ok (of 4: each Q within 10 % of VDD of the rail opposite to the
 first read at t = 0, review R3 + O5), reads_timed (of 12: reads whose Q moved rail to rail) and
@@ -47,16 +52,19 @@ def main():
     per = float(np.median(np.diff(edges)))
     i_vdd = d["i(vdd)"]
     acc, spl, spl_sa, ratio, wlsae, wliso, isofirst, close, energy = ([] for _ in range(9))
+    iso_close, clk_wl, sae_q, rest = [], [], [], []
     correct = 0
     broken = False
     start_ok = sum(abs(d[f"v(q{b})"][0] - (1 - READS[0][2]) * vdd) <= 0.1 * vdd for b in range(4))
     for cyc, col, val, row in READS:
         te = edges[cyc]
         lo, hi = te - 0.1 * per, te + 0.98 * per
+        q_done = []
         for b in range(4):
             q = d[f"v(q{b})"]
             try:
                 acc.append(wv.access_time(t, d["v(clk)"], q, vdd, lo, hi))
+                q_done.append(te + acc[-1])
             except ValueError as e:
                 print(f"read of cycle {cyc}, Q{b}: not timed: {e}", file=sys.stderr)
             if abs(wv.value_at(t, q, hi) - val * vdd) <= 0.1 * vdd:
@@ -83,6 +91,14 @@ def main():
         wliso.append(t_iso - t_wl)
         isofirst.append(t_sae_on - t_iso_off)
         close.append(t_wl_fall - t_sae)
+        iso_close.append(t_wl_fall - t_iso)
+        clk_wl.append(t_wl - te)
+        if len(q_done) == 4:
+            sae_q.append(max(q_done) - t_sae)
+        if cyc > 0:
+            for b in range(4):
+                for node in ("sat", "sac", "rdl", "rdlb"):
+                    rest.append(abs(vdd - wv.value_at(t, d[f"v(xdut.xs{b}.{node})"], te)))
         for b in range(4):
             s = wv.split_at(t, d[f"v(xdut.xs{b}.bl{col})"], d[f"v(xdut.xs{b}.blb{col})"], t_sae)
             s_iso = wv.split_at(t, d[f"v(xdut.xs{b}.bl{col})"], d[f"v(xdut.xs{b}.blb{col})"], t_iso)
@@ -105,6 +121,11 @@ def main():
     print(f"t_wl_iso_ps = {min(wliso) * 1e12:.2f}")
     print(f"t_iso_first_ps = {min(isofirst) * 1e12:.2f}")
     print(f"t_close_ps = {max(close) * 1e12:.2f}")
+    print(f"t_iso_close_ps = {max(iso_close) * 1e12:.2f}")
+    print(f"t_clk_wl_ps = {max(clk_wl) * 1e12:.2f}")
+    if len(sae_q) == len(READS):
+        print(f"t_sae_q_ps = {max(sae_q) * 1e12:.2f}")
+    print(f"rest_mv = {max(rest) * 1e3:.2f}")
     print(f"e_read_pj = {max(energy) * 1e12:.4f}")
 
 

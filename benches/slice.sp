@@ -32,6 +32,10 @@ VISO s_iso 0 PWL(0 0
 VSAE s_sae 0 PWL(0 0
 + {c1+1.45n} 0 {c1+1.45n+tr} {vdd} {c1+2.5n} {vdd} {c1+2.5n+tr} 0
 + {c3+1.45n} 0 {c3+1.45n+tr} {vdd} {c3+2.5n} {vdd} {c3+2.5n+tr} 0)
+* latch reset from the end of each SAE pulse, released while the next read is still precharged
+VRST s_rst 0 PWL(0 {vdd}
++ {c1+2.5n+tr} {vdd} {c1+2.5n+2*tr} 0 {c3} 0 {c3+tr} {vdd}
++ {c3+2.5n+tr} {vdd} {c3+2.5n+2*tr} 0)
 VD s_d 0 PWL(0 {vdd} {c1} {vdd} {c1+tr} 0)
 
 XDPRE s_pre pre_b vdrv 0 bench_drv
@@ -41,11 +45,12 @@ XDWDEN s_wr wden vdrv 0 bench_drv
 XDRSEL s_rsel rsel_b0 vdrv 0 bench_drv
 XDISO s_iso iso vdrv 0 bench_drv
 XDSAE s_sae sae vdrv 0 bench_drv
+XDRST s_rst rst_b vdrv 0 bench_drv
 XDD s_d d vdrv 0 bench_drv
 
 * the other rows and columns stay shut
 XDUT wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b rsel_b0 vdd vdd vdd wsel0 0 0 0
-+ wden d iso sae q vdd 0 gavsa_slice
++ wden d iso sae rst_b q vdd 0 gavsa_slice
 CQ q 0 10f
 
 .tran 20p {t0 + 4*per}

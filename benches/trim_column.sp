@@ -1,5 +1,5 @@
 * column 0 of the slice behind its amplifier, for the trim command's mismatch samples
-.subckt trim_column VDD VSS PRE_IN CLK_IN RDEN_IN RSEL_IN ROW_IN REP_IN TRIM0 TRIM1 TRIM2
+.subckt trim_column VDD VSS PRE_IN CLKB_IN RD_IN RSEL_IN ROW_IN REP_IN TRIM0 TRIM1 TRIM2
 + RSEL_OFF WSEL dv=0
 * the precharge sources split the bitlines by dv, one of them at VDD
 VBL VBL VSS {vdd - (abs(dv) - dv) / 2}
@@ -7,16 +7,16 @@ VBLB VBLB VSS {vdd - (abs(dv) + dv) / 2}
 
 * bench drivers of the moving pins
 XDPRE PRE_IN PRE_B VDD VSS bench_driver
-XDCLK CLK_IN CLK VDD VSS bench_driver
-XDRDEN RDEN_IN RDEN VDD VSS bench_driver
+XDCLKB CLKB_IN GCLKB VDD VSS bench_driver
+XDRD RD_IN RD VDD VSS bench_driver
 XDRSEL RSEL_IN RSEL_B0 VDD VSS bench_driver
 XDROW ROW_IN PA_B VDD VSS bench_driver
 XDREP REP_IN PA_B_REP VDD VSS bench_driver
 
 * column 0 and the read-line precharge
-XPL BL0 PRE_B VBL VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPR BLB0 PRE_B VBLB VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPE BL0 VDD BLB0 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPL BL0 PRE_B VBL VDD sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XPR BLB0 PRE_B VBLB VDD sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XPE BL0 VDD BLB0 VDD sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XPRD RDL RDLB PRE_B VDD gavsa_pre
 CBL0 BL0 VSS 8.96f
 CBLB0 BLB0 VSS 8.96f
@@ -34,7 +34,7 @@ XMUX BL0 BLB0 VDD VDD VDD VDD VDD VDD RDL RDLB VDD VDD
 CRDL RDL VSS 4.6f
 CRDLB RDLB VSS 4.6f
 
-XSA RDL RDLB SAT SAC ISO SAE VDD VSS gavsa_sa
+XSA RDL RDLB SAT SAC ISO SAE RST_B VDD VSS gavsa_sa
 XDO SAT SAC SAE Q VDD VSS gavsa_dout
 CQ Q VSS 10f
 
@@ -44,23 +44,41 @@ XRGQ VSS WL VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.
 XRGB VDD WL VDD VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 CWL WL VSS 20f
 
-* replica row into the chain, and the precharge gate's nor input
+* replica row into the chain, and the control block's nor and oai21 inputs
 XWR PA_B_REP VSS VSS RWL VDD VSS gavsa_wldrv
 XPGQ VSS RWL VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 XPGB VDD RWL VDD VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-XLRP VSS RWL VDD VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRN VSS RWL VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLRWP VSS RWL VSS VDD sg13_lv_pmos w=4.4u l=0.13u as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XLRWN VSS RWL VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 CRWL RWL VSS 18.4f
-XCH RWL TRIM0 TRIM1 TRIM2 ISO VDD VSS gavsa_dchain
-XSNS ISO RDEN CLK SAE DONE VDD VSS gavsa_ctrl_sense
 
-* the other three slices' isolation gates, tails and output-latch enables, and the wires
-XISL VDD ISO VDD VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XTAL VSS SAE VSS VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XDOL VSS SAE VSS VSS sg13_lv_nmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
-CISO ISO VSS 8f
-CSAE SAE VSS 8f
-XLDP VSS DONE VSS VDD sg13_lv_pmos w=28.8u l=0.13u as=9.792p ad=9.792p ps=58.28u pd=58.28u
-XLDN VSS DONE VSS VSS sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u
+* sense timing; RD stands for WELB
+XRDB RD RDB VDD VSS gavsa_ctrl_inv wn=0.5u wp=1.0u
+XCH RWL TRIM0 TRIM1 TRIM2 RDB ISO DONE VDD VSS gavsa_dchain
+XSNS ISO RD GCLKB SAE RST_B REN VDD VSS gavsa_ctrl_sense
+CRDB RDB VSS 4f
+
+* the other three slices' isolation gates, tails, output-latch enables and reset gates, and the
+* wires of four slices, from the extraction, and to their edge
+XISL VDD ISO VDD VDD sg13_lv_pmos w=12.0u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XTAL VSS SAE VSS VSS sg13_lv_nmos w=9.0u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XDOL VSS SAE VSS VSS sg13_lv_nmos w=9.0u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XRSL VDD RST_B VDD VDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+CISO ISO VSS 25.6f
+CSAE SAE VSS 26.3f
+CRST RST_B VSS 21.9f
+
+* DONE into the 16 row drivers' nor3; the four rows on the addressed PB line have their p
+* stacks at VDD
+XLDA VDD DONE VDD VDD sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XLDP VSS DONE VSS VDD sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
+XLDN VSS DONE VSS VSS sg13_lv_nmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 CDONE DONE VSS 10.96f
+
+* REN into the replica predecoder's four enables, RST_B into the precharge's inverter
+XLNP VDD REN VDD VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLNN VSS REN VSS VSS sg13_lv_nmos w=10.0u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+CREN REN VSS 6f
+XLRP VDD RST_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XLRN VSS RST_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends trim_column

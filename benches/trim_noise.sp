@@ -7,6 +7,7 @@ XDPRE low_in pre_b vdd 0 bench_driver
 XDRSEL low_in rsel_b0 vdd 0 bench_driver
 XDOFF high_in rsel_off vdd 0 bench_driver
 XDLOW low_in low vdd 0 bench_driver
+XDHIGH high_in high vdd 0 bench_driver
 
 * column 0 held by its precharge, idle cells as in the trim column
 XPRE bl0 blb0 pre_b vdd gavsa_pre
@@ -23,8 +24,8 @@ XMUX bl0 blb0 vdd vdd vdd vdd vdd vdd rdl rdlb vdd vdd
 CRDL rdl 0 4.6f
 CRDLB rdlb 0 4.6f
 
-* amplifier tracking the read lines: isolation on, tail off
-XSA rdl rdlb sat sac low low vdd 0 gavsa_sa
+* amplifier tracking the read lines: isolation on, tail and reset off
+XSA rdl rdlb sat sac low low high vdd 0 gavsa_sa
 XDO sat sac low q vdd 0 gavsa_dout
 
 .control

@@ -13,18 +13,17 @@ GAVSA trim read: one slice read of row 15, column 3 with the wordline held open,
 
 VDD vdd 0 {vdd}
 
-* one access from t_first; the row enable stays on, so the row is open to the end
-VCLK clk_in 0 PWL(0 0 {t_first} 0 {t_first + t_edge} {vdd})
+* one access from t_first; the clock stays high, so the row is open to the end
+VCLKB clkb_in 0 PWL(0 {vdd} {t_first} {vdd} {t_first + t_edge} 0)
 VRS3 rsel3_in 0 PWL(0 {vdd} {t_first + 0.1n} {vdd} {t_first + 0.1n + t_edge} 0)
-VROW row_in 0 PWL(0 {vdd} {t_first + 0.15n} {vdd} {t_first + 0.15n + t_edge} 0)
 VPRE pre_in 0 PWL(0 0 {t_first} 0 {t_first + t_edge} {vdd})
 VHIGH high_in 0 {vdd}
 VLOW low_in 0 0
 VT0 trim0_in 0 {vdd * read_b0}
 VT1 trim1_in 0 {vdd * read_b1}
 VT2 trim2_in 0 {vdd * read_b2}
-XDCLK clk_in clk vdd 0 bench_driver
-XDRDEN clk_in rden vdd 0 bench_driver
+XDCLKB clkb_in gclkb vdd 0 bench_driver
+XDRD high_in rd vdd 0 bench_driver
 XDPRE pre_in pre_b vdd 0 bench_driver
 XDRS3 rsel3_in rsel_b3 vdd 0 bench_driver
 XDRSX high_in rsel_off vdd 0 bench_driver
@@ -32,8 +31,6 @@ XDWS low_in wsel vdd 0 bench_driver
 XDWD low_in wden vdd 0 bench_driver
 XDD low_in data vdd 0 bench_driver
 XDWL low_in wl_idle vdd 0 bench_driver
-XDPA row_in pa_b vdd 0 bench_driver
-XDPR row_in pa_b_replica vdd 0 bench_driver
 XDPB low_in pb_b vdd 0 bench_driver
 XDT0 trim0_in trim0 vdd 0 bench_driver
 XDT1 trim1_in trim1 vdd 0 bench_driver
@@ -42,7 +39,7 @@ XDT2 trim2_in trim2 vdd 0 bench_driver
 * slice, row 15 addressed, column 3 read: word 63, the read bench's worst
 XS wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
 + wl_idle wl_idle wl_idle wl15 pre_b rsel_off rsel_off rsel_off rsel_b3 wsel wsel wsel wsel
-+ wden data iso sae q vdd 0 gavsa_slice
++ wden data iso sae rst_b q vdd 0 gavsa_slice
 CQ q 0 10f
 
 .subckt trim_cells wl vdd vss
@@ -52,53 +49,76 @@ XC2 vss vdd wl vdd vss gavsa_bitcell
 XC3 vss vdd wl vdd vss gavsa_bitcell
 .ends trim_cells
 
-* addressed row: its driver with DONE held low, the other slices' 12 cells and the wire
-XWL pa_b pb_b 0 wl15 vdd 0 gavsa_wldrv
+* row 15 and the replica row opened as in the row decoder: WLEN from GCLKB through row
+* 15's predecoder, REN from the sense block through the replica's
+XWLEN gclkb wlen vdd 0 gavsa_ctrl_inv wn=2.0u wp=5.0u
+CWLEN wlen 0 6f
+XPA vdd 0 vdd 0 wlen pa0b pa1b pa2b pa3b vdd 0 gavsa_predec
+CWPA pa3b 0 8.96f
+* the other three rows on pa3b
+XLPP 0 pa3b 0 vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XLPN 0 pa3b 0 0 sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* row 15's driver with DONE held low, the other slices' 12 cells on the row and the wire
+XWL pa3b pb_b 0 wl15 vdd 0 gavsa_wldrv
 XRL0 wl15 vdd 0 trim_cells
 XRL1 wl15 vdd 0 trim_cells
 XRL2 wl15 vdd 0 trim_cells
 CWL wl15 0 18.4f
-
-* replica row into the chain at the read's code
-XWR pa_b_replica 0 0 rwl vdd 0 gavsa_wldrv
+* the replica's predecoder on REN and its driver
+XPR vdd 0 vdd 0 ren rp0b rp1b rp2b rpb vdd 0 gavsa_predec
+CWRP rpb 0 14.36f
+CREN ren 0 6f
+XWR rpb 0 0 rwl vdd 0 gavsa_wldrv
 XRR0 rwl vdd 0 trim_cells
 XRR1 rwl vdd 0 trim_cells
 XRR2 rwl vdd 0 trim_cells
 XRR3 rwl vdd 0 trim_cells
 CRWL rwl 0 18.4f
-XLRP 0 rwl vdd vdd sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRN 0 rwl 0 0 sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCH rwl trim0 trim1 trim2 iso vdd 0 gavsa_dchain
-XSNS iso rden clk sae done vdd 0 gavsa_ctrl_sense
-CISO iso 0 8f
-CSAE sae 0 8f
-CDONE done 0 10.96f
-XSA1 vdd vdd sat1 sac1 iso sae vdd 0 gavsa_sa
-XSA2 vdd vdd sat2 sac2 iso sae vdd 0 gavsa_sa
-XSA3 vdd vdd sat3 sac3 iso sae vdd 0 gavsa_sa
+* the control block's nor and oai21 inputs on rwl
+XLRWP 0 rwl 0 vdd sg13_lv_pmos w=4.4u l=0.13u as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XLRWN 0 rwl 0 0 sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* sense timing and its load in the macro; rd stands for WELB
+XRDB rd rdb vdd 0 gavsa_ctrl_inv wn=0.5u wp=1.0u
+XCH rwl trim0 trim1 trim2 rdb iso done vdd 0 gavsa_dchain
+XSNS iso rd gclkb sae rst_b ren vdd 0 gavsa_ctrl_sense
+CRDB rdb 0 4f
+XSA1 vdd vdd sat1 sac1 iso sae rst_b vdd 0 gavsa_sa
+XSA2 vdd vdd sat2 sac2 iso sae rst_b vdd 0 gavsa_sa
+XSA3 vdd vdd sat3 sac3 iso sae rst_b vdd 0 gavsa_sa
 XDO1 sat1 sac1 sae q1 vdd 0 gavsa_dout
 XDO2 sat2 sac2 sae q2 vdd 0 gavsa_dout
 XDO3 sat3 sac3 sae q3 vdd 0 gavsa_dout
 CQ1 q1 0 10f
 CQ2 q2 0 10f
 CQ3 q3 0 10f
-XLDP 0 done 0 vdd sg13_lv_pmos w=27.0u l=0.13u as=9.18p ad=9.18p ps=54.68u pd=54.68u
-XLDN 0 done 0 0 sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* wires of the other three slices and to the slices' edge, from the extraction and the macro
+CISO iso 0 21.2f
+CSAE sae 0 20.7f
+CRST rst_b 0 17.4f
+* done into the 16 row drivers' nor3, row 15's with them; the four rows on the addressed PB line
+* have their p stacks at vdd
+XLDA vdd done vdd vdd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XLDP 0 done 0 vdd sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
+XLDN 0 done 0 0 sg13_lv_nmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+CDONE done 0 10.96f
+* rst_b into the precharge's inverter
+XLRP vdd rst_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XLRN 0 rst_b 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* chain timing at every code and at the table's bits, from the same row enable and clock
-VOPEN open 0 PWL(0 {vdd} {t_first + 0.15n} {vdd} {t_first + 0.15n + t_edge} 0)
+* chain timing at every code and at the table's bits, from the same clock
 VTC0 tc0 0 {vdd * trim_b0}
 VTC1 tc1 0 {vdd * trim_b1}
 VTC2 tc2 0 {vdd * trim_b2}
-X0 open clk_in 0   0   0   in0 iso0 sae0 vdd 0 chain_copy
-X1 open clk_in vdd 0   0   in1 iso1 sae1 vdd 0 chain_copy
-X2 open clk_in 0   vdd 0   in2 iso2 sae2 vdd 0 chain_copy
-X3 open clk_in vdd vdd 0   in3 iso3 sae3 vdd 0 chain_copy
-X4 open clk_in 0   0   vdd in4 iso4 sae4 vdd 0 chain_copy
-X5 open clk_in vdd 0   vdd in5 iso5 sae5 vdd 0 chain_copy
-X6 open clk_in 0   vdd vdd in6 iso6 sae6 vdd 0 chain_copy
-X7 open clk_in vdd vdd vdd in7 iso7 sae7 vdd 0 chain_copy
-XTC open clk_in tc0 tc1 tc2 intc isotc saetc vdd 0 chain_copy
+X0 clkb_in 0   0   0   in0 iso0 sae0 vdd 0 chain_copy
+X1 clkb_in vdd 0   0   in1 iso1 sae1 vdd 0 chain_copy
+X2 clkb_in 0   vdd 0   in2 iso2 sae2 vdd 0 chain_copy
+X3 clkb_in vdd vdd 0   in3 iso3 sae3 vdd 0 chain_copy
+X4 clkb_in 0   0   vdd in4 iso4 sae4 vdd 0 chain_copy
+X5 clkb_in vdd 0   vdd in5 iso5 sae5 vdd 0 chain_copy
+X6 clkb_in 0   vdd vdd in6 iso6 sae6 vdd 0 chain_copy
+X7 clkb_in vdd vdd vdd in7 iso7 sae7 vdd 0 chain_copy
+XTC clkb_in tc0 tc1 tc2 intc isotc saetc vdd 0 chain_copy
 
 * checkerboard with word 63's cell at 1, load cells at 0, output latch opposite to the read
 .ic v(xs.xc0_0_q)=0 v(xs.xc0_1_q)={vdd} v(xs.xc0_2_q)=0 v(xs.xc0_3_q)={vdd} v(xs.xc1_0_q)={vdd}

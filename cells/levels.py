@@ -28,11 +28,11 @@ def rowdec():
          "* gavsa_rowdec: two 2-to-4 predecoders (A[3:2] gated by WLEN, A[5:4]), 16 wordline drivers,\n"
          "* and the replica row's path: a third predecoder with its address tied to 3 and WLEN as enable,\n"
          "* into a 17th wordline driver, so RWL rises with the addressed row. DONE closes the rows\n"
-         "* once sensed; the replica stays open to the clock's fall and holds the sense enables.\n",
-         f".subckt gavsa_rowdec AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN DONE {wl} RWL VDD VSS\n",
+         "* once sensed; the replica's predecoder takes REN, which holds it open to the end of SAE.\n",
+         f".subckt gavsa_rowdec AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN REN DONE {wl} RWL VDD VSS\n",
          "XPA AL2 AL2B AL3 AL3B WLEN PA0B PA1B PA2B PA3B VDD VSS gavsa_predec\n",
          "XPB AL4 AL4B AL5 AL5B VDD PB0B PB1B PB2B PB3B VDD VSS gavsa_predec\n",
-         "XPR VDD VSS VDD VSS WLEN RP0B RP1B RP2B RPB VDD VSS gavsa_predec\n"]
+         "XPR VDD VSS VDD VSS REN RP0B RP1B RP2B RPB VDD VSS gavsa_predec\n"]
     for r in range(ROWS):
         s.append(f"XW{r} PA{r % 4}B PB{r // 4}B DONE WL{r} VDD VSS gavsa_wldrv\n")
     s.append("XWR RPB VSS VSS RWL VDD VSS gavsa_wldrv\n")
@@ -54,7 +54,7 @@ def slice_():
     s = [HEAD,
          "* gavsa_slice, drawn (layout/slice.tcl): its wires come from the extraction\n",
          f".subckt gavsa_slice {wl} PRE_B RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3\n"
-         "+ WDEN D ISO SAE Q VDD VSS\n"]
+         "+ WDEN D ISO SAE RST_B Q VDD VSS\n"]
     for r in range(ROWS):
         for c in range(COLS):
             s.append(f"XC{r}_{c} BL{c} BLB{c} WL{r} VDD VSS gavsa_bitcell\n")
@@ -65,7 +65,7 @@ def slice_():
     s.append("XMUX BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RDL RDLB WDL WDLB\n"
              "+ RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 VDD VSS gavsa_colmux\n")
     s.append("XWD WDL WDLB D WDEN VDD VSS gavsa_wdrv\n")
-    s.append("XSA RDL RDLB SAT SAC ISO SAE VDD VSS gavsa_sa\n")
+    s.append("XSA RDL RDLB SAT SAC ISO SAE RST_B VDD VSS gavsa_sa\n")
     s.append("XDO SAT SAC SAE Q VDD VSS gavsa_dout\n")
     s.append(".ends gavsa_slice\n")
     return "".join(s)
@@ -79,12 +79,13 @@ def macro():
          ".subckt gavsa CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 VDD VSS\n",
          "XCTL CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RWL ISO\n"
          "+ AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B DL0 DL1 DL2 DL3\n"
-         "+ WLEN PRE_B WDEN WSEL0 WSEL1 WSEL2 WSEL3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 SAE DONE VDD VSS gavsa_ctrl\n",
-         f"XRD AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN DONE {wl} RWL VDD VSS gavsa_rowdec\n",
-         "XCH RWL TRIM0 TRIM1 TRIM2 ISO VDD VSS gavsa_dchain\n"]
+         "+ WLEN PRE_B WDEN WSEL0 WSEL1 WSEL2 WSEL3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 SAE RST_B REN RDB\n"
+         "+ VDD VSS gavsa_ctrl\n",
+         f"XRD AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN REN DONE {wl} RWL VDD VSS gavsa_rowdec\n",
+         "XCH RWL TRIM0 TRIM1 TRIM2 RDB ISO DONE VDD VSS gavsa_dchain\n"]
     for b in range(BITS):
         s.append(f"XS{b} {wl} PRE_B RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3\n"
-                 f"+ WDEN DL{b} ISO SAE Q{b} VDD VSS gavsa_slice\n")
+                 f"+ WDEN DL{b} ISO SAE RST_B Q{b} VDD VSS gavsa_slice\n")
     s.append("* replica row: 16 cells on RWL, the same gate load as a real row. BL is tied to VSS and BLB\n"
              "* to VDD, so every cell holds Q = 0 and no read current flows while RWL is high (with both\n"
              "* bitlines at VDD each cell drew its read current for the whole wordline pulse: ~1.4 pJ a read)\n")
@@ -94,11 +95,11 @@ def macro():
     s.append(f"* replica row wire across 16 cells, {wl_um:.0f} um\n")
     s.append(f"CRWL RWL VSS {ff(wl_um * C_WIRE_FF_PER_UM)}\n")
     s.append(f"* wordlines and control lines from their drivers to the slices' edge, {EDGE_UM:.0f} um each\n")
-    for n in [f"WL{r}" for r in range(ROWS)] + ["PRE_B", "WDEN", "ISO", "SAE"] \
+    for n in [f"WL{r}" for r in range(ROWS)] + ["PRE_B", "WDEN", "ISO", "SAE", "RST_B"] \
             + [f"WSEL{c}" for c in range(COLS)] + [f"RSEL_B{c}" for c in range(COLS)]:
         s.append(f"CE_{n} {n} VSS {ff(EDGE_UM * C_WIRE_FF_PER_UM)}\n")
     s.append("* nets between blocks: control to row decoder and to the slices, chain to control\n")
-    nets = {"WLEN": 30, "RWL": 20, "ISO": 20, "DONE": ROWS * CELL_H_UM + 10}
+    nets = {"WLEN": 30, "RWL": 20, "ISO": 20, "DONE": ROWS * CELL_H_UM + 10, "REN": 30, "RDB": 20}
     nets.update({f"AL{i}": 30 for i in range(2, 6)})
     nets.update({f"AL{i}B": 30 for i in range(2, 6)})
     nets.update({f"DL{b}": wl_um for b in range(BITS)})

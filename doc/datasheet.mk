@@ -11,7 +11,7 @@ datasheet:
 	$(PYTHON) doc/gen_datasheet.py $(RUN) --access-vt $(VT_RUN) --out $(DS_OUT)
 
 # read bench at ss over the supply and temperature range, for the datasheet's access plot
-access_vt:
+access_vt: build/layout/gavsa_slice.gds
 	status=0; \
 	$(SIGNOFF) sim signoff/gavsa.toml read --corner ss --at vdd=1.08,1.2,1.32 --at temp=-40,27,105 -j $(VT_JOBS) --out $(VT_RUN) || status=$$?; \
 	git describe --always --dirty > $(VT_RUN)/commit.txt; \

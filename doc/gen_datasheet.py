@@ -24,6 +24,11 @@ CONFIG = ROOT / "signoff" / "gavsa.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
 SLICE_PNG = ROOT / "doc" / "slice.png"
+PINCAP_RUN = ROOT / "build" / "pincap"
+INPUT_PINS = ["clk", "ce", "we", "a0", "a1", "a2", "a3", "a4", "a5", "d0", "d1", "d2", "d3",
+              "trim0", "trim1", "trim2"]
+PIN_BUSES = {"CLK": ["clk"], "CE": ["ce"], "WE": ["we"], "A[5:0]": [f"a{bit}" for bit in range(6)],
+             "D[3:0]": [f"d{bit}" for bit in range(4)], "TRIM[2:0]": [f"trim{bit}" for bit in range(3)]}
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -329,6 +334,48 @@ def corner_reads(run, corners):
     return reads
 
 
+def bench_folder(run, bench, corner):
+    base = Path(run) / "spec" / bench
+    folders = [path for path in sorted(base.glob(f"{corner}*"))
+               if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))]
+    if len(folders) != 1:
+        raise DatasheetError(f"the {bench} bench has {len(folders)} runs at {corner} in {shown(base)}, expected one")
+    return folders[0]
+
+
+def corner_writes(run, corners):
+    writes = {}
+    for name in corners:
+        folder = bench_folder(run, "write", name)
+        writes[name] = {"vdd": printed(folder / "run.log", "vdd_v"), "source": netlist_kind([folder], f"write bench at {name}"),
+                        "energy": printed(folder / "post.log", "e_write_pj")}
+    return writes
+
+
+def corner_holds(run, corners):
+    holds = []
+    for name, corner in corners.items():
+        folder = bench_folder(run, "hold", name)
+        post = folder / "post.log"
+        holds.append({"corner": name, "vdd": printed(folder / "run.log", "vdd_v"), "temp": corner["temp"],
+                      "source": netlist_kind([folder], f"hold bench at {name}"),
+                      "standby": printed(post, "i_standby_ua"), "idle": printed(post, "e_idle_pj")})
+    return holds
+
+
+def pin_capacitance(pincap_run, corners):
+    folder = Path(pincap_run) / "spec" / "pincap" / "tt"
+    if not folder.is_dir():
+        raise DatasheetError(f"the pincap bench's run at tt is missing: {shown(folder)}")
+    vdd = printed(folder / "run.log", "vdd_v")
+    if not math.isclose(vdd, corners["tt"]["vdd"], abs_tol=1e-9):
+        raise DatasheetError(f"{shown(folder)}: run at {vdd:g} V, not at tt's {corners['tt']['vdd']:g} V")
+    farads = {pin: printed(folder / "post.log", f"cin_{pin}_ff") for pin in INPUT_PINS}
+    if small := [pin for pin, value in farads.items() if value <= 0]:
+        raise DatasheetError(f"{shown(folder)}: no positive capacitance on {', '.join(small)}")
+    return farads, netlist_kind([folder], "pincap bench at tt")
+
+
 def load_trim(run, corners):
     trims = {}
     for name in corners:
@@ -602,19 +649,22 @@ def points_words(trims):
     return f"{listed[0]} V at {listed[1]} C"
 
 
-def write_datasheet(run, vt_run, out, config_path=CONFIG, pending=PENDING):
-    run, vt_run, out = Path(run), Path(vt_run), Path(out)
-    for folder, what in ((run, "run folder"), (vt_run, "access_vt run folder")):
+def write_datasheet(run, vt_run, out, config_path=CONFIG, pending=PENDING, pincap_run=PINCAP_RUN):
+    run, vt_run, out, pincap_run = Path(run), Path(vt_run), Path(out), Path(pincap_run)
+    for folder, what in ((run, "run folder"), (vt_run, "access_vt run folder"), (pincap_run, "pincap run folder")):
         if not folder.is_dir():
             raise DatasheetError(f"{what} {shown(folder)} does not exist")
     config = load_config(config_path)
     corners = corner_table(config)
-    if "ss" not in corners:
-        raise DatasheetError("the sign-off configuration has no corner ss")
-    label, vt_label = run_label(run), run_label(vt_run)
+    if "ss" not in corners or "tt" not in corners:
+        raise DatasheetError("the sign-off configuration lacks corner ss or tt")
+    label, vt_label, pincap_label = run_label(run), run_label(vt_run), run_label(pincap_run)
     rows = spec_rows(run, config, pending)
     results = results_markdown(rows)
     reads = corner_reads(run, corners)
+    writes = corner_writes(run, corners)
+    holds = corner_holds(run, corners)
+    farads, pincap_kind = pin_capacitance(pincap_run, corners)
     trims = load_trim(run, corners)
     grid, vt_kind = access_grid(vt_run, corners)
     wave_folder = run / "spec" / "read" / "ss"
@@ -622,6 +672,12 @@ def write_datasheet(run, vt_run, out, config_path=CONFIG, pending=PENDING):
     wave_kind = netlist_kind([wave_folder], "read bench at ss")
     wave_code = int(printed(wave_folder / "run.log", "trim_code"))
     read_kind = netlist_kind([run / "spec" / "read" / name for name in corners], "read bench at the corners")
+    write_kind = netlist_kind([bench_folder(run, "write", name) for name in corners], "write bench at the corners")
+    hold_kind = netlist_kind([bench_folder(run, "hold", name) for name in corners], "hold bench at the corners")
+    write_supplies = {write["vdd"] for write in writes.values()}
+    if len(write_supplies) != 1:
+        raise DatasheetError(f"the write bench ran at {sorted(write_supplies)} V, expected one supply at every corner")
+    write_vdd = write_supplies.pop()
     tran_kind = netlist_kind([run / "spec" / "trim" / name for name in corners], "trim runs")
     pins = pin_table()
     slice_made = slice_commit()
@@ -635,7 +691,12 @@ def write_datasheet(run, vt_run, out, config_path=CONFIG, pending=PENDING):
 
     ss = corners["ss"]
     read_rows = [[read["corner"], f"{read['vdd']:g} V", f"{read['temp']:g} C", read["code"], f"{read['access']:.3f} ns",
-                  f"{read['split']:.0f} mV", f"{read['split_sa']:.1f} mV", f"{read['energy']:.3f} pJ"] for read in reads]
+                  f"{read['split']:.0f} mV", f"{read['split_sa']:.1f} mV", f"{read['energy']:.3f} pJ",
+                  f"{writes[read['corner']]['energy']:.3f} pJ"] for read in reads]
+    hold_rows = [[hold["corner"], f"{hold['vdd']:g} V", f"{hold['temp']:g} C", f"{hold['standby']:.2f} uA",
+                  f"{hold['idle']:.3f} pJ"] for hold in holds]
+    pincap_rows = [[bus, f"{max(farads[pin] for pin in pins):.2f} fF"] for bus, pins in PIN_BUSES.items()]
+    tt = corners["tt"]
     trim_rows = [[name, trim["code"], trim["table_code"], f"{trim['split_mv']:.0f} mV", f"{trim['margin_mv']:.1f} mV",
                   f"{trim['cpk']:.2f}", f"{trim['fail_ppm']:.3g}", f"{trim['split_error_pct']:.1f} %"]
                  for name, trim in trims.items()]
@@ -664,6 +725,12 @@ the blocks. Model means the Python error-budget model.
 {pins}
 Setup and hold are the window in which the pattern bench holds each input valid, at every corner.
 
+The input capacitance is the larger charge into the pin over one rising and one falling edge,
+divided by VDD, and the largest over the bits of a bus. Each pin is toggled alone from its bench
+driver with the other inputs still, CLK and CE low but for their own turns, at tt,
+{tt['vdd']:g} V, {tt['temp']:g} C ({pincap_kind}, run {pincap_label}):
+
+{markdown_table(["pin", "input capacitance"], pincap_rows)}
 {timing}
 ## Read cycle
 
@@ -679,12 +746,25 @@ columns of slice 0 that they use.
 
 Each corner was simulated at its own supply and temperature with its trim code ({read_kind}, run
 {label}). The bitline split is taken at SAE and the latch split at ISO, both the least over slices
-and reads. The energy is drawn from VDD over one whole read cycle, the worst of three reads.
+and reads. The energy is drawn from VDD over one whole read cycle, the worst of three reads. The
+energy per write is the worse of two whole write cycles on the write bench, which runs every
+corner at {write_vdd:g} V and the corner's temperature ({write_kind}, run {label}).
 
-{markdown_table(["corner", "supply", "temperature", "code", "access", "bitline split", "latch split", "energy per read"], read_rows)}
+{markdown_table(["corner", "supply", "temperature", "code", "access", "bitline split", "latch split", "energy per read", f"energy per write at {write_vdd:g} V"], read_rows)}
 The specification's limit on the energy per read is {energy['high']:g} pJ. The worst read of the
 energy row takes {energy['worst']} pJ at {energy['where']} ({status_text(energy)}).
 
+## Standby and idle cycles
+
+With CE low the clock gate holds GCLK low, so no wordline rises, the bitlines stay precharged and
+Q holds. The standby current is the mean current from VDD over two cycles with CE low, CLK running
+at 200 MHz and every other input still. The input latches stay open while CE is low, so an address
+or data input that moves still toggles its latch and the lines it drives. The idle-cycle energy is
+drawn from VDD over one cycle with CE low in which every A and D input flips, the worse of the two
+directions. Both come from the hold bench at each corner's supply and temperature ({hold_kind},
+run {label}):
+
+{markdown_table(["corner", "supply", "temperature", "standby current", "idle-cycle energy"], hold_rows)}
 ## Trim
 
 The model is evaluated at nine points of the range ({points_words(trims)}).
@@ -724,6 +804,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from a sign-off run.")
     parser.add_argument("run", help="run folder holding spec/table.md and spec/values.csv")
     parser.add_argument("--access-vt", default=str(ROOT / "build" / "access_vt"), help="run folder of make access_vt")
+    parser.add_argument("--pincap", default=str(PINCAP_RUN), help="run folder of make pincap")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.md and its plots")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--pending", default=str(PENDING))
@@ -733,7 +814,7 @@ def main(argv=None):
         if args.results_only:
             print(results_table(args.run, args.config, args.pending), end="")
         else:
-            write_datasheet(args.run, args.access_vt, args.out, args.config, args.pending)
+            write_datasheet(args.run, args.access_vt, args.out, args.config, args.pending, args.pincap)
             print(f"wrote {shown(Path(args.out) / 'datasheet.md')} from run {run_label(Path(args.run))}")
     except DatasheetError as error:
         print(f"gen_datasheet: {error}", file=sys.stderr)

@@ -27,16 +27,21 @@ set w_iso [size gavsa_sa XIT w];       set l_iso [size gavsa_sa XIT l]
 set w_san [size gavsa_sa XNT w];       set l_san [size gavsa_sa XNT l]
 set w_sap [size gavsa_sa XPT w];       set l_sap [size gavsa_sa XPT l]
 set w_tail [size gavsa_sa XTAIL w];    set l_tail [size gavsa_sa XTAIL l]
+set w_reset [size gavsa_sa XRT w];     set l_reset [size gavsa_sa XRT l]
+set w_reset_eq [size gavsa_sa XRE w];  set l_reset_eq [size gavsa_sa XRE l]
 set w_detp [size gavsa_dout XDSP w];   set l_detp [size gavsa_dout XDSP l]
 set w_detn [size gavsa_dout XDSN w];   set l_detn [size gavsa_dout XDSN l]
 set w_set [size gavsa_dout XSS w];     set l_set [size gavsa_dout XSS l]
 set w_sen [size gavsa_dout XSE w];     set l_sen [size gavsa_dout XSE l]
+set w_rs [size gavsa_dout XRS w];      set l_rs [size gavsa_dout XRS l]
+set w_ren [size gavsa_dout XRE w];     set l_ren [size gavsa_dout XRE l]
+set w_rp [size gavsa_dout XRP w];      set l_rp [size gavsa_dout XRP l]
+set w_nrp [size gavsa_dout XNRP w];    set l_nrp [size gavsa_dout XNRP l]
+set w_nrn [size gavsa_dout XNRN w];    set l_nrn [size gavsa_dout XNRN l]
 set w_kp [size gavsa_dout XKP1 w];     set l_kp [size gavsa_dout XKP1 l]
 set w_kn [size gavsa_dout XKN1 w];     set l_kn [size gavsa_dout XKN1 l]
-set w_q1p [size gavsa_dout XQ1P w];    set l_q1p [size gavsa_dout XQ1P l]
-set w_q1n [size gavsa_dout XQ1N w];    set l_q1n [size gavsa_dout XQ1N l]
-set w_q2p [size gavsa_dout XQ2P w];    set l_q2p [size gavsa_dout XQ2P l]
-set w_q2n [size gavsa_dout XQ2N w];    set l_q2n [size gavsa_dout XQ2N l]
+set w_qp [size gavsa_dout XQP w];      set l_qp [size gavsa_dout XQP l]
+set w_qn [size gavsa_dout XQN w];      set l_qn [size gavsa_dout XQN l]
 
 set rows 16
 set columns 4
@@ -280,7 +285,13 @@ dev XPT pmos $w_sap $l_sap [expr {$mid - 0.645}] VDD SAT SAC
 dev XPC pmos $w_sap $l_sap [expr {$mid + 0.645}] SAC VDD SAT
 dev DP1 pmos $w_sap $l_sap [expr {$mid + 1.935}] VDD VDD VDD
 
-# SAT and SAC swap gate tracks from the pmos row, so each lies beside a supply rail once
+# latch reset, the equaliser on the centre line
+row sa_reset pmos {RST_B*} {{SAT SAC} VDD*}
+dev XRT pmos $w_reset $l_reset [expr {$mid - 1.16}] VDD SAT RST_B
+dev XRE pmos $w_reset_eq $l_reset_eq $mid SAT SAC RST_B
+dev XRC pmos $w_reset $l_reset [expr {$mid + 1.16}] SAC VDD RST_B
+
+# SAT and SAC swap gate tracks from the pmos pair's row, so each lies beside a supply rail once
 row sa_nmos nmos {SAT SAC VSS*} {{SAT TAIL SAC} VSS*}
 dev DN0 nmos $w_san $l_san [expr {$mid - 1.935}] VSS VSS VSS
 dev XNT nmos $w_san $l_san [expr {$mid - 0.645}] SAT TAIL SAC
@@ -295,29 +306,31 @@ dev XTB nmos [expr {$w_tail / 2.0}] $l_tail [expr {$mid + 0.58}] TAIL VSS SAE
 tie [expr {$mid - 3.7}]
 tie [expr {$mid + 3.7}]
 
-# output latch and Q driver; the detectors sit under SAT and SAC
-row out_pmos pmos {{QI SAT SAC} X XB} {{Q QI X XB NR NS} VDD*}
-dev XQ2P pmos $w_q2p $l_q2p 1.5 Q VDD QI
-dev XQ1P pmos $w_q1p $l_q1p 2.8 QI VDD X
-dev XKP1 pmos $w_kp $l_kp 4.1 X VDD XB
-dev XKP2 pmos $w_kp $l_kp 5.4 VDD XB X
+# output latch and Q driver; the detectors sit under SAT and SAC, the reset inverter beside NR's,
+# the set stack beside NS's, and XB's devices together on the right
+row out_pmos pmos {{NR SAT SAC X} {NRB XB}} {{NRB NR NS XB X Q} VDD*}
+dev XNRP pmos $w_nrp $l_nrp 6.8 NRB VDD NR
 dev XDRP pmos $w_detp $l_detp [expr {$mid - 1.0}] NR VDD SAT
 dev XDSP pmos $w_detp $l_detp [expr {$mid + 1.0}] VDD NS SAC
-tie 12.5
-tie 16.5
+dev XRP pmos $w_rp $l_rp 11.2 VDD XB NRB
+dev XKP2 pmos $w_kp $l_kp 12.36 XB VDD X
+dev XKP1 pmos $w_kp $l_kp 13.52 VDD X XB
+dev XQP pmos $w_qp $l_qp 15.84 VDD Q XB
+tie 3.0
+tie 14.68
 
-row out_nmos nmos {{QI SAT SAC NS} {X NR} {XB SAE}} {{Q QI NR NS nr1 ns1} X XB VSS*}
-dev XQ2N nmos $w_q2n $l_q2n 1.5 Q VSS QI
-dev XQ1N nmos $w_q1n $l_q1n 2.8 QI VSS X
-dev XKN1 nmos $w_kn $l_kn 4.1 X VSS XB
-dev XKN2 nmos $w_kn $l_kn 5.4 VSS XB X
+row out_nmos nmos {{NR SAT SAC NS X} XB SAE} {{nr1 NRB NR NS ns1 Q} X XB VSS*}
+dev XRE nmos $w_ren $l_ren 4.48 VSS nr1 SAE
+dev XRS nmos $w_rs $l_rs 5.64 nr1 X NR
+dev XNRN nmos $w_nrn $l_nrn 6.8 NRB VSS NR
 dev XDRN nmos $w_detn $l_detn [expr {$mid - 1.0}] NR VSS SAT
 dev XDSN nmos $w_detn $l_detn [expr {$mid + 1.0}] VSS NS SAC
-dev XRS nmos $w_set $l_set 12.2 X nr1 NR
-dev XRE nmos $w_sen $l_sen 13.36 nr1 VSS SAE
-dev XSE nmos $w_sen $l_sen 14.52 VSS ns1 SAE
-dev XSS nmos $w_set $l_set 15.68 ns1 XB NS
-tie 6.7
+dev XSS nmos $w_set $l_set 11.2 XB ns1 NS
+dev XSE nmos $w_sen $l_sen 12.36 ns1 VSS SAE
+dev XKN2 nmos $w_kn $l_kn 13.52 XB VSS X
+dev XKN1 nmos $w_kn $l_kn 14.68 VSS X XB
+dev XQN nmos $w_qn $l_qn 15.84 VSS Q XB
+tie 2.0
 tie 17.0
 
 # metal3 between rows: net, x, and the tracks it lands on (array and edge run it to the array or the
@@ -335,16 +348,16 @@ jumper WDL 3.62 {write_mux sd line_pre sd write_driver sd}
 jumper WDLB 4.78 {write_mux sd line_pre sd write_driver sd}
 jumper DB 2.0 {line_pre sd write_driver gate write_driver sd}
 jumper D 0.6 {line_pre gate write_driver gate edge {}}
-jumper SAT [expr {$mid - 1.0}] {sa_isolation sd sa_pmos gate sa_pmos sd sa_nmos gate sa_nmos sd out_pmos gate out_nmos gate}
-jumper SAC [expr {$mid + 1.0}] {sa_isolation sd sa_pmos gate sa_pmos sd sa_nmos gate sa_nmos sd out_pmos gate out_nmos gate}
+jumper SAT [expr {$mid - 1.0}] {sa_isolation sd sa_pmos gate sa_pmos sd sa_reset sd sa_nmos gate sa_nmos sd out_pmos gate out_nmos gate}
+jumper SAC [expr {$mid + 1.0}] {sa_isolation sd sa_pmos gate sa_pmos sd sa_reset sd sa_nmos gate sa_nmos sd out_pmos gate out_nmos gate}
 jumper TAIL $mid {sa_nmos sd sa_tail sd}
 jumper SAE 14.0 {sa_tail gate out_nmos gate}
-jumper Q 1.245 {out_pmos sd out_nmos sd edge {}}
-jumper QI 2.545 {out_pmos gate out_pmos sd out_nmos gate out_nmos sd}
-jumper X 3.75 {out_pmos sd out_pmos gate out_nmos gate out_nmos sd}
-jumper XB 5.4 {out_pmos sd out_pmos gate out_nmos gate out_nmos sd}
-jumper NR 7.2 {out_pmos sd out_nmos gate out_nmos sd}
-jumper NS 10.8 {out_pmos sd out_nmos gate out_nmos sd}
+jumper Q 16.5 {out_pmos sd out_nmos sd edge {}}
+jumper X 14.6 {out_pmos sd out_pmos gate out_nmos gate out_nmos sd}
+jumper XB 13.0 {out_pmos sd out_pmos gate out_nmos gate out_nmos sd}
+jumper NR 7.35 {out_pmos sd out_pmos gate out_nmos gate out_nmos sd}
+jumper NRB 6.75 {out_pmos sd out_pmos gate out_nmos sd}
+jumper NS 10.6 {out_pmos sd out_nmos gate out_nmos sd}
 
 # supply straps on metal3 from the array's rails through every full-width rail below
 set straps [list VSS [expr {$cell_w + 1.6}] VDD [expr {2 * $cell_w + 2.9}]]

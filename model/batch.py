@@ -26,8 +26,8 @@ def body(samples, dv, read, t_stop, code=None):
              f".include {ROOT}/benches/trim_column.sp",
              "VDD vdd 0 {vdd}",
              "VPRE pre_in 0 PWL(0 0 0.1n 0 0.15n {vdd})",
-             "VCLK clk_in 0 PWL(0 0 0.1n 0 0.15n {vdd})",
-             "VRDEN rden_in 0 PWL(0 0 0.15n 0 0.2n {vdd})",
+             "VCLKB clkb_in 0 PWL(0 {vdd} 0.1n {vdd} 0.15n 0)",
+             "VRD rd_in 0 {vdd}",
              "VRSEL rsel_in 0 PWL(0 {vdd} 0.15n {vdd} 0.2n 0)",
              "VREP rep_in 0 PWL(0 {vdd} 0.25n {vdd} 0.3n 0)",
              "VROW row_in 0 PWL(0 {vdd} 0.25n {vdd} 0.3n 0)" if read else "VROW row_in 0 {vdd}",
@@ -45,7 +45,7 @@ def body(samples, dv, read, t_stop, code=None):
              ".csparam code_c = {code_ref}"]
     ics = []
     for k in range(1, samples + 1):
-        lines.append(f"X{k} vdd 0 pre_in clk_in rden_in rsel_in row_in rep_in trim0 trim1 trim2 "
+        lines.append(f"X{k} vdd 0 pre_in clkb_in rd_in rsel_in row_in rep_in trim0 trim1 trim2 "
                      f"rsel_off wsel trim_column dv={dv[k - 1]:.6g}")
         ics.append(f"v(x{k}.xc4.q)=0")
         ics.append(f"v(x{k}.xdo.x)=0")
@@ -68,9 +68,11 @@ def sample_figures(w, k, vdd):
     diff = sat - sac
     t_iso = gm.crossing(t, w[f"v(x{k}.iso)"], vdd / 2)
     t_sae = gm.crossing(t, w[f"v(x{k}.sae)"], vdd / 2)
+    # the latch resets once SAE is down: the decision is its last sample with SAE high
+    high = np.flatnonzero(w[f"v(x{k}.sae)"] > vdd / 2)
     out = {"t_iso": t_iso, "t_sae": t_sae, "t_rwl": gm.crossing(t, w[f"v(x{k}.rwl)"], vdd / 2),
            "split_iso": float(np.interp(t_iso, t, diff)),
-           "decision": float(diff[-1]),
+           "decision": float(diff[high[-1]]),
            "start_ok": abs(sat[0] - vdd) <= 0.1 * vdd and abs(sac[0] - vdd) <= 0.1 * vdd}
     return out
 

@@ -301,3 +301,38 @@ def test_energy_known_charge():
 def test_energy_too_few_samples_fails():
     with pytest.raises(ValueError):
         wave.energy(T, np.zeros_like(T), VDD, 1.0 * NS, 1.005 * NS)
+
+
+# ---------------------------------------------------- charge and mean current
+
+def test_charge_known_answer():
+    # 1 mA from 1.0 to 3.0 ns: 2 pC in all, 1 pC up to 2.0 ns, with the window's ends interpolated
+    i = pwl([(0, 0), (1.0 * NS, 0), (1.0 * NS + PS, 1e-3), (3.0 * NS, 1e-3),
+             (3.0 * NS + PS, 0), (5 * NS, 0)])
+    assert wave.charge(T, i, 0.5 * NS, 4.5 * NS) == pytest.approx(2e-12, rel=1e-3)
+    assert wave.charge(T, i, 0.5 * NS, 2.0005 * NS) == pytest.approx(1.0005e-12, rel=1e-4)
+    assert wave.charge(T, -i, 0.5 * NS, 4.5 * NS) == pytest.approx(-2e-12, rel=1e-3)
+
+
+def test_mean_current_known_answer():
+    # 3 uA of leakage and a 1 pC pulse over 4 ns: 3 + 250 uA
+    i = 3e-6 + pwl([(0, 0), (1.0 * NS, 0), (1.5 * NS, 2e-3), (2.0 * NS, 0), (5 * NS, 0)])
+    assert wave.mean_current(T, i, 0.5 * NS, 4.5 * NS) == pytest.approx(253e-6, rel=1e-4)
+    assert wave.mean_current(T, i, 2.5 * NS, 4.5 * NS) == pytest.approx(3e-6, rel=1e-6)
+    assert wave.mean_current(T, -i, 2.5 * NS, 4.5 * NS) == pytest.approx(-3e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("window", [(2.0 * NS, 2.0 * NS), (3.0 * NS, 2.0 * NS), (-1 * NS, 2 * NS),
+                                    (1 * NS, 6 * NS), (1.0 * NS, 1.005 * NS)])
+def test_charge_bad_window_fails(window):
+    with pytest.raises(ValueError):
+        wave.charge(T, np.ones_like(T), *window)
+
+
+def test_charge_garbled_current_fails():
+    i = np.ones_like(T)
+    i[100] = np.nan
+    with pytest.raises(ValueError):
+        wave.charge(T, i, 0.5 * NS, 4.5 * NS)
+    with pytest.raises(ValueError):
+        wave.mean_current(T, i[:-1], 0.5 * NS, 4.5 * NS)

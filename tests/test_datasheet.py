@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import os
+import shutil
 
 import pytest
 
@@ -238,3 +239,86 @@ def test_access_sweep_needs_every_point(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="no access value"):
         datasheet.access_grid(tmp_path, CORNERS)
+
+
+def bench_run(root, bench, folder, run_log, post_log, cells="* gavsa_slice, extracted by Magic\n"):
+    path = root / "spec" / bench / folder
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(run_log)
+    (path / "post.log").write_text(post_log)
+    (path / "cells.spice").write_text(cells)
+    return path
+
+
+def test_writes_and_holds_read_every_corner(tmp_path):
+    for name, energy, standby, idle in (("tt", 1.41, 5.12, 0.231), ("ss", 1.02, 3.9, 0.17)):
+        bench_run(tmp_path, "write", f"{name}_vdd_1.08", "vdd_v = 1.08\ntrim_code = 6\n", f"e_write_pj = {energy}\n")
+        bench_run(tmp_path, "hold", name, f"vdd_v = {CORNERS[name]['vdd']}\n",
+                  f"t_wl_sae_ps = 400.0\ni_standby_ua = {standby}\ne_idle_pj = {idle}\n")
+    writes = datasheet.corner_writes(tmp_path, CORNERS)
+    assert {name: (write["vdd"], write["energy"]) for name, write in writes.items()} == \
+        {"tt": (1.08, 1.41), "ss": (1.08, 1.02)}
+    holds = datasheet.corner_holds(tmp_path, CORNERS)
+    assert [(hold["corner"], hold["vdd"], hold["standby"], hold["idle"]) for hold in holds] == \
+        [("tt", 1.2, 5.12, 0.231), ("ss", 1.08, 3.9, 0.17)]
+    assert holds[1]["source"] == "extracted slice"
+
+
+def test_missing_hold_figure_fails(tmp_path):
+    bench_run(tmp_path, "hold", "tt", "vdd_v = 1.2\n", "i_standby_ua = 5.1\ne_idle_pj = 0.2\n")
+    bench_run(tmp_path, "hold", "ss", "vdd_v = 1.08\n", "i_standby_ua = 3.9\n")
+    with pytest.raises(datasheet.DatasheetError, match="e_idle_pj"):
+        datasheet.corner_holds(tmp_path, CORNERS)
+
+
+@pytest.mark.parametrize("post", ["i_standby_ua = 5.1x\ne_idle_pj = 0.2\n",
+                                  "i_standby_ua = 5.1\ni_standby_ua = 5.2\ne_idle_pj = 0.2\n"])
+def test_garbled_hold_figure_fails(tmp_path, post):
+    bench_run(tmp_path, "hold", "tt", "vdd_v = 1.2\n", post)
+    bench_run(tmp_path, "hold", "ss", "vdd_v = 1.08\n", "i_standby_ua = 3.9\ne_idle_pj = 0.2\n")
+    with pytest.raises(datasheet.DatasheetError, match="i_standby_ua"):
+        datasheet.corner_holds(tmp_path, CORNERS)
+
+
+def test_write_runs_must_be_one_a_corner(tmp_path):
+    bench_run(tmp_path, "write", "tt_vdd_1.08", "vdd_v = 1.08\n", "e_write_pj = 1.4\n")
+    bench_run(tmp_path, "write", "ss_vdd_1.08", "vdd_v = 1.08\n", "e_write_pj = 1.0\n")
+    bench_run(tmp_path, "write", "ss_vdd_1.32", "vdd_v = 1.32\n", "e_write_pj = 1.6\n")
+    with pytest.raises(datasheet.DatasheetError, match="2 runs at ss"):
+        datasheet.corner_writes(tmp_path, CORNERS)
+    shutil.rmtree(tmp_path / "spec" / "write" / "ss_vdd_1.32")
+    (tmp_path / "spec" / "write" / "ss_vdd_1.08" / "post.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="post.log does not exist"):
+        datasheet.corner_writes(tmp_path, CORNERS)
+
+
+PINCAP_POST = "".join(f"cin_{pin}_ff = {1.5 + index / 10:.3f}\n" for index, pin in enumerate(datasheet.INPUT_PINS))
+
+
+def test_pin_capacitance_reads_every_pin(tmp_path):
+    bench_run(tmp_path, "pincap", "tt", "vdd_v = 1.2\n", PINCAP_POST)
+    farads, kind = datasheet.pin_capacitance(tmp_path, CORNERS)
+    assert farads["clk"] == 1.5 and farads["a0"] == 1.8 and farads["trim2"] == 3.0
+    assert len(farads) == 16 and kind == "extracted slice"
+
+
+@pytest.mark.parametrize("post", [PINCAP_POST.replace("cin_d2_ff", "cin_d2"),
+                                  PINCAP_POST.replace("cin_we_ff = 1.700", "cin_we_ff = -1.700"),
+                                  PINCAP_POST.replace("cin_ce_ff = 1.600", "cin_ce_ff = nan")])
+def test_pin_capacitance_missing_or_garbled_fails(tmp_path, post):
+    bench_run(tmp_path, "pincap", "tt", "vdd_v = 1.2\n", post)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pin_capacitance(tmp_path, CORNERS)
+
+
+def test_pin_capacitance_needs_the_tt_run(tmp_path):
+    bench_run(tmp_path, "pincap", "ss", "vdd_v = 1.08\n", PINCAP_POST)
+    with pytest.raises(datasheet.DatasheetError, match="run at tt is missing"):
+        datasheet.pin_capacitance(tmp_path, CORNERS)
+    bench_run(tmp_path, "pincap", "tt", "vdd_v = 1.08\n", PINCAP_POST)
+    with pytest.raises(datasheet.DatasheetError, match="not at tt"):
+        datasheet.pin_capacitance(tmp_path, CORNERS)
+
+
+def test_pin_buses_hold_every_pin_once():
+    assert sorted(pin for pins in datasheet.PIN_BUSES.values() for pin in pins) == sorted(datasheet.INPUT_PINS)
