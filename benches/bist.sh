@@ -13,14 +13,14 @@ done
 # case name, then the bench's parameters
 cases=(
   "good_slow T_ACCESS=3.5 RUNS=2"
-  "good_fast T_ACCESS=0.99"
+  "good_fast T_ACCESS=0.65"
   "stuck0_word5_bit2 STUCK_EN=1 STUCK_ADDR=5 STUCK_BIT=2 STUCK_VALUE=0"
   "stuck1_word42_bit0 STUCK_EN=1 STUCK_ADDR=42 STUCK_BIT=0 STUCK_VALUE=1"
-  "stuck0_word63_bit1 STUCK_EN=1 STUCK_ADDR=63 STUCK_BIT=1 STUCK_VALUE=0 T_ACCESS=0.99"
+  "stuck0_word63_bit1 STUCK_EN=1 STUCK_ADDR=63 STUCK_BIT=1 STUCK_VALUE=0 T_ACCESS=0.65"
   "stuck1_word10_bit3 STUCK_EN=1 STUCK_ADDR=10 STUCK_BIT=3 STUCK_VALUE=1"
   "stuck1_word27_bits3_1 STUCK_EN=1 STUCK_ADDR=27 STUCK_BIT=3 STUCK_BIT2=1 STUCK_VALUE=1"
   "flip_last_read_bit2 FLIP_READ=383 FLIP_BIT=2"
-  "reset_in_run ABORT_AT=300 T_ACCESS=0.99"
+  "reset_in_run ABORT_AT=300 T_ACCESS=0.65"
 )
 
 : >"$out/cases.txt"

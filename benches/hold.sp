@@ -66,7 +66,7 @@ CQ3 q3 0 10f
 
 * cycle 6 settles, 7 and 8 hold every input still for the standby current. The stop lies 0.3 ns
 * past the edge after cycle 10, so that edge is not counted.
-.tran 20p {t0 + 11*per + 0.3n}
+.tran 50p {t0 + 11*per + 0.3n}
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae)

@@ -12,6 +12,8 @@ GAVSA read bench: words 0 (0000), 63 (1111) and 0 read at 250 MHz
 .csparam vdd_c = {vdd}
 .csparam trim_used = {code_used}
 .param per = 4n t0 = 2n th = 0.5n tr = 50p
+* CLK high time, half the period unless a run sets it
+.param thigh = {per/2}
 .csparam per_c = {per}
 .csparam t0_c = {t0}
 
@@ -19,7 +21,7 @@ VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
 * A moves from 63 to 0 before the first edge and th after each edge, so every read changes the row
-VCLK s_clk 0 PULSE(0 {vdd} {t0 - tr/2} {tr} {tr} {per/2 - tr} {per})
+VCLK s_clk 0 PULSE(0 {vdd} {t0 - tr/2} {tr} {tr} {thigh - tr} {per})
 VCE s_ce 0 {vdd}
 VA s_a 0 PWL(0 {vdd} {t0-1n} {vdd} {t0-1n+tr} 0 {t0+th} 0 {t0+th+tr} {vdd}
 + {t0+per+th} {vdd} {t0+per+th+tr} 0)

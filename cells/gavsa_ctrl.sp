@@ -11,8 +11,8 @@ XGCB CLK CEL GCLKB VDD VSS gavsa_ctrl_nand2 wn=3.0u wp=3.0u
 XGC GCLKB GCLK VDD VSS gavsa_ctrl_inv wn=1.5u wp=3.0u
 
 * wordline enable beside GCLK, in parallel with the precharge release
-* p 5.0 into four predecoder enables and wire (~26 fF)
-XWL GCLKB WLEN VDD VSS gavsa_ctrl_inv wn=2.0u wp=5.0u
+* p 4.5 into four predecoder enables and wire (~26 fF)
+XWL GCLKB WLEN VDD VSS gavsa_ctrl_inv wn=1.5u wp=4.5u
 
 * precharge: on in the low phase once the replica row is down, and in a read once the sense
 * latch's reset has begun, so SAE is low first
@@ -101,10 +101,10 @@ XRDI RD RDI VDD VSS gavsa_ctrl_inv wn=0.3u wp=0.6u
 XPRB RDI PEND PRB VDD VSS gavsa_ctrl_nor2 wn=0.5u wp=2.0u
 
 * two stages from ISO, so SAE rises while the row is still open
-* n 3.0 series (act as 1.5) into SAE's driver and the reset and replica nands (~25 fF)
-XSEB ISO PRB SAEB VDD VSS gavsa_ctrl_nand2 wn=3.0u wp=2.0u
+* n 5.0 series (act as 2.5) into SAE's driver and the reset and replica nands (~28 fF)
+XSEB ISO PRB SAEB VDD VSS gavsa_ctrl_nand2 wn=5.0u wp=2.5u
 * SAE into four tails and output latches and wire (~45 fF)
-XSE SAEB SAE VDD VSS gavsa_ctrl_inv wn=3.0u wp=8.0u
+XSE SAEB SAE VDD VSS gavsa_ctrl_inv wn=3.0u wp=10.0u
 
 * latch reset once SAE is down, to the end of the access
 XRST PEND SAEB RST_B VDD VSS gavsa_ctrl_nand2 wn=1.0u wp=1.0u
@@ -163,9 +163,9 @@ XNC n1 C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps=
 .subckt gavsa_ctrl_latch D EN ENB Q QB VDD VSS
 XTN D EN X VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTP D ENB X VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* forward 0.45/0.9: Q and QB each drive two predecoder inputs and their wire
-XQB X QB VDD VSS gavsa_ctrl_inv wn=0.45u wp=0.9u
-XQ QB Q VDD VSS gavsa_ctrl_inv wn=0.45u wp=0.9u
+* forward 0.35/0.7: Q and QB each drive two predecoder inputs and their wire
+XQB X QB VDD VSS gavsa_ctrl_inv wn=0.35u wp=0.7u
+XQ QB Q VDD VSS gavsa_ctrl_inv wn=0.35u wp=0.7u
 * feedback at least width, so the input gate overpowers it
 XFB QB F VDD VSS gavsa_ctrl_inv wn=0.15u wp=0.3u
 XFN F ENB X VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -31,7 +31,7 @@ def rowdec():
          "* once sensed; the replica's predecoder takes REN, which holds it open to the end of SAE.\n",
          f".subckt gavsa_rowdec AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN REN DONE {wl} RWL VDD VSS\n",
          "XPA AL2 AL2B AL3 AL3B WLEN PA0B PA1B PA2B PA3B VDD VSS gavsa_predec\n",
-         "XPB AL4 AL4B AL5 AL5B VDD PB0B PB1B PB2B PB3B VDD VSS gavsa_predec\n",
+         "XPB AL4 AL4B AL5 AL5B VDD PB0B PB1B PB2B PB3B VDD VSS gavsa_predec wn=0.8u wp=0.5u\n",
          "XPR VDD VSS VDD VSS REN RP0B RP1B RP2B RPB VDD VSS gavsa_predec\n"]
     for r in range(ROWS):
         s.append(f"XW{r} PA{r % 4}B PB{r // 4}B DONE WL{r} VDD VSS gavsa_wldrv\n")

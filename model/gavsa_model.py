@@ -8,8 +8,9 @@ import numpy as np
 from scipy.stats import norm
 
 CELLS = 256          # cells a die, each read through its own column's amplifier
-FIT_LO = 0.05        # bitline differential window of the ramp fit, V: where SAE lands
+FIT_LO = 0.05        # bitline differential window of the ramp fit, V
 FIT_HI = 0.25
+FIT_ISO = 50e-12     # span of the fit after ISO, s
 
 
 def crossing(t, v, level, rising=True, after=0.0):
@@ -46,9 +47,34 @@ def fit_ramp(t, diff, lo=FIT_LO, hi=FIT_HI):
     return float(slope), float(-intercept / slope)
 
 
-def split_bl(slope, t0, t_sae):
-    """Bitline split at sense enable."""
-    return slope * (t_sae - t0)
+def fit_after(t, diff, t_from, span=FIT_ISO):
+    """Slope (V/s) of the bitline differential over span from t_from.
+
+    Once ISO takes the latch off the read lines, the selected bitline carries less load and its
+    ramp steepens; SAE lands on that part.
+    """
+    t = np.asarray(t, float)
+    mag = np.abs(np.asarray(diff, float))
+    if t.ndim != 1 or t.shape != mag.shape:
+        raise ValueError("fit_after needs two equal 1-d arrays")
+    if not (math.isfinite(t_from) and span > 0):
+        raise ValueError(f"fit_after: start {t_from!r} or span {span!r} is not usable")
+    window = (t >= t_from) & (t <= t_from + span)
+    if window.sum() < 3:
+        raise ValueError(f"{int(window.sum())} samples in the fit after ISO, need 3")
+    slope = np.polyfit(t[window], mag[window], 1)[0]
+    if not slope > 1e6:
+        raise ValueError(f"bitline differential does not grow after ISO (slope {slope:g} V/s)")
+    return float(slope)
+
+
+def split_bl(slope, t0, t_sae, t_iso=None, slope_iso=None):
+    """Bitline split at sense enable: the ramp to ISO, then its steeper part after ISO."""
+    if t_iso is None or slope_iso is None:
+        return slope * (t_sae - t0)
+    if t_sae <= t_iso:
+        return slope * (t_sae - t0)
+    return slope * (t_iso - t0) + slope_iso * (t_sae - t_iso)
 
 
 def split_sa(slope, t0, t_iso, tau):

@@ -26,7 +26,7 @@ NEED_SPLIT = 0.120     # bitline split at SAE, V
 NEED_CPK = 2.0
 SEED_SPLIT = 1101
 SEED_OFFSET = 2203
-READ_STOP = {1.08: 1.4e-9, 1.2: 1.2e-9, 1.32: 1.05e-9}   # past SAE at code 7 and the fit's 250 mV
+READ_STOP = {1.08: 1.8e-9, 1.2: 1.5e-9, 1.32: 1.3e-9}    # past SAE at code 7 and the fit's 250 mV
 CHAIN_MATCH = 0.05e-12  # the table's bits must time like the copy wired to the table's code
 
 
@@ -74,6 +74,7 @@ def read_point(head, netlist, folder, vdd, temp, code=None):
     slope, t0 = gm.fit_ramp(t, bitline)
     t_rwl = gm.crossing(t, w["v(rwl)"], half)
     t_iso = gm.crossing(t, w["v(iso)"], half)
+    slope_iso = gm.fit_after(t, bitline, t_iso)
     t_sae = gm.crossing(t, w["v(sae)"], half)
     split_iso = abs(float(np.interp(t_iso, t, latch)))
     split_sae = abs(float(np.interp(t_sae, t, bitline)))
@@ -87,7 +88,7 @@ def read_point(head, netlist, folder, vdd, temp, code=None):
     # the copies' replica rows are lumped, so their edges are moved onto the slice's own path
     shift_iso = (t_iso - t_rwl) - copies[read_code][0]
     shift_sae = (t_sae - t_rwl) - copies[read_code][1]
-    return {"vdd": vdd, "temp": temp, "slope": slope, "t0": t0, "t_rwl": t_rwl,
+    return {"vdd": vdd, "temp": temp, "slope": slope, "slope_iso": slope_iso, "t0": t0, "t_rwl": t_rwl,
             "tau": gm.latch_lag(slope, t0, t_iso, split_iso),
             "t_iso": [t_rwl + c[0] + shift_iso for c in copies],
             "t_sae": [t_rwl + c[1] + shift_sae for c in copies],
@@ -113,7 +114,8 @@ def model(points, mean_o, sigma_o, sigma_n, split_low, split_high):
     """Split, latch split, its spread and Cpk of every code at every point."""
     low, high = batch.SPLIT_CODES
     for p in points:
-        p["split_bl_model"] = [gm.split_bl(p["slope"], p["t0"], t) for t in p["t_sae"]]
+        p["split_bl_model"] = [gm.split_bl(p["slope"], p["t0"], t_sae, t_iso, p["slope_iso"])
+                               for t_sae, t_iso in zip(p["t_sae"], p["t_iso"])]
         p["split_sa_model"] = [gm.split_sa(p["slope"], p["t0"], t, p["tau"]) for t in p["t_iso"]]
         span = p["t_iso"][high] - p["t_iso"][low]
         p["reach"] = [(t - p["t_iso"][low]) / span for t in p["t_iso"]]

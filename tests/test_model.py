@@ -114,6 +114,42 @@ def test_split_and_lag_round_trip():
     assert gm.split_sa(slope, t0, 0.95e-9, tau) == pytest.approx(0.06)
 
 
+def bent_ramp(slope=1.5e9, t0=0.8e-9, t_iso=1.0e-9, slope_iso=2.5e9, sign=-1.0):
+    t = np.arange(0.0, 1.4e-9, 1e-12)
+    mag = np.where(t < t_iso, slope * (t - t0), slope * (t_iso - t0) + slope_iso * (t - t_iso))
+    return t, sign * np.clip(mag, 0.0, None)
+
+
+def test_fit_after_iso_known_slope():
+    t, diff = bent_ramp()
+    assert gm.fit_after(t, diff, 1.0e-9) == pytest.approx(2.5e9, rel=1e-6)
+    # before ISO the slope is the ramp's own, so a window there does not read the steeper part
+    assert gm.fit_after(t, diff, 0.9e-9, 50e-12) == pytest.approx(1.5e9, rel=1e-6)
+
+
+def test_fit_after_iso_bad_input_fails():
+    t, diff = bent_ramp()
+    with pytest.raises(ValueError):
+        gm.fit_after(t, diff, 1.0e-9, 1e-13)
+    with pytest.raises(ValueError):
+        gm.fit_after(t, np.full_like(t, 0.3), 1.0e-9)
+    with pytest.raises(ValueError):
+        gm.fit_after(t, diff[:10], 1.0e-9)
+    with pytest.raises(ValueError):
+        gm.fit_after(t, diff, float("nan"))
+
+
+def test_split_bl_bends_at_iso():
+    slope, t0, t_iso, slope_iso = 1.5e9, 0.8e-9, 1.0e-9, 2.5e9
+    # 0.3 V at ISO, then 2.5 mV/ps for 100 ps
+    assert gm.split_bl(slope, t0, 1.1e-9, t_iso, slope_iso) == pytest.approx(0.55)
+    # the two slopes swapped give a different answer, so an exchange is caught
+    assert gm.split_bl(slope_iso, t0, 1.1e-9, t_iso, slope) == pytest.approx(0.65)
+    # SAE before ISO stays on the first ramp
+    assert gm.split_bl(slope, t0, 0.9e-9, t_iso, slope_iso) == pytest.approx(0.15)
+    assert gm.split_bl(slope, t0, 1.1e-9) == pytest.approx(0.45)
+
+
 def test_crossing_direction_and_missing():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([0.0, 1.0, 0.0, 1.0])

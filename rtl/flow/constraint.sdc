@@ -14,9 +14,9 @@ set_load 0.010 [all_outputs]
 set_output_delay -clock clk -max 0.3 $macro_inputs
 set_output_delay -clock clk -min -0.5 $macro_inputs
 
-# q valid 3.5 ns after the edge at ss, moves no sooner than 0.9 ns at ff
+# q valid 3.5 ns after the edge at ss, moves no sooner than 0.6 ns at ff
 set_input_delay -clock clk -max 3.5 [get_ports {q[*]}]
-set_input_delay -clock clk -min 0.9 [get_ports {q[*]}]
+set_input_delay -clock clk -min 0.6 [get_ports {q[*]}]
 
 # start comes from a register on clk beside the block, so it arrives a
 # clock-to-output and a short wire after the edge

@@ -334,7 +334,7 @@ Access misses the 2.5 ns stretch row at ss and -40 C (2.535 ns), as it does at s
 
 | pin | dir | meaning | setup before CLK rise | hold after CLK rise |
 |---|---|---|---|---|
-| CLK | in | rising edge starts an access; 200 MHz, 50 % duty | | |
+| CLK | in | rising edge starts an access; 200 MHz, 50 % duty (the read bench runs at 250 MHz) | | |
 | CE | in | 1: the edge accesses; 0: no access and Q holds. The input latches stay open, so WE, A and D inputs that move still toggle them and the lines they drive | 0.3 ns | 0.5 ns |
 | WE | in | 1 write, 0 read | 0.3 ns | 0.5 ns |
 | A[5:0] | in | A[5:2] row, A[1:0] column | 0.3 ns | 0.5 ns |

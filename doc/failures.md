@@ -160,7 +160,7 @@ slice was drawn are all from the schematic.
   slow edges: 2.138 pJ. The split by block at the last attempt (energy bench, run me_en10): control
   1.01 pJ (precharge driver 0.22, input latches 0.21, sense drivers 0.28, enables 0.15), replica
   path 0.27, row path 0.20, the four slices 0.65. Cause: every read discharges the 0-side bitline of
-  all 64 pairs in the open row, ~320 mV each before the row closes, and the control block drives
+  all 16 pairs in the open row, ~320 mV each before the row closes, and the control block drives
   ~90 fF of precharge gates, ~45 fF each of SAE, DONE and ISO and the address lines of a row change
   in every cycle. Still open, on signoff/pending with its figure: the next step is a shorter
   wordline pulse (a weaker pass gate lowers the bitline slope, so the row can close at a smaller
@@ -195,6 +195,57 @@ slice was drawn are all from the schematic.
   opens prints t_wl_sae_ps as SAE less the end of the read's window (negative) and no other figure.
 - **The hold bench lost its last read.** Like the read and pattern benches, it ended at the last
   clock edge, which the pin drivers delay (CI run, first attempt). Fix: it runs 0.5 ns longer.
+
+## Read cycle, third cut
+
+Figures in this section come from development runs of the read and energy benches on the macro with
+the extracted slice, at the corner's supply and temperature unless stated.
+
+- **The replica row lagged the addressed row by 60 to 100 ps.** The first version closed the replica
+  from the clock by a NOR of GCLK and SAE in its driver's DONE input; that gate fell after the
+  replica's predecode line, so RWL rose 105 ps after WL at ss, -40 C (70 ps at tt), and the chain's
+  start moved with it. It also could not hold the replica open while SAE was high: the replica's
+  predecoder still closed it from WLEN at the clock's fall (review J4). Fix: the replica's predecoder
+  takes REN = NAND(GCLKB, SAEB), which rises beside WLEN and stays high until SAE has fallen; the
+  replica driver is a plain copy of a row's again. RWL now follows WL by 28 to 36 ps at tt.
+- **The read selects opened after the row.** With WLEN moved beside the precharge release, RSEL_B,
+  which still waited for PRE_B, opened 160 ps after WL and 110 ps before ISO at tt, so the read lines
+  joined a bitline split of ~500 mV and the latch held 0.21 of it at ISO (read bench, tt, code 6).
+  Fix: the read enable is taken from GCLK, the latched WE and the end of the sense pulse; RSEL_B now
+  falls 50 ps before WL at tt.
+- **DONE was slow and heavy.** As a NOR of the starved node and a write block with two series p 12
+  devices, DONE rose with a 150 ps edge into ~60 fF, and the row closed 240 to 260 ps after ISO at
+  ss, -40 C against 250 ps. Fix: the chain itself is held off in writes by a read-enable device under
+  its starved stage, so DONE is a plain inverter of the starved node (p 6.0), and the row drivers'
+  DONE devices were cut to p 0.8 and n 0.5; the row closes 133 ps after ISO at tt and 210 ps at ss.
+- **The first sense pulse was three times longer than needed.** Four long-channel stages at 0.5 um
+  held SAE for 945 ps at tt, and a minimum inverter into 7.5 um of gate added ~300 ps to the pulse's
+  end at ss (review J6). Fix: three stages at 0.3 um and one inverter, a nand that ends the pulse
+  state as soon as ISO falls, and drivers sized for their loads: SAE lasts 460 ps at tt and 680 ps
+  at ss, -40 C.
+- **SAE came after the row had closed, and the model's bitline split missed by 24 %.** With SAE four
+  stages behind ISO (207 ps at tt, 317 ps at ss), the row closed before SAE, so the bitline split at
+  SAE was no longer on the ramp that the model extends (trim bench at tt: split_error_pct 24.3).
+  Fix: SAE is two stages behind ISO (113 ps at tt, 174 ps at ss), ahead of the row's close.
+- **The output latch took up to 0.73 ns from SAE to Q at ss.** Its X node rose through a 0.3 um
+  keeper alone after XB was pulled down. Fix: set and reset both drive XB, which drives Q through
+  one inverter (0.36 to 0.41 ns at ss). Still over the plan's 0.35 ns at ss: the amplifier's losing
+  node takes 105 to 140 ps to pass 0.3 V, and the detectors must keep a low trip point so the
+  winning node's dip is not read.
+- **The read lines were 10 mV off VDD when the next read's row rose.** The measure first sampled the
+  latch and read lines when the next wordline reached 10 % of VDD, after RSEL_B had already opened
+  and its gate charge had kicked the read lines (read bench, tt, rest_mv 10.0). The lines were at
+  rest at the clock edge (0.2 mV at tt, 4.1 mV at ss, -40 C). Fix: rest_mv is taken at the clock
+  edge of the next read.
+- **The energy per read is still over 2 pJ.** The first version of this cut read at 2.52 pJ at tt,
+  code 6: every block over its floor, the sense block alone 0.37 pJ. Cutting the precharge width
+  from 0.6 to 0.25 um, DONE's load, the SAE taper, the reset devices, the latch drivers and the
+  A[5:4] predecoder took it to 2.20 pJ at code 3. By block (energy bench, tt, code 0, before the last
+  two cuts): control 1.03 pJ (sense 0.34, latches 0.21, precharge 0.20, clock 0.09, enables 0.09,
+  selects 0.08), replica path 0.34, row path 0.21, slices 0.66. Cause: the C V^2 of today's loads
+  is ~1.95 pJ, because every unselected bitline still falls to 0.08 to 0.16 V: the latch needs a
+  wordline pulse of ~300 ps behind a read path that passes it 0.49 of the bitline split, and the
+  remaining 0.1 to 0.3 pJ is crowbar current. Still open, on signoff/pending with its figure.
 
 ## Error budget, trim search and BIST
 
