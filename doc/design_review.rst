@@ -1,8 +1,10 @@
 GAVSA design review
 ===================
 
-The plan was reviewed before any circuit was built, and the first cut was reviewed again with its
-netlists, waveforms and read energy by block. Each finding below has its failing case, its
+The plan was reviewed before any circuit was built, the first cut was reviewed again with its
+netlists, waveforms and read energy by block, the extracted macro was reviewed (G1 to G11) and its
+revised plan read by one more reviewer (H1 to H5), and the planned netlists of the third cut of the
+read cycle were reviewed before they were built (J1 to J7). Each finding below has its failing case, its
 severity, the fix (or the reason there is none), the test or run that covers it and the last
 result of that test. Results name their run and say whether they come from the schematic, the
 extracted slice or the model. "CI" is the `signoff run` of the last `.ci/run` that the README's
@@ -23,61 +25,61 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - The trim command builds its own header from signoff's with every MOS section swapped for its _mismatch twin and fixed seeds; its 30 samples are separate instances of one column; it stops and prints seeds_distinct = 1 when every sample gives one figure.
      - row trim_seeds (trim bench, every corner); fault trim_mismatch_dropped; trim prints sigma_o_mv
-     - 30 distinct samples at every corner; offset sigma 5.31 (ss) to 7.99 mV (ff), 6.92 mV at tt against 8.68 mV from the offset bench (trim bench, schematic column, CI run); trim_mismatch_dropped caught (CI run)
+     - 30 distinct samples at every corner; offset sigma 5.11 (ss) to 7.44 mV (ff), 6.69 mV at tt against 8.45 mV from the offset bench (trim bench, schematic column, CI run of 3bb3b4a); trim_mismatch_dropped caught (same run)
    * - R2
      - The code is chosen at V, T points that no transistor run checks; a model from WL 50 % is ~50 % optimistic.
      - high
      - The model fits the ramp's slope and intercept to the bitline differential of a slice read at each of the nine V, T points and is held against the transistors' split at SAE at all nine, at the chosen code.
      - row model_split (trim bench, every corner)
-     - worst 10.34 % (sf, limit 15 %); 6.28 to 10.34 % at the five corners (trim bench, model against the extracted slice, CI run of 8fb295b); the trim read takes word 63, the macro's worst read, and keeps within 3 % of the read bench's split_mv at each corner's own V and T, the model 1 to 7 % under it (same run)
+     - worst 2.78 % (fs, limit 15 %); 0.74 to 2.78 % at the five corners with the ramp's second slope after ISO (trim bench, model against the extracted slice, CI run of 3bb3b4a)
    * - R3 + O5
      - A symmetric cell or latch starts metastable; a write flips a cell already there; a read's Q never moves.
      - high
      - Cells, latches and Q start opposite to what the edge produces (benches/gen_ic.py); CLK starts low; reads go 0, 1, 0.
      - rows read_start, pattern_start, write_start; faults write_pu_strong, write_wdrv_quarter, read_q_preset
-     - read_start 4 of 4, pattern_start 1, write_start 16 of 16 at every corner (extracted slice, CI run); read_q_preset caught; write_pu_strong and write_wdrv_quarter not caught, so planted only at a release (pending)
+     - read_start 4 of 4, pattern_start 1, write_start 16 of 16 at every corner (extracted slice, CI run of 3bb3b4a); read_q_preset caught; write_pu_strong and write_wdrv_quarter not caught, so planted only at a release (pending)
    * - R4 + O2
      - RSEL_B ungated opens the read path in a write; Q glitches while nobody reads.
      - high
      - RSEL_B in reads only; separate read and write lines; gavsa_dout moves only while SAE is high.
      - hold bench at ff and fs: rows q_hold, read_lines_shut; fault hold_rsel_ungated
-     - q_hold at most 0.41 % of VDD, read_lines_shut at most 1.33 % of VDD at ff and fs (hold bench, extracted slice, CI run); hold_rsel_ungated caught
+     - q_hold at most 0.098 % of VDD, read_lines_shut at most 4.90 % of VDD at ff and fs (hold bench, extracted slice, CI run of 3bb3b4a); hold_rsel_ungated caught
    * - R5
      - A swapped line of trim/codes.sp or reversed TRIM bits runs every bench at the wrong code.
      - medium
      - Every bench prints trim_code and its WL-to-SAE delay; the chain bench and the trim bench each time a chain copy on the table's bits against the copy wired to the table's code; the trim bench fails where the table differs from its search.
      - rows chain_code (chain bench) and trim_table (trim bench), every corner; faults trim_bits_reversed (chain_code) and codes_sf_fs_swapped (make trim CORNER=sf)
-     - chain_code 1 and trim_table 1 at every corner (CI run); both faults caught (CI run)
+     - chain_code 1 and trim_table 1 at every corner (CI run of 3bb3b4a); with code 0 at every corner neither trim_bits_reversed nor codes_sf_fs_swapped changes a code, so both are planted only at a release (pending)
    * - O1
      - The input latches reopen before the row closes; the next address opens a second row during a write.
      - high
      - WE, A and D latch on LOPEN = CLK low and replica row low; precharge on LOPEN too.
      - hold bench: rows wl_unaddressed, hold_reads
-     - wl_unaddressed at most 0.42 % of VDD, hold_reads 12 of 12 at every corner (hold bench, extracted slice, CI run)
+     - wl_unaddressed at most 0.44 % of VDD, hold_reads 12 of 12 at every corner (hold bench, extracted slice, CI run of 3bb3b4a)
    * - O3 + B1
      - The chain started at GCLK races the decoder; codes 0 to 4 fire SAE before the wordline.
      - high
      - The chain starts from a replica row driven like a real row; code 0 at least 40 ps after WL.
      - row sense_after_wl (read bench, code 0, ff); fault chain_from_gclk
-     - code 0 at ff: SAE 115 ps after WL (read bench, extracted slice, run build/sweep ff_code_sel_0); chain_from_gclk caught: the row never opens and SAE comes first (CI run)
+     - code 0 at ff: SAE 173 ps after WL (read bench, extracted slice, CI run of 3bb3b4a); chain_from_gclk caught: the row never opens and SAE comes first (same run)
    * - O4 + B3
      - The mux and isolation lag the bitlines, so the latch decides on less split than the bitlines show.
      - medium
      - Mux and isolation sized with the read line's load; the model fits the ramp's intercept t0, not WL 50 %, and the lag tau from the latch split at ISO in the same read.
      - row split_ratio (read bench, both splits at ISO); fault read_pass_minwidth; the model's t0 and tau (trim bench)
-     - unmet: 0.44 (fs) to 0.55 at each corner's code (read bench, extracted slice, CI run of 8fb295b); the fault has no passing item to turn, so it is planted only at a release (pending); the model's tau is 45 to 103 ps over the nine points of the five corners (trim bench, CI run of 8fb295b)
+     - unmet: 0.46 (fs) to 0.54 at each corner's code (read bench, extracted slice, CI run of 3bb3b4a); the fault has no passing item to turn, so it is planted only at a release (pending)
    * - B2
      - The Cpk leaves out the split's own spread and counts failure one-sided.
      - high
      - sigma_m includes offset, noise and split spread; failure 2 Phi(-3 Cpk) a pair, 256 times a die.
      - Cpk extractor and the model's pytest (tests/test_model.py); row cpk (trim bench, every corner)
-     - pytest passes (known mean offset, both polarities, a factor of 2, a swapped sign, both orders of a worst, garbled input); Cpk 2.087 (tt) to 2.661 (sf) at each corner's code, sigma_m 8.9 to 11.3 mV at the worst point, 1.08 V and -40 C at every corner (trim bench, model, CI run of 8fb295b)
+     - pytest passes (known mean offset, both polarities, a factor of 2, a swapped sign, both orders of a worst, garbled input); Cpk 2.485 (sf) to 2.799 (ss) at code 0, the worst point 1.08 V and -40 C at every corner (trim bench, model, CI run of 3bb3b4a)
    * - B4
      - The pattern bench may take hours; a naive trim search is 360 transistor points a corner.
      - medium
      - Time the benches, set minutes, keep faults off long benches.
      - README run-time table from the CI run
-     - the whole CI run of 8fb295b took 27 min and 167.3 CPU-minutes on 8 cores (the run of 5b2fd04 took 217.2 and was cut back, doc/failures.md); the pattern 15.0 to 18.8 minutes a corner, the trim search 3.3 to 3.9 (README, Bench run times)
+     - the whole CI run of 3bb3b4a took 36 min 35 s and 188.9 CPU-minutes on 8 cores (the run of 5b2fd04 took 217.2 and was cut back, doc/failures.md); the pattern 17.3 to 20.8 minutes a corner, the trim search 5.8 to 6.0 (README, Bench run times)
    * - Case 1
      - Inputs need a hold time after CLK rises, but no figure was given or checked.
      - medium
@@ -89,25 +91,25 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - DONE into the row drivers' first stage (a NOR3), the path sized for that edge.
      - rows row_close (tt, 200 ps) and row_close_all (400 ps)
-     - at most 109 ps at tt and 173 ps at ss with each corner's code (read bench, extracted slice, run build/sweep)
+     - at most 40 ps at tt and 66 ps at ss after SAE, since DONE now closes the row from ISO (read bench, extracted slice, CI run of 3bb3b4a)
    * - F2
      - Code 0 gave 2.6 to 3.9 times the needed split at every corner; the chain trimmed by load.
      - high
      - A starved chain with parallel starving devices; the fixed part of WL to ISO shortened.
      - make sweep and trim/gen_codes.py; row trim_monotonic
-     - codes tt 5, ss 6, ff 4, sf 6, fs 3 from the first rule (make sweep, run build/sweep), now tt 6, ss 6, ff 6, sf 7, fs 6 from the trim search (CI run of 8fb295b); chain least step 1.56 ps at ff (row trim_monotonic, CI run)
+     - codes 0 at every corner from the trim search (CI run of 3bb3b4a); chain least step 2.21 ps at ff (row trim_monotonic, same run)
    * - F3
      - Isolation and tail shared one SAE edge; the latch regenerated while tied to the read lines.
      - high
      - ISO one stage ahead of SAE's last driver; SAE falls two stages after CLK.
      - row iso_first (read bench, every corner)
-     - at least 33 ps (ff) with each corner's code (read bench, extracted slice, run build/sweep)
+     - at least 38 ps (ff) with each corner's code (read bench, extracted slice, CI run of 3bb3b4a)
    * - F4
      - 5 um read pass gates and isolation put 25 fF on each read line and 57 fF on RSEL_B and SAE.
      - medium
      - Read pass gates and isolation 2.0 um.
      - row split_ratio; rows energy and energy_budget
-     - split_ratio unmet (see O4 + B3); read energy 2.176 pJ at tt with code 6, unmet (CI run of 8fb295b, pending)
+     - split_ratio unmet (see O4 + B3); read energy 2.221 pJ at tt, unmet (CI run of 3bb3b4a, pending)
    * - F5
      - The offset was measured through ideal switches with a 30 ps ideal SAE.
      - high
@@ -125,7 +127,7 @@ results table names; "pending" marks an item on signoff/pending.
      - medium
      - The read bench changes the row on every read; e_read_pj is the worst read.
      - rows energy, energy_budget; make energy
-     - 2.176 pJ at tt with code 6 (read bench, extracted slice, CI run of 8fb295b), over the 2 pJ limit and the 1.4 pJ budget (pending)
+     - 2.221 pJ at tt with code 0 (read bench, extracted slice, CI run of 3bb3b4a), over the 2 pJ limit and the 1.4 pJ budget (pending)
    * - F8
      - No wire on WLEN, AL, DL, SAIN, or RWL to the control block and chain.
      - medium
@@ -137,13 +139,13 @@ results table names; "pending" marks an item on signoff/pending.
      - low
      - None required by a row (flip well inside 0.8 ns); write energy recorded.
      - row write
-     - flip at most 0.151 ns at 1.08 V (ss); a write costs 1.38 to 1.41 pJ; the selected bitline is still at 0.27 to 0.31 V when the wordline is half up (write bench, extracted slice, CI run)
+     - flip at most 0.685 ns at 1.08 V (ss), now that the row rises beside the precharge release and WDEN still waits for PRE_B; a write costs 1.32 to 1.34 pJ (write bench, extracted slice, CI run of 3bb3b4a)
    * - F10
      - CI took 90 of its 120 minutes and would not fit 2 cores.
      - high
      - trap, klu and reltol 1e-3 on the pattern bench; trap and klu on the others; faults on short benches; the sweep out of CI.
      - README run-time table from the CI run
-     - 167.3 CPU-minutes and 27 min wall for the whole CI run of 8fb295b, under 200 CPU-minutes; the three planted faults that catch nothing run only at a release (README, Bench run times)
+     - 188.9 CPU-minutes and 36 min 35 s wall for the whole CI run of 3bb3b4a, under 200 CPU-minutes; five planted faults run only at a release (README, Bench run times)
    * - F11
      - Comments were design histories, some wrong.
      - low
@@ -155,16 +157,112 @@ results table names; "pending" marks an item on signoff/pending.
      - high
      - s_SA = S (t_ISO - t0 - tau) in model/gavsa_model.py; the chain bench prints t_iso_ps per code.
      - row model_split; the trim bench's latch split against the read's latch split at ISO
-     - model_split met at every corner (worst 10.34 %, CI run of 8fb295b); at each read's own code the model's latch split equals the read's by the fit of tau
+     - model_split met at every corner (worst 2.78 %, CI run of 3bb3b4a); at each read's own code the model's latch split equals the read's by the fit of tau
    * - F13
      - Narrow read pass gates leave the latch ~20 mV of a 120 mV bitline split.
      - high
      - Chain and read path sized for the latch split at ISO; the code is now the trim search's, which holds Cpk 2.0 at the latch over the whole range.
      - split_ratio; the trim search (row cpk)
-     - codes tt 6, ss 6, ff 6, sf 7, fs 6 (trim search, CI run of 8fb295b); at the worst point (1.08 V, -40 C) the latch holds 59 to 90 mV at ISO against sigma_m of 8.9 to 11.3 mV, Cpk 2.087 to 2.661 (model, same run)
+     - code 0 at every corner (trim search, CI run of 3bb3b4a); at the worst point (1.08 V, -40 C) the latch holds 68 to 77 mV at ISO, Cpk 2.485 to 2.799 (model, same run)
    * - F14
      - Row close in 0.2 ns at ss and a 45-minute CI fail on arithmetic.
      - medium
      - Row close 0.2 ns at tt and 0.4 ns at every corner; CI held to 200 CPU-minutes.
      - rows row_close, row_close_all; README run-time table
      - row close as F1; CI as F10
+   * - G2
+     - No clock headroom at ss: at a 4 ns period the latch held its last decision at the next edge and 8 of 12 reads failed at 3.3 ns; SAE was gated by CLK and precharge began 1.57 ns after CLK fell.
+     - high
+     - A self-timed SAE pulse from ISO, ended by ISO delayed; the sense latch's own reset and, in a read, precharge start once SAE is down; the replica row stays open while SAE is high (REN).
+     - the read bench runs at 250 MHz at every corner: rows read_reads (12 of 12) and read_rest (latch nodes and read lines within 10 mV of VDD at the next read's edge)
+     - 12 of 12 reads at every corner at 250 MHz; at the next read's edge the latch nodes and read lines are at most 1.62 mV from VDD at the corners (ss), 3.82 mV at ss, -40 C (read bench, extracted slice, CI run of 3bb3b4a)
+   * - G3
+     - 2.176 pJ a read at tt; control took 1.01 pJ with crowbar-limited drivers.
+     - high
+     - Drivers sized by fan-out with sharp inner edges, precharge devices 0.25 um, DONE from the chain on fewer devices, the sense latch's reset at 0.3 um, smaller latch drivers and A[5:4] predecoder.
+     - rows energy and energy_budget; make energy by block
+     - 2.221 pJ at tt, code 0, against 2 pJ: unmet, pending (read bench, extracted slice, CI run of 3bb3b4a); by block, control 1.03, replica path 0.34, row path 0.19, slices 0.66 pJ (make energy on 3bb3b4a, run build/energy)
+   * - G4
+     - The row stayed open ~0.4 ns at ss and every unselected bitline fell to ground.
+     - high
+     - DONE from the chain's starved node, beside the ISO driver, into the row drivers.
+     - rows iso_close (150 ps at tt) and iso_close_all (250 ps)
+     - the read row falls 130 ps after ISO at tt and at most 208 ps at the corners (ss); SAE to the row's fall at most 66 ps (read bench, extracted slice, CI run of 3bb3b4a)
+   * - G5
+     - CLK to WL 0.92 ns at ss, 1.2 V (ten stages); SAE to Q up to 0.73 ns.
+     - medium
+     - WLEN from GCLKB beside GCLK, the row address decoded in the low phase; the output latch's set and reset both drive XB, which drives Q through one inverter.
+     - rows access and access_stretch; the read bench prints t_clk_wl_ps and t_sae_q_ps
+     - CLK to WL 662 to 673 ps at ss (budget 0.7 ns, met); SAE to Q 420 to 430 ps at ss (budget 0.35 ns, missed); access 1.505 ns at ss (stretch 2.5 ns met) (read bench, extracted slice, CI run of 3bb3b4a)
+   * - G10
+     - make typ stopped on a fresh clone: no drawn slice.
+     - medium
+     - Every target that simulates the macro depends on build/layout/gavsa_slice.gds, drawn by layout/slice.tcl from its cells.
+     - make typ on a fresh clone
+     - a fresh clone of 3bb3b4a drew the slice and read 256 of 256 bits at tt under `make typ` (20 min 49 s)
+   * - H1
+     - Precharge and the latch reset could not start within 0.3 ns of CLK falling (ten gates to PRE_B; no reset in the latch).
+     - high
+     - The latch's own reset (PMOS pair and equaliser on RST_B) at the end of the SAE pulse, precharge in a read from that reset, the replica closed from GCLKB and SAE through its predecoder.
+     - row read_rest at 250 MHz, every corner
+     - as G2: precharge in a read starts from the latch reset ~0.3 ns after SAE falls at tt; read_rest at most 1.62 mV at the corners (CI run of 3bb3b4a)
+   * - H3
+     - The block budgets sat below the C V^2 floors of the loads.
+     - medium
+     - Loads cut where the design chose them (precharge width, DONE's devices, reset devices, latch drivers); the remaining floor is set by the unselected bitlines.
+     - rows energy and energy_budget; make energy by block
+     - as G3
+   * - H4
+     - With DONE two gates after ISO the row fell 0.17 ns after ISO at tt and 0.23 ns at ss.
+     - medium
+     - DONE is an inverter of the starved node beside the ISO driver, and rises ~15 ps before ISO's 50 %.
+     - rows iso_close and iso_close_all
+     - as G4: DONE rises ~15 ps before ISO's 50 % at tt (development run of the read bench); iso_close 130 ps at tt, iso_close_all 208 ps (CI run of 3bb3b4a)
+   * - H5
+     - With CE low the input latches stay open and moving inputs toggle them.
+     - low
+     - Kept as built: the pins table says that moving WE, A and D inputs toggle the latches with CE low, and the datasheet gives that idle energy.
+     - the hold bench prints e_idle_pj and i_standby_ua at every corner
+     - an idle cycle with every A and D bit moving costs 0.24 pJ (ss) to 0.38 pJ (fs); standby current with CE low 0.46 uA (sf) to 1.18 uA (fs), 0.55 uA at tt (hold bench, extracted slice, CI run of 3bb3b4a)
+   * - J1
+     - The planned cells read at 2.52 pJ at tt: every block over its guidance, the sense block 0.32 pJ, slow edges into wide gates at X, PRE, PENDB and RDENB.
+     - high
+     - The sizing cuts of G3; DONE an inverter with the chain held off in writes; the SAE path and the read enable resized; make energy regenerates its deck from the cells.
+     - rows energy and energy_budget; make energy
+     - as G3: from 2.52 pJ to 2.221 pJ at tt; unmet, pending
+   * - J2
+     - The planned cells broke the chain, trim, offset and column-split benches' ports.
+     - medium
+     - Every deck moved to the new ports, with the macro's loads on DONE, RST_B, SAE and RWL; the trim read opens its row and replica through the macro's own predecoders.
+     - the chain, offset, colsplit and trim benches in the CI run
+     - chain, offset (30 seeds), trim and their faults ran at every corner in the CI run of 3bb3b4a; colsplit is run only by make mc and was checked at tt with 2 samples (development run)
+   * - J3
+     - RWL lagged the addressed row by 57 to 78 ps at ss (its driver's extra load and slot).
+     - low
+     - The replica driver is a plain copy of a row's again, opened through its predecoder on REN beside WLEN.
+     - the trim read against the macro (RWL, ISO and SAE after WL); rows model_split and cpk
+     - RWL 50 % 28 to 36 ps after WL at tt in the trim read and the macro (development runs); model_split at most 2.78 % (fs), cpk at least 2.485 (sf) (trim bench, model against the extracted slice, CI run of 3bb3b4a)
+   * - J4
+     - RCLOSE could not hold RWL while SAE was high: with a 1.3 ns CLK high phase the latches opened while SAE was still up.
+     - low
+     - The replica's predecoder takes REN = NAND(GCLKB, SAEB), so RWL, ISO and the latches wait for the end of SAE whatever CLK does.
+     - the read bench at ss, -40 C with CLK high for 1.0 ns (run outside CI, thigh=1e-9)
+     - with CLK high 1.0 ns at ss, -40 C: 12 of 12 reads, access 1.505 ns, SAE whole (read bench, extracted slice, development run at thigh = 1 ns); no row runs a short high phase
+   * - J5
+     - SAE to Q 0.40 to 0.55 ns at ss, over the 0.35 ns budget (G5 again).
+     - low
+     - The output latch rebuilt (set and reset drive XB, one inverter to Q); the rest is the amplifier's losing node, which must pass the detectors' low trip point.
+     - the read bench's t_sae_q_ps
+     - SAE to Q 420 to 430 ps at ss, over the 0.35 ns budget; recorded in doc/failures.md (CI run of 3bb3b4a)
+   * - J6
+     - SAE lasted 0.9 to 1.0 ns at ss and precharge began ~0.1 ns before SAE fell.
+     - low
+     - Three long-channel stages and a nand that ends the pulse state when ISO falls; precharge in a read starts from the latch reset, which waits for SAE to fall.
+     - development runs of the read bench (SAE width, SAE fall to PRE_B fall); row read_rest
+     - SAE lasts 463 ps at tt and 685 ps at ss, -40 C; PRE_B falls ~0.3 ns (tt) to 0.5 ns (ss) after SAE falls (development runs of the read bench); read_rest as G2
+   * - J7
+     - H5 was not addressed: an idle cycle with moving inputs draws 0.04 pJ at ss.
+     - low
+     - As H5.
+     - as H5
+     - an idle cycle with every A and D bit moving costs 0.24 pJ (ss) to 0.38 pJ (fs); standby current with CE low 0.46 uA (sf) to 1.18 uA (fs), 0.55 uA at tt (hold bench, extracted slice, CI run of 3bb3b4a)

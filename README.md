@@ -4,31 +4,33 @@ GAVSA is the periphery of a 64-word by 4-bit synchronous SRAM on IHP SG13G2 (sg1
 1.08 to 1.32 V, -40 to 105 C), built at transistor level around the project's own logic-rule 6T
 cell, for the lookup and descriptor tables of a network switch. One access a clock: the high phase
 reads or writes, the low phase precharges. A replica wordline starts a current-starved delay chain
-with binary-weighted starving devices; its last stage raises ISO, which cuts the latch sense
-amplifier off the read lines, and then SAE fires the latch and DONE closes the row. An output latch
-holds Q through writes and idle cycles. Headline: 3.5 ns read access at ss, 1.08 V. The trim
-code of each process corner comes from an error-budget model (model/) that holds the sense margin
-to a Cpk of 2.0 over the supply and temperature range, and a synthesisable BIST (rtl/) runs March
-C- and the checkerboard through the macro's pins.
+with binary-weighted starving devices. Its starved node raises ISO, which cuts the latch sense
+amplifier off the read lines, and beside it DONE, which closes the row; two stages later SAE fires
+the latch for a self-timed pulse, after which the latch resets itself and, in a read, precharge
+starts. An output latch holds Q through writes and idle cycles. Headline: 3.5 ns read access at ss,
+1.08 V. The trim code of each process corner comes from an error-budget model (model/) that holds
+the sense margin to a Cpk of 2.0 over the supply and temperature range, and a synthesisable BIST
+(rtl/) runs March C- and the checkerboard through the macro's pins.
 
 ## Block diagram
 
 ```
  A[5:2] -> in latch -> gavsa_predec x2 -> 16 x gavsa_wldrv (NOR3 with DONE, INV, INV) -> WL[15:0]
-                              ^ WLEN    -> gavsa_wldrv (always selected) -> RWL (replica row)
- CLK, CE -> gavsa_ctrl: clock gate GCLK, LOPEN = !GCLK & !RWL                |
- WE, A[1:0], D ->  input latches (open while LOPEN), column decode,          v
-                   PRE_B = !LOPEN, WLEN, WDEN/WSEL (writes only),   gavsa_dchain(TRIM[2:0])
-                   RSEL_B (reads only), SAE and DONE from ISO in reads        | ISO
+                              ^ WLEN    -> replica predecoder on REN -> gavsa_wldrv -> RWL (replica row)
+ CLK, CE -> gavsa_ctrl: clock gate GCLK, WLEN beside it, LOPEN = !GCLK & !RWL          |
+ WE, A[1:0], D ->  input latches (open while LOPEN), column decode,                   v
+                   precharge off with GCLK, on with LOPEN or the latch reset,  gavsa_dchain(TRIM[2:0])
+                   WDEN/WSEL (writes only), RSEL_B (reads only),               | ISO, DONE (reads)
+                   SAE pulse from ISO, RST_B after it, REN = GCLK or SAE       |
  4 x gavsa_slice (bit b, drawn): 4 columns x 16 cells, gavsa_pre on every line pair,
      gavsa_colmux (PMOS read onto RDL/RDLB, NMOS write from WDL/WDLB), gavsa_wdrv,
-     gavsa_sa (isolation off on ISO, tail on SAE) -> gavsa_dout (takes the SA only while SAE is high) -> Q[b]
+     gavsa_sa (isolation off on ISO, tail on SAE, reset on RST_B) -> gavsa_dout (takes the SA only while SAE is high) -> Q[b]
 ```
 
 Bit b lives in slice b, physical column 4b + A[1:0], row A[5:2]. Every block is one file in
 cells/ (hand-written SPICE, the reason for each size beside the device); cells/levels.py writes the
 levels above (gavsa_rowdec, gavsa_slice, gavsa). The column slice is drawn (layout/slice.tcl,
-18.0 x 85.1 um, 64 cells in mirrored rows with the periphery pitch-matched below them) and every
+18.0 x 86.7 um, 64 cells in mirrored rows with the periphery pitch-matched below them) and every
 macro bench simulates its extraction; the rest of the macro is schematic with estimated wires on
 the nets between blocks.
 
@@ -36,30 +38,31 @@ the nets between blocks.
 
 ## Results
 
-From the CI run of commit 8fb295b (`.ci/run` on a clean clone with an empty HOME, 2026-12-25;
+From the CI run of commit 3bb3b4a (`.ci/run` on a clean clone with an empty HOME, 2026-12-25;
 `signoff run signoff/gavsa.toml -j 8`, verdict SIGNOFF OPEN: everything that failed is on
 signoff/pending). Every macro bench simulates the drawn slice's extraction (C only) inside the
-schematic periphery with estimated wires; the offset and chain benches are schematic; cpk,
-model_split, trim_table and trim_seeds come from the trim bench's model, whose slice reads are
-on the extracted slice; the bist and flow rows are logic. "figure" is the worst over the row's
-corners with each corner's trim code, "where" the corner it occurs at. Rows access to
-flow_slack_fast are the specification's (locked), the rest the project's own (design review
-findings). The table is printed by `python3 doc/gen_datasheet.py RUN --results-only`, the same
-function that writes the datasheet's.
+schematic periphery with estimated wires; the read bench runs at 250 MHz and the pattern bench at
+200 MHz; the offset and chain benches are schematic; cpk, model_split, trim_table and trim_seeds
+come from the trim bench's model, whose slice reads are on the extracted slice; the bist and flow
+rows are logic. "figure" is the worst over the row's corners with each corner's trim code (code 0
+at every corner), "where" the corner it occurs at. Rows access to flow_slack_fast are the
+specification's (locked), the rest the project's own (design review findings). The table is
+printed by `python3 doc/gen_datasheet.py RUN --results-only`, the same function that writes the
+datasheet's.
 
 | row | limit | figure (worst) | where | source | status |
 |---|---|---|---|---|---|
-| access | <= 3.5 ns | 2.5346 | ss temp=-40 | transistors, extracted slice | met |
+| access | <= 3.5 ns | 1.5054 | ss temp=105 | transistors, extracted slice | met |
 | pattern | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
 | typ | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
-| split | >= 100 mV | 235.32 | ss | transistors, extracted slice | met |
-| offset | <= 15 mV | 8.6761 | tt, sigma of 30 samples | transistors, schematic | met |
-| cpk | >= 2 | 2.087 | tt | model | met |
-| model_split | <= 15 % | 10.34 | sf | model | met |
-| write | <= 0.8 ns | 0.1512 | ss vdd=1.08 | transistors, extracted slice | met |
-| energy | <= 2 pJ | 2.1761 | tt | transistors, extracted slice | unmet, pending |
-| access_stretch | <= 2.5 ns (stretch) | 2.5346 | ss temp=-40 | transistors, extracted slice | unmet, stretch |
-| trim_monotonic | >= 1 ps (stretch) | 1.5576 | ff | transistors, schematic | met |
+| split | >= 100 mV | 245.08 | sf | transistors, extracted slice | met |
+| offset | <= 15 mV | 8.4539 | tt, sigma of 30 samples | transistors, schematic | met |
+| cpk | >= 2 | 2.485 | sf | model | met |
+| model_split | <= 15 % | 2.78 | fs | model | met |
+| write | <= 0.8 ns | 0.6846 | ss vdd=1.08 | transistors, extracted slice | met |
+| energy | <= 2 pJ | 2.2206 | tt | transistors, extracted slice | unmet, pending |
+| access_stretch | <= 2.5 ns (stretch) | 1.5054 | ss temp=105 | transistors, extracted slice | met |
+| trim_monotonic | >= 1 ps (stretch) | 2.2137 | ff | transistors, schematic | met |
 | bist_bench | <= 0 | 0 | tt | logic | met |
 | bist_reset | <= 0 | 0 | tt | logic | met |
 | flow_routed | <= 0 | 0 | tt | logic | met |
@@ -67,41 +70,44 @@ function that writes the datasheet's.
 | flow_slack_fast | >= 0 ns | 0.1218 | tt | logic | met |
 | read_start | >= 4 of 4 | 4 | tt | transistors, extracted slice | met |
 | read_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
-| split_ratio | >= 0.8 | 0.4438 | fs | transistors, extracted slice | unmet, pending |
-| iso_first | >= 0 ps | 32.5 | ff | transistors, extracted slice | met |
-| row_close | <= 200 ps | 109.51 | tt | transistors, extracted slice | met |
-| row_close_all | <= 400 ps | 173.11 | ss | transistors, extracted slice | met |
-| energy_budget | <= 1.4 pJ | 2.1761 | tt | transistors, extracted slice | unmet, pending |
+| split_ratio | >= 0.8 | 0.462 | fs | transistors, extracted slice | unmet, pending |
+| iso_first | >= 0 ps | 38.21 | ff | transistors, extracted slice | met |
+| row_close | <= 200 ps | 40.33 | tt | transistors, extracted slice | met |
+| row_close_all | <= 400 ps | 66.31 | ss | transistors, extracted slice | met |
+| iso_close | <= 150 ps | 129.93 | tt | transistors, extracted slice | met |
+| iso_close_all | <= 250 ps | 208.24 | ss | transistors, extracted slice | met |
+| read_rest | <= 10 mV | 1.62 | ss | transistors, extracted slice | met |
+| energy_budget | <= 1.4 pJ | 2.2206 | tt | transistors, extracted slice | unmet, pending |
 | pattern_start | >= 1 | 1 | tt period_ns=5 | transistors, extracted slice | met |
 | write_start | >= 16 of 16 | 16 | tt vdd=1.08 | transistors, extracted slice | met |
 | write_readback | >= 1 | 1 | tt vdd=1.08 | transistors, extracted slice | met |
-| q_hold | <= 10 % of VDD | 0.414 | ff | transistors, extracted slice | met |
-| read_lines_shut | <= 10 % of VDD | 1.3 | fs | transistors, extracted slice | met |
-| wl_unaddressed | <= 10 % of VDD | 0.417 | ff | transistors, extracted slice | met |
+| q_hold | <= 10 % of VDD | 0.098 | ff | transistors, extracted slice | met |
+| read_lines_shut | <= 10 % of VDD | 4.896 | ff | transistors, extracted slice | met |
+| wl_unaddressed | <= 10 % of VDD | 0.441 | ff | transistors, extracted slice | met |
 | hold_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
-| sense_after_wl | >= 40 ps | 115.01 | ff code_sel=0 | transistors, extracted slice | met |
+| sense_after_wl | >= 40 ps | 173.45 | ff code_sel=0 | transistors, extracted slice | met |
 | trim_table | >= 1 | 1 | tt | model | met |
 | trim_seeds | >= 2 | 30 | tt | model | met |
 | chain_code | >= 1 | 1 | tt | transistors, schematic | met |
 
 The drawn slice alone (signoff/slice.toml, same CI run, SIGNOFF PASS): DRC clean, LVS match,
-453 devices, 1532 um2; slice_reads 2 of 2 at every corner, lu_b 5.65 um (at most 20), wide_space
-0 violations, pitch 18.0 um; the planted fault slice_tie_far (substrate ties removed) is caught
-(LU.b 27.2 um).
+18.0 x 86.7 um, 1563 um2; slice_reads 2 of 2 at every corner, lu_b 7.26 um (at most 20),
+wide_space 0 violations, pitch 18.0 um; the planted fault slice_tie_far (substrate ties removed) is
+caught.
 
 Planted faults of the macro (same CI run): read_q_preset, hold_rsel_ungated, chain_from_gclk,
-offset_sa_minpair, trim_mismatch_dropped (row trim_seeds), trim_bits_reversed (row chain_code),
-codes_sf_fs_swapped and sa_minpair_cpk (both through `make trim CORNER=sf`, which stops on a table
-that differs from the search and on a Cpk below 2.0) and bist_march_slip are caught.
-write_pu_strong, write_wdrv_quarter and read_pass_minwidth are not; they stay in signoff/gavsa.toml
-but are planted only at a release (release = true), because their runs, 22 CPU-minutes in the CI
-run of 5b2fd04 that caught nothing, would take CI past 200 CPU-minutes. signoff/pending lists them
-with their reasons.
+row_done_tied (row iso_close), offset_sa_minpair, trim_mismatch_dropped (row trim_seeds),
+sa_minpair_cpk (through `make trim CORNER=sf`, which stops on a Cpk below 2.0) and
+bist_march_slip are caught. write_pu_strong, write_wdrv_quarter and read_pass_minwidth are not,
+and codes_sf_fs_swapped and trim_bits_reversed can't be while every corner's code is 0; all five
+stay in signoff/gavsa.toml but are planted only at a release (release = true), and
+signoff/pending lists them with their reasons.
 
 The datasheet (doc/datasheet.md, with its plots) is built from this same run by `make datasheet
-RUN=build/ci_8fb295b VT_RUN=build/access_vt`, where build/ci_8fb295b is the run's
+RUN=build/ci_3bb3b4a VT_RUN=build/access_vt`, where build/ci_3bb3b4a is the run's
 build/signoff/gavsa folder copied from the clean clone; its access plot over V and T comes from
-the `make access_vt` run of 010b867 (the read bench, its cells and ss's code 6 are unchanged since).
+the `make access_vt` run on 3bb3b4a, and its pin capacitances from `make pincap` on the same
+commit.
 
 ## Commands
 
@@ -147,7 +153,8 @@ all nine. model/gavsa_model.py holds the equations:
 | S, t0 | straight line through the read column's bitline differential from 50 to 250 mV | a slice read of word 63 (row 15, column 3, a 1, the read bench's worst read) with the row held open (extracted slice, its real row and replica drivers, chain and ISO and SAE drivers), one a point |
 | t_ISO(c), t_SAE(c) | the chain's ISO and SAE times at code c | eight chain copies in the same deck, moved onto the slice's own path at the table's code |
 | tau | t_ISO - t0 - s_latch / S | the latch split at ISO in the same read |
-| s_BL(c) | S (t_SAE(c) - t0) | |
+| S_ISO | straight line through the same differential over the 50 ps after ISO, where the read lines lose the latch's load and the ramp steepens | the same read |
+| s_BL(c) | S (t_ISO(c) - t0) + S_ISO (t_SAE(c) - t_ISO(c)) | |
 | s_SA(c) | S (t_ISO(c) - t0 - tau) | |
 | sigma_o, mean o | the amplifier's trip, referred to the latch split at ISO | 30 mismatch samples of the column behind its amplifier, the corner's own V and T |
 | sigma_s(c) | the same 30 samples' latch split at codes 3 and 7, each sample moved along its own ramp to code c, relative to the mean | a second set of 30 samples, each reading a 0 from row 4 of its column |
@@ -164,13 +171,13 @@ The offset search needs no bisection: 80 ps after SAE the latch differential is 
 function of the split that it holds less the offset, so two runs and one or two secant steps put
 every sample on its trip. The model's split is then held against the transistors' at the chosen
 code at all nine points (row model_split); the read with the row held open is also the transistor
-read, because the row closes only after SAE. Where the search's code differs from the committed
+read, because SAE comes two stages after ISO, before the row that DONE closes has fallen. Where the search's code differs from the committed
 table, or the table's bits do not time like its code, the bench prints table_ok = 0 (row
 trim_table). `make trim CORNER=ss` runs the bench at one corner and prints the code, its margin and
 Cpk; it fails where no code holds both conditions or where the table differs. `make codes` runs it
 at every corner and writes trim/codes.sp (trim/gen_codes.py).
 
-The trim bench in the CI run of commit 8fb295b (model, with its slice reads on the extracted slice
+The trim bench in the CI run of commit 3bb3b4a (model, with its slice reads on the extracted slice
 and its mismatch samples on the schematic column; every corner's table line equals the search's
 code, row trim_table). The worst point is 1.08 V and -40 C at every corner. The noise is an
 estimate from .noise of the latch nodes while they track the read lines. Failing dies are those
@@ -178,23 +185,19 @@ of 256 cells with at least one misread, 256 x 2 Phi(-3 Cpk).
 
 | corner | code | least bitline split (model) | latch split at the worst point | offset mean, sigma | split spread there | noise (estimate) | Cpk | failing dies | model against transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 234 mV | 62.5 mV (1.08 V, -40 C) | 0.89 mV, 6.92 mV | 6.89 mV | 1.14 mV | 2.087 | 0.0988 ppm | 6.60 % |
-| ss | 6 | 227 mV | 59.0 mV (1.08 V, -40 C) | 0.60 mV, 5.31 mV | 7.04 mV | 1.31 mV | 2.183 | 0.0147 ppm | 6.28 % |
-| ff | 6 | 240 mV | 67.6 mV (1.08 V, -40 C) | 1.28 mV, 7.99 mV | 6.74 mV | 0.97 mV | 2.106 | 0.0681 ppm | 6.87 % |
-| sf | 7 | 254 mV | 90.4 mV (1.08 V, -40 C) | 0.53 mV, 6.15 mV | 9.37 mV | 1.00 mV | 2.661 | 3.69e-07 ppm | 10.34 % |
-| fs | 6 | 269 mV | 64.5 mV (1.08 V, -40 C) | 1.35 mV, 7.58 mV | 5.72 mV | 1.28 mV | 2.197 | 0.0111 ppm | 8.92 % |
+| tt | 0 | 284 mV | 72.3 mV (1.08 V, -40 C) | -0.72 mV, 6.69 mV | 6.02 mV | 1.10 mV | 2.634 | 6.96e-07 ppm | 1.12 % |
+| ss | 0 | 276 mV | 67.7 mV (1.08 V, -40 C) | -0.62 mV, 5.11 mV | 6.01 mV | 1.27 mV | 2.799 | 1.19e-08 ppm | 0.74 % |
+| ff | 0 | 285 mV | 77.4 mV (1.08 V, -40 C) | -0.63 mV, 7.44 mV | 5.96 mV | 0.94 mV | 2.670 | 2.94e-07 ppm | 1.51 % |
+| sf | 0 | 244 mV | 68.5 mV (1.08 V, -40 C) | -0.64 mV, 5.99 mV | 6.78 mV | 0.97 mV | 2.485 | 2.29e-05 ppm | 2.32 % |
+| fs | 0 | 328 mV | 75.9 mV (1.08 V, -40 C) | -0.77 mV, 7.17 mV | 5.28 mV | 1.24 mV | 2.784 | 1.7e-08 ppm | 2.78 % |
 
-The offset samples give 5.3 to 8.0 mV of sigma at the five corners (6.9 mV at tt against 8.68 mV
-from the offset bench's own 30 seeds, which see the whole column and every bench driver). The
-model's bitline split sits 6 to 10 % under the transistors' at every corner, because the ramp
-still steepens past the fit window as the wordline finishes rising; the error is on the safe side
-for the split, and the latch split at the read's own code is exact by the fit of tau. The read
-bench's split_mv at each corner's own V and T checks the trim read against the macro: 275, 235,
-306, 260 and 339 mV (tt, ss, ff, sf, fs; macro, least over slices and reads) against 282, 237,
-315, 266 and 344 mV from the trim read of the same word and 269, 232, 294, 254 and 315 mV from the
-model, so the trim read is within 3 % of the macro and the model 1 to 7 % under it. The trim read
-takes word 63 (row 15, column 3, a 1) because that is the macro's worst read; word 0 keeps about
-40 % more split at tt (doc/failures.md).
+Every corner's code is now 0, the lowest: with DONE on the starved node and the new sense path the
+chain's shortest delay already gives the latch more than the margin that Cpk 2.0 asks, so no code
+is left below the chosen one. The offset samples give 5.1 to 7.4 mV of sigma at the five corners
+(6.7 mV at tt against 8.45 mV from the offset bench's own 30 seeds, which see the whole column and
+every bench driver). The model's bitline split is within 2.8 % of the transistors' at every corner
+once its ramp steepens after ISO (S_ISO above); with one slope it read 10 to 18 % low, because SAE
+lands after the read lines have lost the latch's load (doc/failures.md).
 
 ## BIST
 
@@ -226,11 +229,11 @@ checked, Q a parameterised access time after a read's edge and held otherwise, s
 flipped read on request). The bench builds the expected access stream itself and compares every
 access on the pins and every read's Q with its own copy of the memory, then checks pass, done,
 fail_addr and fail_bit. benches/bist.sh runs nine cases, each after a reset test that counts
-unknown output bits: good memory at 3.5 ns and 0.99 ns access (the first with two runs), stuck-at-0
+unknown output bits: good memory at 3.5 ns and 0.65 ns access (the first with two runs), stuck-at-0
 and stuck-at-1 bits at words 5, 42, 63 and 10, two stuck bits in word 27, a single flipped bit in
 the last read, and a reset in the middle of a run.
 
-In the CI run of commit 8fb295b the bench (benches/bist.sh, command bench bist) gave 0 mismatches
+In the CI run of commit 3bb3b4a the bench (benches/bist.sh, command bench bist) gave 0 mismatches
 and 0 unknown output bits over its nine cases, and the planted slip bist_march_slip (both down
 elements of March C- run upwards) gave 2570 mismatches. The BIST synthesises to 182 cells with
 yosys (45 flops, 10 of them on the falling edge).
@@ -240,7 +243,7 @@ ihp-sg13g2, its SystemVerilog front end) with the slow (1.08 V, 125 C) and fast 
 Liberty as CORNERS, the Liberty fanout limit of 8 on the clock tree, tracks of 0.48 x 0.42 um on
 Metal1 to Metal5 and fill cells without decap. The constraints (rtl/flow/constraint.sdc) give the
 macro's pins their 0.3 ns setup and 0.5 ns hold as output delays, and Q 3.5 ns of input delay at
-most and 0.9 ns at least (the fast corner's access, 0.99 ns). After the flow, OpenSTA times the
+most and 0.6 ns at least (the fast corner's access is 0.63 to 0.69 ns at code 0, read bench at ff). After the flow, OpenSTA times the
 routed block with its extracted parasitics at each corner alone, with a 5 % derate on cell and net
 delays (early 0.95, late 1.05). Results from the same CI run (logic, stock flow):
 
@@ -256,28 +259,30 @@ delays (early 0.95, late 1.05). Results from the same CI run (logic, stock flow)
 
 ## Read energy by block
 
-`make energy` runs a copy of the read bench (benches/gen_energy.py) with every block on its own
-zero-volt supply branch; the slices are extracted as one netlist with one supply each, so the four
-slices are one block. Worst read of three, tt, code 0, run build/me_en10 (macro with the extracted
-slice; the read at tt's code, 6, cost 2.176 pJ in the CI run of 8fb295b):
+`make energy` runs a copy of the read bench (benches/gen_energy.py writes it from the cells) with
+every block on its own zero-volt supply branch; the slices are extracted as one netlist with one
+supply each, so the four slices are one block. Worst read of three at 250 MHz, tt, code 0 (tt's
+code), `make energy` on commit 3bb3b4a, run build/energy (macro with the extracted slice):
 
 | block | energy |
 |---|---|
-| control: clock gate | 0.055 pJ |
-| control: precharge driver (LOPEN, PRE_B) | 0.215 pJ |
-| control: input latches | 0.205 pJ |
-| control: access enables (WLEN, WDEN, RDEN) | 0.155 pJ |
-| control: column decode | 0.018 pJ |
+| control: clock gate (GCLK, GCLKB) | 0.090 pJ |
+| control: precharge (PRE, PRE_B) | 0.202 pJ |
+| control: input latches and their enables | 0.190 pJ |
+| control: access enables (WLEN, WDEN, RDEN, RDB) | 0.084 pJ |
+| control: column decode | 0.019 pJ |
 | control: read and write selects | 0.084 pJ |
-| control: sense drivers (SAE, DONE) | 0.283 pJ |
-| row path (predecoders, row drivers, wordline) | 0.196 pJ |
-| replica path (replica row, chain, ISO) | 0.275 pJ |
-| four slices (bitlines, read lines, sense amplifiers, output) | 0.652 pJ |
-| total | 2.137 pJ |
+| control: sense pulse (SAE, RST_B, REN and the pulse delay) | 0.358 pJ |
+| row path (predecoders, row drivers, wordline) | 0.191 pJ |
+| replica path (replica predecoder and row, chain, ISO, DONE) | 0.344 pJ |
+| four slices (bitlines, read lines, sense amplifiers, output latches, Q) | 0.657 pJ |
+| total | 2.219 pJ |
 
-The read misses the specification's 2 pJ (on signoff/pending with its three attempts in
-doc/failures.md). A write costs 1.38 to 1.41 pJ at the five corners at 1.08 V (write bench, worse of its two
-writes, macro with the extracted slice, CI run of 8fb295b).
+The read misses the specification's 2 pJ and the plan's 1.4 pJ (signoff/pending; doc/failures.md
+gives the attempts). Every unselected bitline still falls to ~0.1 V before its row closes, because
+the latch sees 0.49 of the bitline split through the read path and so needs a ~300 ps wordline
+pulse; the twelve unselected bitlines alone take ~0.3 pJ. The write energy at each corner is in the
+datasheet.
 
 ## Mismatch
 
@@ -305,30 +310,30 @@ shorter one left the output latch too little time at ss); the least of the two r
 
 These runs were made before the trim search existed, with the codes of the first trim table. The
 trim bench now draws its own samples at every corner (Error budget and trim, above), and its codes
-replaced that table.
+replaced that table. They were made on the second cut of the read cycle and were not run
+again on this one; the offset row's own 30 seeds at tt are in the results above.
 
 ## Crossings
 
 `make crossings` runs each block's shortest benches (read, chain, offset with 2 seeds, write) at
 slow and cold (ss, 1.08 V, -40 C) and at fast and hot at low supply (ff, 1.08 V, 105 C), each with
-its corner's code; macro with the extracted slice, runs build/crossings/ss_cold and
-build/crossings/ff_hot_low of 2026-12-25. Nothing stops working there, and no row misses beyond
-the ones already on signoff/pending:
+its corner's code (0); macro with the extracted slice, commit 3bb3b4a, runs build/crossings/ss_cold
+and build/crossings/ff_hot_low. Nothing stops working there, and no row misses beyond the ones
+already on signoff/pending and iso_close, whose 150 ps is a typical-only budget (ss, -40 C gives
+205 ps against iso_close_all's 250 ps):
 
 | figure | ss, 1.08 V, -40 C | ff, 1.08 V, 105 C |
 |---|---|---|
-| access | 2.535 ns | 1.540 ns |
-| bitline split at SAE | 227 mV | 205 mV |
+| access | 1.497 ns | 0.947 ns |
+| bitline split at SAE | 284 mV | 284 mV |
 | reads correct | 12 of 12 | 12 of 12 |
-| write flip | 0.151 ns | 0.099 ns |
-| iso_first | 105 ps | 62 ps |
-| row close after SAE | 173 ps | 108 ps |
-| SAE after WL at code 0 | 275 ps | 179 ps |
-| least chain step | 2.91 ps | 2.81 ps |
-| read energy | 1.714 pJ | 1.795 pJ |
-| latch split over bitline split at ISO | 0.44 | 0.46 |
-
-Access misses the 2.5 ns stretch row at ss and -40 C (2.535 ns), as it does at ss and 105 C.
+| write flip | 0.677 ns (0.70 to 0.73 ns over 2 mismatch seeds) | 0.442 ns |
+| iso_first | 113 ps | 70 ps |
+| row close after ISO | 205 ps | 132 ps |
+| SAE after WL at code 0 | 404 ps | 266 ps |
+| read energy | 1.744 pJ | 1.856 pJ |
+| latch split over bitline split at ISO | 0.48 | 0.52 |
+| latch and read lines at the next read's edge | 3.82 mV from VDD | 0.34 mV from VDD |
 
 ## Pins
 
@@ -365,45 +370,43 @@ it read 256 of 256 bits at every corner with its settings in the CI run below.
 
 ## Bench run times
 
-From the CI run of commit 8fb295b (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
-whole run took 26 min 42 s of wall time and 167.3 CPU-minutes (user 9972 s, system 64 s, all child
-processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes. The run of
-0fa3e39 before it took 166.9 CPU-minutes; the run of 5b2fd04, with the same benches and three more
-planted faults, took 217.2 and led to the changes in doc/failures.md (CI took 217 CPU-minutes).
-Earlier runs of the same work have differed by up to 19 % in CPU time on this machine. The tables
-give minutes from each run's first file to its last (one ngspice thread a run, up to eight at a
-time, so a run may also have waited for a core); a fault's minutes span its runs, which run side
-by side.
+From the CI run of commit 3bb3b4a (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
+whole run took 36 min 35 s of wall time and 188.9 CPU-minutes (user 11265 s, system 71 s, all child
+processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes; a `make typ`
+on a second clone shared the machine during the first 21 minutes. The run of 8fb295b before this
+cut took 167.3 CPU-minutes. Earlier runs of the same work have differed by up to 19 % in CPU time
+on this machine. The tables give minutes from each run's first file to its last (one ngspice
+thread a run, up to eight at a time, so a run may also have waited for a core); a fault's minutes
+span its runs, which run side by side.
 
 | bench | tt | ss | ff | sf | fs | other runs |
 |---|---|---|---|---|---|---|
-| read | 1.4 | 1.3 | 1.4 | 1.4 | 1.4 | ff code_sel 0 1.4, ss -40 C 1.4, ss 105 C 1.3 |
-| pattern | 16.8 | 15.0 | 18.8 | 16.3 | 17.2 |  |
-| write | 1.2 | 1.2 | 1.2 | 1.2 | 1.1 |  |
-| hold | 2.1 | 1.9 | 2.3 | 1.9 | 2.2 |  |
-| chain | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |  |
-| offset |  |  |  |  |  | 30 samples at tt, 7.5 in all, 0.3 at most each |
-| trim | 3.4 | 3.6 | 3.9 | 3.3 | 3.3 |  |
+| read | 1.6 | 1.5 | 1.8 | 1.7 | 1.7 | ff code_sel 0 1.5, ss -40 C 1.4, ss 105 C 1.4 |
+| pattern | 20.3 | 17.3 | 20.8 | 20.0 | 20.4 |  |
+| write | 1.4 | 1.4 | 1.4 | 1.3 | 1.3 |  |
+| hold | 2.5 | 2.2 | 2.5 | 2.4 | 2.4 |  |
+| chain | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 |  |
+| offset |  |  |  |  |  | 30 samples at tt, 0.3 to 0.6 each |
+| trim | 5.9 | 6.0 | 5.9 | 5.9 | 5.8 |  |
 | bist | 0.0 |  |  |  |  |  |
-| flow | 1.6 |  |  |  |  |  |
+| flow | 2.0 |  |  |  |  |  |
 
 | planted fault | minutes |
 |---|---|
 | bist_march_slip | 0.0 |
-| chain_from_gclk | 1.4 |
-| codes_sf_fs_swapped | 4.3 |
-| hold_rsel_ungated | 3.7 |
-| offset_sa_minpair | 6.7 |
-| read_q_preset | 2.4 |
-| sa_minpair_cpk | 3.5 |
-| trim_bits_reversed | 0.5 |
-| trim_mismatch_dropped | 2.0 |
+| chain_from_gclk | 1.5 |
+| hold_rsel_ungated | 4.6 |
+| offset_sa_minpair | 9.5 |
+| read_q_preset | 2.5 |
+| row_done_tied | 1.5 |
+| sa_minpair_cpk | 7.7 |
+| trim_mismatch_dropped | 3.3 |
 
 The drawn slice's own sign-off (make layout: Magic, DRC, LVS, extraction, its rows and its fault)
-took under 2 minutes. The longer sweeps are outside CI: make sweep took 75.7 CPU-minutes (56 read
-runs), make mc 98.7 CPU-minutes for the offset and the column split at every corner, make codes
-about 21 CPU-minutes (the trim search at five corners, 5 min 4 s on 5 cores), make access_vt 31
-CPU-minutes (18 read runs).
+took under 2 minutes. The longer runs are outside CI: make codes took 28 to 35 CPU-minutes on this
+cut (the trim search at five corners, 7 min 10 s to 7 min 27 s on 5 cores; four runs, after which the
+CI run's search returns the committed table unchanged, row trim_table), make typ 17.9 CPU-minutes on a fresh clone. The sweep
+and make mc were not run again on this cut.
 
 ## Tree
 

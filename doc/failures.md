@@ -226,7 +226,25 @@ the extracted slice, at the corner's supply and temperature unless stated.
 - **SAE came after the row had closed, and the model's bitline split missed by 24 %.** With SAE four
   stages behind ISO (207 ps at tt, 317 ps at ss), the row closed before SAE, so the bitline split at
   SAE was no longer on the ramp that the model extends (trim bench at tt: split_error_pct 24.3).
-  Fix: SAE is two stages behind ISO (113 ps at tt, 174 ps at ss), ahead of the row's close.
+  Fix: SAE is two stages behind ISO (91 ps at tt, 152 ps at ss), ahead of the row's close. The
+  model still read 10 to 18 % low (trim bench at tt, ss and fs: 11.7, 10.2 and 15.0 %), because SAE
+  lands after ISO has taken the latch's load off the read lines and the bitline ramp has steepened.
+  Fix: the model fits a second slope over the 50 ps after ISO (gavsa_model.fit_after); 0.7 to 2.8 %
+  at the five corners (CI run of 3bb3b4a).
+- **The trim search did not return its own table.** Read at the table's code 6, it chose tt 3, ss 2,
+  ff 2, sf 6, fs 3; read at those, it chose 0, 0, 0, 2, 0; read at those, 0 at every corner (make
+  codes, three runs). The read path's lag is modelled as one delay fitted at the read's code, so a
+  read at a higher code predicts less latch split at the lower codes. The table holds the search's
+  last answer, which the CI run's search returned unchanged at every corner; the lag's model across
+  codes is left for the next change to the read path.
+- **The trim bench stopped at ss.** Code 7's SAE at 1.08 V, -40 C came 1.51 ns into the read, past
+  the read's 1.4 ns stop, once DONE loaded the starved node (make codes, first run). Fix: the reads
+  stop at 1.8, 1.5 and 1.3 ns at 1.08, 1.2 and 1.32 V.
+- **A write's flip grew from 0.15 to 0.68 ns at ss.** The wordline now rises beside the precharge
+  release while WDEN still waits for PRE_B, so the write driver starts pulling after the wordline
+  is up (the selected bitline is at 1.147 V when WL is half up; write bench, ss, 1.08 V). It stays
+  within the 0.8 ns row (0.685 ns, CI run of 3bb3b4a); WSEL straight from the clock gate would
+  take ~0.15 ns off at ss.
 - **The output latch took up to 0.73 ns from SAE to Q at ss.** Its X node rose through a 0.3 um
   keeper alone after XB was pulled down. Fix: set and reset both drive XB, which drives Q through
   one inverter (0.36 to 0.41 ns at ss). Still over the plan's 0.35 ns at ss: the amplifier's losing
@@ -240,9 +258,9 @@ the extracted slice, at the corner's supply and temperature unless stated.
 - **The energy per read is still over 2 pJ.** The first version of this cut read at 2.52 pJ at tt,
   code 6: every block over its floor, the sense block alone 0.37 pJ. Cutting the precharge width
   from 0.6 to 0.25 um, DONE's load, the SAE taper, the reset devices, the latch drivers and the
-  A[5:4] predecoder took it to 2.20 pJ at code 3. By block (energy bench, tt, code 0, before the last
-  two cuts): control 1.03 pJ (sense 0.34, latches 0.21, precharge 0.20, clock 0.09, enables 0.09,
-  selects 0.08), replica path 0.34, row path 0.21, slices 0.66. Cause: the C V^2 of today's loads
+  A[5:4] predecoder took it to 2.221 pJ at code 0 (CI run of 3bb3b4a). By block (make energy on
+  3bb3b4a, tt, code 0): control 1.03 pJ (sense pulse 0.36, precharge 0.20, latches 0.19, clock 0.09,
+  enables 0.08, selects 0.08), replica path 0.34, row path 0.19, slices 0.66. Cause: the C V^2 of today's loads
   is ~1.95 pJ, because every unselected bitline still falls to 0.08 to 0.16 V: the latch needs a
   wordline pulse of ~300 ps behind a read path that passes it 0.49 of the bitline split, and the
   remaining 0.1 to 0.3 pJ is crowbar current. Still open, on signoff/pending with its figure.
