@@ -259,7 +259,7 @@ results table names; "pending" marks an item on signoff/pending.
      - low
      - Three long-channel stages and a nand that ends the pulse state when ISO falls; precharge in a read starts from the latch reset, which waits for SAE to fall.
      - development runs of the read bench (SAE width, SAE fall to PRE_B fall); row read_rest
-     - SAE lasts 463 ps at tt and 685 ps at ss, -40 C; PRE_B falls ~0.3 ns (tt) to 0.5 ns (ss) after SAE falls (development runs of the read bench); read_rest as G2
+     - SAE lasts 516 ps at tt and 765 ps at ss, -40 C; PRE_B falls ~0.3 ns (tt) to 0.5 ns (ss) after SAE falls (development runs of the read bench); read_rest as G2
    * - J7
      - H5 was not addressed: an idle cycle with moving inputs draws 0.04 pJ at ss.
      - low

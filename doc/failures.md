@@ -221,7 +221,7 @@ the extracted slice, at the corner's supply and temperature unless stated.
 - **The first sense pulse was three times longer than needed.** Four long-channel stages at 0.5 um
   held SAE for 945 ps at tt, and a minimum inverter into 7.5 um of gate added ~300 ps to the pulse's
   end at ss (review J6). Fix: three stages at 0.3 um and one inverter, a nand that ends the pulse
-  state as soon as ISO falls, and drivers sized for their loads: SAE lasts 460 ps at tt and 680 ps
+  state as soon as ISO falls, and drivers sized for their loads: SAE lasts 516 ps at tt and 765 ps
   at ss, -40 C.
 - **SAE came after the row had closed, and the model's bitline split missed by 24 %.** With SAE four
   stages behind ISO (207 ps at tt, 317 ps at ss), the row closed before SAE, so the bitline split at
