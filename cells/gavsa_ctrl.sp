@@ -16,6 +16,7 @@ XWL GCLKB WLEN VDD VSS gavsa_ctrl_inv wn=1.5u wp=4.5u
 
 * precharge: on in the low phase once the replica row is down, and in a read once the sense
 * latch's reset has begun, so SAE is low first
+* into the prdb nand
 XRSI RST_B RST VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
 * n 2.0 series: PRDB falls into the oai21 and the read-enable nand3 (~9 fF)
 XPRD RST WELB PRDB VDD VSS gavsa_ctrl_nand2 wn=2.0u wp=1.0u
@@ -25,7 +26,9 @@ XPRE GCLK RWL PRDB PRE VDD VSS gavsa_ctrl_oai21 wn=1.5u wp=2.4u
 XPRB PRE PRE_B VDD VSS gavsa_ctrl_inv wn=2.0u wp=5.0u
 
 * input latches, open while the clock gate and the replica row are both low
+* n 0.5, p 2.0 series: LOPEN drives only LOPENB's inverter
 XLO GCLK RWL LOPEN VDD VSS gavsa_ctrl_nor2 wn=0.5u wp=2.0u
+* 0.6/1.2 into the eleven latches' clocks (~15 and ~9 fF)
 XLOB LOPEN LOPENB VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
 XLEN LOPENB LEN VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
 XLWE WE LEN LOPENB WEL WELB VDD VSS gavsa_ctrl_latch
@@ -94,10 +97,12 @@ XD3 D2 D3 VDD VSS gavsa_ctrl_slow
 XD4 D3 D4 VDD VSS gavsa_ctrl_inv wn=0.3u wp=0.6u
 * small, since D3's edge is slow
 XD5 ISO D4 PENDB VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
+* into the prb nor2 and the reset nand (~4 fF)
 XD6 PENDB PEND VDD VSS gavsa_ctrl_inv wn=0.5u wp=1.0u
 
 * read and pulse not yet ended, settled off the ISO path
 XRDI RD RDI VDD VSS gavsa_ctrl_inv wn=0.3u wp=0.6u
+* n 0.5: its fall ends the pulse, which has time; p 2.0 series re-arms it in the low phase
 XPRB RDI PEND PRB VDD VSS gavsa_ctrl_nor2 wn=0.5u wp=2.0u
 
 * two stages from ISO, so SAE rises while the row is still open
@@ -107,6 +112,7 @@ XSEB ISO PRB SAEB VDD VSS gavsa_ctrl_nand2 wn=5.0u wp=2.5u
 XSE SAEB SAE VDD VSS gavsa_ctrl_inv wn=3.0u wp=10.0u
 
 * latch reset once SAE is down, to the end of the access
+* 1.0/1.0 into 12 reset gates and their wire (~30 fF): neither edge is closely timed
 XRST PEND SAEB RST_B VDD VSS gavsa_ctrl_nand2 wn=1.0u wp=1.0u
 
 * replica enable: the clock gate or SAE, beside WLEN from GCLKB
