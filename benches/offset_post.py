@@ -2,7 +2,8 @@
 """Offset of the GAVSA sense amplifier from the bisection records of benches/offset.sp.
 
 Each transient of the deck prints ``offset_step K DV D SPLIT``: the bitline split, the decision
-V(SAT) - V(SAC) at the end of the run and the latch split at ISO 50 %. The first run also prints
+V(SAT) - V(SAC) at the last sample with SAE above half VDD (before the latch's reset) and the
+latch split at ISO 50 %. The first run also prints
 ``offset_start SAT SAC BL_SPLIT``. The read lines and the latch start at VDD and share charge with
 the bitlines, so the latch sees about a third of the bitline split. The trip is given as the latch
 split at ISO (offset_mv), where the read's margin is taken, and as a bitline split (offset_bl_mv).
