@@ -19,15 +19,15 @@ VT2 tc2 0 {vdd * trim_b2}
 
 .include $ROOT/benches/chain_copy.sp
 
-X0 clockb 0   0   0   in0 iso0 sae0 vdd 0 chain_copy
-X1 clockb vdd 0   0   in1 iso1 sae1 vdd 0 chain_copy
-X2 clockb 0   vdd 0   in2 iso2 sae2 vdd 0 chain_copy
-X3 clockb vdd vdd 0   in3 iso3 sae3 vdd 0 chain_copy
-X4 clockb 0   0   vdd in4 iso4 sae4 vdd 0 chain_copy
-X5 clockb vdd 0   vdd in5 iso5 sae5 vdd 0 chain_copy
-X6 clockb 0   vdd vdd in6 iso6 sae6 vdd 0 chain_copy
-X7 clockb vdd vdd vdd in7 iso7 sae7 vdd 0 chain_copy
-XTC clockb tc0 tc1 tc2 intc isotc saetc vdd 0 chain_copy
+X0 clockb 0   0   0   in0 iso0 sae0 done0 vdd 0 chain_copy
+X1 clockb vdd 0   0   in1 iso1 sae1 done1 vdd 0 chain_copy
+X2 clockb 0   vdd 0   in2 iso2 sae2 done2 vdd 0 chain_copy
+X3 clockb vdd vdd 0   in3 iso3 sae3 done3 vdd 0 chain_copy
+X4 clockb 0   0   vdd in4 iso4 sae4 done4 vdd 0 chain_copy
+X5 clockb vdd 0   vdd in5 iso5 sae5 done5 vdd 0 chain_copy
+X6 clockb 0   vdd vdd in6 iso6 sae6 done6 vdd 0 chain_copy
+X7 clockb vdd vdd vdd in7 iso7 sae7 done7 vdd 0 chain_copy
+XTC clockb tc0 tc1 tc2 intc isotc saetc donetc vdd 0 chain_copy
 
 .tran 5p {t_stop}
 .control
@@ -35,15 +35,16 @@ set num_threads=1
 save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(intc)
 + v(iso0) v(iso1) v(iso2) v(iso3) v(iso4) v(iso5) v(iso6) v(iso7) v(isotc)
 + v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(saetc)
++ v(done0) v(done1) v(done2) v(done3) v(done4) v(done5) v(done6) v(done7)
 run
 echo "trim_code = $&trim_code_c"
 
-* start state: every measured node of every copy near VSS until the clock rises
+* start state: ISO, SAE and DONE of every copy near VSS until the clock rises
 let early = time lt $&t_pre
 let n_start = 0
 foreach k 0 1 2 3 4 5 6 7 tc
   let ok_$k = 1
-  foreach node in iso sae
+  foreach node iso sae done
     let peak_$node$k = maximum(abs(v($node$k)) * early)
     if peak_$node$k > $&vtenth
       let ok_$k = 0
@@ -55,13 +56,13 @@ foreach k 0 1 2 3 4 5 6 7 tc
 end
 echo "n_start_ok = $&n_start"
 
-* access: IN rise to ISO and SAE rise
+* access: IN fall to ISO and SAE rise
 let n_meas = 0
 foreach k 0 1 2 3 4 5 6 7
   let dsae_$k = -1
   let diso_$k = -1
-  meas tran dsae_$k trig v(in$k) val=$&vhalf rise=1 targ v(sae$k) val=$&vhalf rise=1
-  meas tran diso_$k trig v(in$k) val=$&vhalf rise=1 targ v(iso$k) val=$&vhalf rise=1
+  meas tran dsae_$k trig v(in$k) val=$&vhalf fall=1 targ v(sae$k) val=$&vhalf rise=1
+  meas tran diso_$k trig v(in$k) val=$&vhalf fall=1 targ v(iso$k) val=$&vhalf rise=1
   if dsae_$k > 0
     if diso_$k > 0
       let n_meas = n_meas + 1
@@ -93,10 +94,29 @@ else
   echo "min_step_ps not computed: $&n_meas of 8 codes measured"
 end
 
+* the row's pulse: IN fall to DONE rise at each code, and the range of codes 7 over 0
+let n_done = 0
+foreach k 0 1 2 3 4 5 6 7
+  let ddone_$k = -1
+  meas tran ddone_$k trig v(in$k) val=$&vhalf fall=1 targ v(done$k) val=$&vhalf rise=1
+  if ddone_$k > 0
+    let n_done = n_done + 1
+    let cur = ddone_$k * 1e12
+    echo "t_done_ps_c$k = $&cur"
+  end
+end
+echo "n_done = $&n_done"
+if n_done = 8
+  let range = ddone_7 / ddone_0
+  echo "done_range = $&range"
+else
+  echo "done_range not computed: $&n_done of 8 codes measured"
+end
+
 * committed code
 let dtc = -1
 let n_tc = 0
-meas tran dtc trig v(intc) val=$&vhalf rise=1 targ v(saetc) val=$&vhalf rise=1
+meas tran dtc trig v(intc) val=$&vhalf fall=1 targ v(saetc) val=$&vhalf rise=1
 if dtc > 0
   let n_tc = 1
   let tc_ps = dtc * 1e12

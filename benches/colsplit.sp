@@ -65,37 +65,39 @@ XC3 vss vdd wl vdd vss gavsa_bitcell
 
 * row 4 and the replica row opened as in the row decoder: WLEN from GCLKB through row
 * 4's predecoder, REN from the sense block through the replica's
-XWLEN gclkb wlen vdd 0 gavsa_ctrl_inv wn=2.0u wp=5.0u
+XWLEN gclkb wlen vdd 0 gavsa_ctrl_inv wn=1.5u wp=4.5u
 CWLEN wlen 0 6f
 XPA 0 vdd 0 vdd wlen pa0b pa1b pa2b pa3b vdd 0 gavsa_predec
 CWPA pa0b 0 8.96f
 * the other three rows on pa0b
 XLPP 0 pa0b 0 vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XLPN 0 pa0b 0 0 sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* row 4's driver, the other slices' 12 cells on the row and the wire
-XWL pa0b pb_b done wl4 vdd 0 gavsa_wldrv
+* row 4's driver, closed by done; the other slices' 12 cells on the row and the wire
+XWL pa0b pb_b done wl4 sel4 vdd 0 gavsa_wldrv
 XRL0 wl4 vdd 0 bench_cells
 XRL1 wl4 vdd 0 bench_cells
 XRL2 wl4 vdd 0 bench_cells
 CWL wl4 0 18.4f
-* the replica's predecoder on REN and its driver
+* the replica's predecoder on REN, its line into the chain, and its driver
 XPR vdd 0 vdd 0 ren rp0b rp1b rp2b rpb vdd 0 gavsa_predec
 CWRP rpb 0 14.36f
 CREN ren 0 6f
-XWR rpb 0 0 rwl vdd 0 gavsa_wldrv
+XWR rpb 0 0 rwl rsel vdd 0 gavsa_wldrv k=0.5
 XRR0 rwl vdd 0 bench_cells
 XRR1 rwl vdd 0 bench_cells
-XRR2 rwl vdd 0 bench_cells
-XRR3 rwl vdd 0 bench_cells
-CRWL rwl 0 18.4f
-* the control block's nor and oai21 inputs on rwl
-XLRWP 0 rwl 0 vdd sg13_lv_pmos w=4.4u l=0.13u as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XLRWN 0 rwl 0 0 sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+CRWL rwl 0 11.2f
+* the control block's gates on the clock and rwl: GCLK, LOPEN and the precharge oai21's input
+XGC gclkb gclk vdd 0 gavsa_ctrl_inv wn=1.5u wp=3.0u
+CGC gclk 0 8f
+XLO gclk rwl lopen vdd 0 gavsa_ctrl_nor2 wn=0.5u wp=2.0u
+XLOB lopen lopenb vdd 0 gavsa_ctrl_inv wn=0.6u wp=1.2u
+XLRWP 0 rwl 0 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XLRWN 0 rwl 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=4.08u pd=4.08u
 
 * sense timing and its load in the macro; rd stands for WELB
 XRDB rd rdb vdd 0 gavsa_ctrl_inv wn=0.5u wp=1.0u
-XCH rwl trim0 trim1 trim2 rdb iso done vdd 0 gavsa_dchain
-XSNS iso rd gclkb sae rst_b ren vdd 0 gavsa_ctrl_sense
+XCH rpb trim0 trim1 trim2 rdb rst_b iso done vdd 0 gavsa_dchain
+XSNS iso rd gclk gclkb lopen sae rst_b ren vdd 0 gavsa_ctrl_sense
 CRDB rdb 0 4f
 XSA1 vdd vdd sat1 sac1 iso sae rst_b vdd 0 gavsa_sa
 XSA2 vdd vdd sat2 sac2 iso sae rst_b vdd 0 gavsa_sa
@@ -112,13 +114,13 @@ CSAE sae 0 20.7f
 CRST rst_b 0 17.4f
 * done into the other 15 row drivers' nor3; the three rows beside row 4 on its PB line have
 * their p stacks at vdd
-XLDA vdd done vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XLDP 0 done 0 vdd sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
-XLDN 0 done 0 0 sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XLDA vdd done vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XLDP 0 done 0 vdd sg13_lv_pmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XLDN 0 done 0 0 sg13_lv_nmos w=9.0u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 CDONE done 0 10.96f
-* rst_b into the precharge's inverter
-XLRP vdd rst_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XLRN 0 rst_b 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* rst_b into the control's precharge, read-enable and latch-open gates
+XLRP vdd rst_b vdd vdd sg13_lv_pmos w=5.6u l=0.13u as=1.904p ad=1.904p ps=12.88u pd=12.88u
+XLRN 0 rst_b 0 0 sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 
 * checkerboard, load cells at 0, output latches opposite to the first read
 .ic v(xs.xc0_0_q)=0 v(xs.xc0_1_q)={vdd} v(xs.xc0_2_q)=0 v(xs.xc0_3_q)={vdd} v(xs.xc1_0_q)={vdd}

@@ -16,7 +16,7 @@ MACRO_CLASS = [("XRD", "row_path"), ("XCH", "replica_path"), ("XRC", "replica_pa
 ROWDEC_CLASS = [("XPR", "replica_path"), ("XWR", "replica_path"), ("XPA", "row_path"), ("XPB", "row_path"),
                 ("XW", "row_path")]
 CTRL_CLASS = [("XCKB", "ctl_clock"), ("XLCE", "ctl_clock"), ("XGCB", "ctl_clock"), ("XGC", "ctl_clock"),
-              ("XWL", "ctl_enables"), ("XRSI", "ctl_precharge"), ("XPRD", "ctl_precharge"),
+              ("XWL", "ctl_enables"), ("XID", "ctl_latches"),
               ("XPRE", "ctl_precharge"), ("XPRB", "ctl_precharge"), ("XLO", "ctl_latches"), ("XLOB", "ctl_latches"),
               ("XLEN", "ctl_latches"), ("XLWE", "ctl_latches"), ("XLA", "ctl_latches"), ("XLD", "ctl_latches"),
               ("XRDB", "ctl_enables"), ("XWDB", "ctl_enables"), ("XWD", "ctl_enables"), ("XRDN", "ctl_enables"),

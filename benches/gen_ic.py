@@ -12,6 +12,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROWS, COLS, BITS = 16, 4, 4
+REPLICA_CELLS = BITS * COLS // 2
 
 
 def word_addr(r, c):
@@ -37,8 +38,11 @@ def write_ic(name, q_of, x_of, why):
         x = x_of(b)
         lines.append(f".ic v(xdut.xs{b}.xdo_x)={{{x}*vdd}} v(xdut.xs{b}.xdo_xb)={{{1 - x}*vdd}}\n")
     # the replica row holds Q = 0: its BL is tied to VSS and its BLB to VDD in the macro
-    for c in range(ROWS):
+    for c in range(REPLICA_CELLS):
         lines.append(f".ic v(xdut.xrc{c}.q)=0 v(xdut.xrc{c}.qb)={{vdd}}\n")
+    # the sense block's end state and replica hold start cleared, as the low phase leaves them
+    lines.append(".ic v(xdut.xctl.xsns.end)=0 v(xdut.xctl.xsns.endb)={vdd} "
+                 "v(xdut.xctl.xsns.act)=0 v(xdut.xctl.xsns.hy)={vdd}\n")
     (HERE / f"ic_{name}.sp").write_text("".join(lines))
 
 

@@ -4,7 +4,9 @@ GAVSA offset bench: gavsa_sa behind its column, input split found by bisection
 .csparam vdd_c = {vdd}
 .csparam trim_code_c = {trim_code}
 .param dv = 0
-.param t_pre = 0.1n t_col = 0.25n t_rwl = 0.5n t_edge = 50p t_stop = 1.3n
+.param t_pre = 0.1n t_col = 0.25n t_rep = 0.3n t_edge = 50p
+* the latch has decided by then at the committed code: ss and sf are the slow ones
+.param t_stop = {corner_index == 1 || corner_index == 3 ? 2.4n : 1.8n}
 .csparam t_stop_c = {t_stop}
 .csparam t_open_c = {t_col - 20p}
 
@@ -27,7 +29,7 @@ VPRE pre_in 0 PWL(0 0 {t_pre} 0 {t_pre + t_edge} {vdd})
 VCLKB clkb_in 0 PWL(0 {vdd} {t_pre} {vdd} {t_pre + t_edge} 0)
 VRD rd_in 0 {vdd}
 VRSEL rsel_in 0 PWL(0 {vdd} {t_col} {vdd} {t_col + t_edge} 0)
-VRWL rwl_in 0 PWL(0 0 {t_rwl} 0 {t_rwl + t_edge} {vdd})
+VREP rep_in 0 PWL(0 {vdd} {t_rep} {vdd} {t_rep + t_edge} 0)
 VT0 trim0_in 0 {vdd * trim_b0}
 VT1 trim1_in 0 {vdd * trim_b1}
 VT2 trim2_in 0 {vdd * trim_b2}
@@ -37,7 +39,7 @@ XDPRE pre_in pre_b vdd 0 bench_driver
 XDCLKB clkb_in gclkb vdd 0 bench_driver
 XDRD rd_in rd vdd 0 bench_driver
 XDRSEL rsel_in rsel_b0 vdd 0 bench_driver
-XDRWL rwl_in rwl vdd 0 bench_driver
+XDREP rep_in rpb vdd 0 bench_driver
 XDT0 trim0_in trim0 vdd 0 bench_driver
 XDT1 trim1_in trim1 vdd 0 bench_driver
 XDT2 trim2_in trim2 vdd 0 bench_driver
@@ -93,10 +95,25 @@ XSA rdl rdlb sat sac iso sae rst_b vdd 0 gavsa_sa
 XDO sat sac sae q vdd 0 gavsa_dout
 CQ q 0 10f
 
-* sense timing from the replica row's edge, and its load in the macro; rd stands for WELB
+* replica predecode line into the chain and the replica row's driver
+CWRP rpb 0 14.36f
+XWR rpb 0 0 rwl rsel vdd 0 gavsa_wldrv k=0.5
+XPGQ 0 rwl 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XPGB vdd rwl vdd 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+CRWL rwl 0 11.2f
+
+* the control block's gates on the clock and rwl: GCLK, LOPEN and the precharge oai21's input
+XGC gclkb gclk vdd 0 gavsa_ctrl_inv wn=1.5u wp=3.0u
+CGC gclk 0 8f
+XLO gclk rwl lopen vdd 0 gavsa_ctrl_nor2 wn=0.5u wp=2.0u
+XLOB lopen lopenb vdd 0 gavsa_ctrl_inv wn=0.6u wp=1.2u
+XLRWP 0 rwl 0 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XLRWN 0 rwl 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=4.08u pd=4.08u
+
+* sense timing from the replica predecode line, and its load in the macro; rd stands for WELB
 XRDB rd rdb vdd 0 gavsa_ctrl_inv wn=0.5u wp=1.0u
-XCH rwl trim0 trim1 trim2 rdb iso done vdd 0 gavsa_dchain
-XSNS iso rd gclkb sae rst_b ren vdd 0 gavsa_ctrl_sense
+XCH rpb trim0 trim1 trim2 rdb rst_b iso done vdd 0 gavsa_dchain
+XSNS iso rd gclk gclkb lopen sae rst_b ren vdd 0 gavsa_ctrl_sense
 CRDB rdb 0 4f
 XSA1 vdd vdd sat1 sac1 iso sae rst_b vdd 0 gavsa_sa
 XSA2 vdd vdd sat2 sac2 iso sae rst_b vdd 0 gavsa_sa
@@ -113,16 +130,17 @@ CSAE sae 0 26.3f
 CRST rst_b 0 21.9f
 * done into the 16 row drivers' nor3; the four rows on the addressed PB line have their p stacks
 * at vdd
-XLDA vdd done vdd vdd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XLDP 0 done 0 vdd sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
-XLDN 0 done 0 0 sg13_lv_nmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLDA vdd done vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XLDP 0 done 0 vdd sg13_lv_pmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XLDN 0 done 0 0 sg13_lv_nmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 CDONE done 0 10.96f
-* ren into the replica predecoder's four enables, rst_b into the precharge's inverter
-XLNP vdd ren vdd vdd sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLNN 0 ren 0 0 sg13_lv_nmos w=10.0u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* ren into the replica predecoder's four enables, rst_b into the control's precharge,
+* read-enable and latch-open gates
+XLNP vdd ren vdd vdd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XLNN 0 ren 0 0 sg13_lv_nmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 CREN ren 0 6f
-XLRP vdd rst_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XLRN 0 rst_b 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XLRP vdd rst_b vdd vdd sg13_lv_pmos w=5.6u l=0.13u as=1.904p ad=1.904p ps=12.88u pd=12.88u
+XLRN 0 rst_b 0 0 sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 
 * stored data and output latches
 .ic v(xc0.q)=0 v(xc1.q)={vdd} v(xc2.q)=0 v(xc3.q)={vdd} v(xc4.q)=0 v(xc5.q)={vdd}

@@ -4,7 +4,9 @@
 The deck reads words 0 (0000), 63 (1111) and 0, so every Q toggles and the row address changes on
 each read. For each read this prints, from read_wave.txt in $SIGNOFF_DIR:
   t_access_ns   CLK rising 50 % to Q's 50 % crossing, worst bit and read (access-time extractor)
-  split_mv      |BL - BLB| of the read column at SAE rising 50 %, least over slices and reads
+  split_mv      |BL - BLB| of the read column at SAE rising 50 %, least over slices and reads; the
+                row has closed by then and the split has settled
+  split_close_mv  |BL - BLB| of the read column at the read row's WL 50 % fall, least
   split_sa_mv   |SAT - SAC| of the latch at ISO rising 50 %, where isolation cuts it off the read lines
   split_ratio   least split_sa / bitline split, both at ISO, of one slice and read
   t_wl_sae_ps   WL 50 % rise to SAE 50 % rise, least over the reads; a read whose row never opens
@@ -15,6 +17,8 @@ each read. For each read this prints, from read_wave.txt in $SIGNOFF_DIR:
                 before the tail conducts)
   t_close_ps    SAE 50 % rise to the read row's WL 50 % fall, worst read
   t_iso_close_ps  ISO 50 % rise to the read row's WL 50 % fall, worst read
+  t_row_first_ps  the read row's WL 50 % fall to ISO 50 % rise, least over the reads
+  wl_peak_pct   the read row's highest WL level in its read, in % of VDD, least over the reads
   t_clk_wl_ps   CLK 50 % rise to the read row's WL 50 % rise, worst read
   t_sae_q_ps    SAE 50 % rise to the last Q 50 % crossing, worst read
   rest_mv       largest distance from VDD of a latch node or read line of any slice at the clock
@@ -52,7 +56,7 @@ def main():
     per = float(np.median(np.diff(edges)))
     i_vdd = d["i(vdd)"]
     acc, spl, spl_sa, ratio, wlsae, wliso, isofirst, close, energy = ([] for _ in range(9))
-    iso_close, clk_wl, sae_q, rest = [], [], [], []
+    iso_close, clk_wl, sae_q, rest, spl_close, row_first, wl_peak = [], [], [], [], [], [], []
     correct = 0
     broken = False
     start_ok = sum(abs(d[f"v(q{b})"][0] - (1 - READS[0][2]) * vdd) <= 0.1 * vdd for b in range(4))
@@ -74,6 +78,8 @@ def main():
         t_sae_on = one_edge(t, sae, 0.4, True, te, hi, f"SAE at 0.4 V, cycle {cyc}")
         t_iso = one_edge(t, iso, 0.5 * vdd, True, te, hi, f"ISO of cycle {cyc}")
         t_iso_off = one_edge(t, iso, vdd - 0.4, True, te, hi, f"ISO at VDD - 0.4 V, cycle {cyc}")
+        window = (t > te) & (t < hi)
+        wl_peak.append(float(np.max(wl[window])) / vdd if window.any() else 0.0)
         rises = wv.crossings(t, wl, 0.5 * vdd, True)
         rises = rises[(rises > te) & (rises < hi)]
         if rises.size == 0:
@@ -92,6 +98,7 @@ def main():
         isofirst.append(t_sae_on - t_iso_off)
         close.append(t_wl_fall - t_sae)
         iso_close.append(t_wl_fall - t_iso)
+        row_first.append(t_iso - t_wl_fall)
         clk_wl.append(t_wl - te)
         if len(q_done) == 4:
             sae_q.append(max(q_done) - t_sae)
@@ -104,6 +111,8 @@ def main():
             s_iso = wv.split_at(t, d[f"v(xdut.xs{b}.bl{col})"], d[f"v(xdut.xs{b}.blb{col})"], t_iso)
             ssa = wv.split_at(t, d[f"v(xdut.xs{b}.sat)"], d[f"v(xdut.xs{b}.sac)"], t_iso)
             spl.append(s)
+            spl_close.append(wv.split_at(t, d[f"v(xdut.xs{b}.bl{col})"], d[f"v(xdut.xs{b}.blb{col})"],
+                                         t_wl_fall))
             spl_sa.append(ssa)
             ratio.append(ssa / s_iso if s_iso > 0 else 0.0)
         energy.append(-wv.energy(t, i_vdd, vdd, te, te + per))
@@ -111,17 +120,20 @@ def main():
     print(f"reads_timed = {len(acc)}")
     print(f"reads_correct = {correct}")
     print(f"t_wl_sae_ps = {min(wlsae) * 1e12:.2f}")
+    print(f"wl_peak_pct = {min(wl_peak) * 100:.1f}")
     if broken:
         return
     if len(acc) == 4 * len(READS):
         print(f"t_access_ns = {max(acc) * 1e9:.4f}")
     print(f"split_mv = {min(spl) * 1e3:.2f}")
+    print(f"split_close_mv = {min(spl_close) * 1e3:.2f}")
     print(f"split_sa_mv = {min(spl_sa) * 1e3:.2f}")
     print(f"split_ratio = {min(ratio):.4f}")
     print(f"t_wl_iso_ps = {min(wliso) * 1e12:.2f}")
     print(f"t_iso_first_ps = {min(isofirst) * 1e12:.2f}")
     print(f"t_close_ps = {max(close) * 1e12:.2f}")
     print(f"t_iso_close_ps = {max(iso_close) * 1e12:.2f}")
+    print(f"t_row_first_ps = {min(row_first) * 1e12:.2f}")
     print(f"t_clk_wl_ps = {max(clk_wl) * 1e12:.2f}")
     if len(sae_q) == len(READS):
         print(f"t_sae_q_ps = {max(sae_q) * 1e12:.2f}")

@@ -38,47 +38,54 @@ XSA RDL RDLB SAT SAC ISO SAE RST_B VDD VSS gavsa_sa
 XDO SAT SAC SAE Q VDD VSS gavsa_dout
 CQ Q VSS 10f
 
-* row 4: its driver, the row's 15 other pass-gate pairs as two devices, and the wire
-XWL PA_B VSS VSS WL VDD VSS gavsa_wldrv
+* row 4: its driver, closed by DONE, the row's 15 other pass-gate pairs as two devices, and the wire
+XWL PA_B VSS DONE WL SEL VDD VSS gavsa_wldrv
 XRGQ VSS WL VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XRGB VDD WL VDD VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 CWL WL VSS 20f
 
-* replica row into the chain, and the control block's nor and oai21 inputs
-XWR PA_B_REP VSS VSS RWL VDD VSS gavsa_wldrv
-XPGQ VSS RWL VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-XPGB VDD RWL VDD VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-XLRWP VSS RWL VSS VDD sg13_lv_pmos w=4.4u l=0.13u as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XLRWN VSS RWL VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-CRWL RWL VSS 18.4f
+* replica predecode line into the chain and the replica row's driver
+CWRP PA_B_REP VSS 14.36f
+XWR PA_B_REP VSS VSS RWL RSEL VDD VSS gavsa_wldrv k=0.5
+XPGQ VSS RWL VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XPGB VDD RWL VDD VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+CRWL RWL VSS 11.2f
+
+* the control block's gates on the clock and RWL: GCLK, LOPEN and the precharge oai21's input
+XGC GCLKB GCLK VDD VSS gavsa_ctrl_inv wn=1.5u wp=3.0u
+CGC GCLK VSS 8f
+XLO GCLK RWL LOPEN VDD VSS gavsa_ctrl_nor2 wn=0.5u wp=2.0u
+XLOB LOPEN LOPENB VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
+XLRWP VSS RWL VSS VDD sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XLRWN VSS RWL VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=4.08u pd=4.08u
 
 * sense timing; RD stands for WELB
 XRDB RD RDB VDD VSS gavsa_ctrl_inv wn=0.5u wp=1.0u
-XCH RWL TRIM0 TRIM1 TRIM2 RDB ISO DONE VDD VSS gavsa_dchain
-XSNS ISO RD GCLKB SAE RST_B REN VDD VSS gavsa_ctrl_sense
+XCH PA_B_REP TRIM0 TRIM1 TRIM2 RDB RST_B ISO DONE VDD VSS gavsa_dchain
+XSNS ISO RD GCLK GCLKB LOPEN SAE RST_B REN VDD VSS gavsa_ctrl_sense
 CRDB RDB VSS 4f
 
 * the other three slices' isolation gates, tails, output-latch enables and reset gates, and the
 * wires of four slices, from the extraction, and to their edge
-XISL VDD ISO VDD VDD sg13_lv_pmos w=12.0u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XTAL VSS SAE VSS VSS sg13_lv_nmos w=9.0u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XDOL VSS SAE VSS VSS sg13_lv_nmos w=9.0u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XRSL VDD RST_B VDD VDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XISL VDD ISO VDD VDD sg13_lv_pmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XTAL VSS SAE VSS VSS sg13_lv_nmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XDOL VSS SAE VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+* and the control's precharge, read-enable and latch-open gates on RST_B
+XRSL VDD RST_B VDD VDD sg13_lv_pmos w=9.65u l=0.13u as=3.281p ad=3.281p ps=19.98u pd=19.98u
+XRSN VSS RST_B VSS VSS sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 CISO ISO VSS 25.6f
 CSAE SAE VSS 26.3f
 CRST RST_B VSS 21.9f
 
-* DONE into the 16 row drivers' nor3; the four rows on the addressed PB line have their p
-* stacks at VDD
-XLDA VDD DONE VDD VDD sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XLDP VSS DONE VSS VDD sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
-XLDN VSS DONE VSS VSS sg13_lv_nmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* DONE into the other 15 row drivers' nor3; the three rows beside row 4 on its PB line have
+* their p stacks at VDD
+XLDA VDD DONE VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XLDP VSS DONE VSS VDD sg13_lv_pmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XLDN VSS DONE VSS VSS sg13_lv_nmos w=9.0u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 CDONE DONE VSS 10.96f
 
-* REN into the replica predecoder's four enables, RST_B into the precharge's inverter
-XLNP VDD REN VDD VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLNN VSS REN VSS VSS sg13_lv_nmos w=10.0u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* REN into the replica predecoder's four enables
+XLNP VDD REN VDD VDD sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XLNN VSS REN VSS VSS sg13_lv_nmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 CREN REN VSS 6f
-XLRP VDD RST_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XLRN VSS RST_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends trim_column

@@ -6,10 +6,12 @@ GAVSA write bench: flip all four bits of words 63 and 60 (row 15, the farthest r
 .csparam vdd_c = {vdd}
 .csparam trim_code = {trim_code}
 .param per = 5n t0 = 2n th = 0.5n tr = 50p
+* CLK high time, half the period unless a run sets it
+.param thigh = {per/2}
 
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
-VCLK s_clk 0 PULSE(0 {vdd} {t0 - tr/2} {tr} {tr} {per/2 - tr} {per})
+VCLK s_clk 0 PULSE(0 {vdd} {t0 - tr/2} {tr} {tr} {thigh - tr} {per})
 VCE s_ce 0 {vdd}
 * A[1:0]: 3 (word 63) in cycles 0 and 2, 0 (word 60) in cycle 1; A[5:2] = 15 throughout
 VA0 s_a0 0 PWL(0 {vdd} {t0+th} {vdd} {t0+th+tr} 0 {t0+per+th} 0 {t0+per+th+tr} {vdd})

@@ -5,8 +5,8 @@
 * clock gate
 XCKB CLK CLKB VDD VSS gavsa_ctrl_inv wn=0.3u wp=0.6u
 XLCE CE CLKB CLK CEL CELB VDD VSS gavsa_ctrl_latch
-* n 3.0 series, p 3.0: GCLKB drives GCLK's and WLEN's inverters and REN's nand (~33 fF)
-XGCB CLK CEL GCLKB VDD VSS gavsa_ctrl_nand2 wn=3.0u wp=3.0u
+* n 2.5 series, p 2.5: GCLKB drives GCLK's and WLEN's inverters and REN's nand (~30 fF)
+XGCB CLK CEL GCLKB VDD VSS gavsa_ctrl_nand2 wn=2.5u wp=2.5u
 * GCLK into the precharge, latch and enable gates (~12 fF)
 XGC GCLKB GCLK VDD VSS gavsa_ctrl_inv wn=1.5u wp=3.0u
 
@@ -16,18 +16,17 @@ XWL GCLKB WLEN VDD VSS gavsa_ctrl_inv wn=1.5u wp=4.5u
 
 * precharge: on in the low phase once the replica row is down, and in a read once the sense
 * latch's reset has begun, so SAE is low first
-* into the prdb nand
-XRSI RST_B RST VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
-* n 2.0 series: PRDB falls into the oai21 and the read-enable nand3 (~9 fF)
-XPRD RST WELB PRDB VDD VSS gavsa_ctrl_nand2 wn=2.0u wp=1.0u
 * n 1.5 under PRE_B's driver (~12 fF); its fall releases precharge two stages after GCLK
-XPRE GCLK RWL PRDB PRE VDD VSS gavsa_ctrl_oai21 wn=1.5u wp=2.4u
-* PRE_B into 72 precharge gates and wire (~60 fF)
-XPRB PRE PRE_B VDD VSS gavsa_ctrl_inv wn=2.0u wp=5.0u
+XPRE GCLK RWL RST_B PRE VDD VSS gavsa_ctrl_oai21 wn=1.5u wp=2.4u
+* PRE_B into 72 precharge gates and wire (~45 fF); n 1.0, its fall is not closely timed
+XPRB PRE PRE_B VDD VSS gavsa_ctrl_inv wn=1.0u wp=5.0u
 
-* input latches, open while the clock gate and the replica row are both low
+* input latches, open while the clock gate is low and the row is closed: the replica row is down,
+* or in a read the sense pulse has ended (RST_B low), long after DONE closed the row
+* IDLE clears the pulse's end state once the replica row is down
+XID GCLK RWL IDLE VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=1.2u
 * n 0.5, p 2.0 series: LOPEN drives only LOPENB's inverter
-XLO GCLK RWL LOPEN VDD VSS gavsa_ctrl_nor2 wn=0.5u wp=2.0u
+XLO RWL RST_B GCLK LOPEN VDD VSS gavsa_ctrl_aoi21 wn=0.5u wp=2.0u
 * 0.6/1.2 into the eleven latches' clocks (~15 and ~9 fF)
 XLOB LOPEN LOPENB VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
 XLEN LOPENB LEN VDD VSS gavsa_ctrl_inv wn=0.6u wp=1.2u
@@ -50,7 +49,7 @@ XRDB WELB RDB VDD VSS gavsa_ctrl_inv wn=0.5u wp=1.0u
 XWDB GCLK PRE_B WEL WDENB VDD VSS gavsa_ctrl_nand3 wn=0.9u wp=0.6u
 XWD WDENB WDEN VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
 * p 1.2: RDENB's rise into the four read-select nor2s stays sharp
-XRDN GCLK PRDB WELB RDENB VDD VSS gavsa_ctrl_nand3 wn=1.2u wp=1.2u
+XRDN GCLK RST_B WELB RDENB VDD VSS gavsa_ctrl_nand3 wn=1.2u wp=1.2u
 
 * column decode
 XCS0 AL0B AL1B CSB0 VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
@@ -73,51 +72,53 @@ XWS2 WSB2 WSEL2 VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
 XWS3 WSB3 WSEL3 VDD VSS gavsa_ctrl_inv wn=1.0u wp=2.0u
 
 * read selects, reads only, into 8 read pass gates (~25 fF with wire)
-XRS0 RDENB CSB0 RS0 VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=2.4u
-XRS1 RDENB CSB1 RS1 VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=2.4u
-XRS2 RDENB CSB2 RS2 VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=2.4u
-XRS3 RDENB CSB3 RS3 VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=2.4u
+XRS0 RDENB CSB0 RS0 VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=1.8u
+XRS1 RDENB CSB1 RS1 VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=1.8u
+XRS2 RDENB CSB2 RS2 VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=1.8u
+XRS3 RDENB CSB3 RS3 VDD VSS gavsa_ctrl_nor2 wn=0.6u wp=1.8u
 XRI0 RS0 RSEL_B0 VDD VSS gavsa_ctrl_inv wn=1.2u wp=1.2u
 XRI1 RS1 RSEL_B1 VDD VSS gavsa_ctrl_inv wn=1.2u wp=1.2u
 XRI2 RS2 RSEL_B2 VDD VSS gavsa_ctrl_inv wn=1.2u wp=1.2u
 XRI3 RS3 RSEL_B3 VDD VSS gavsa_ctrl_inv wn=1.2u wp=1.2u
 
 * sense timing
-XSNS ISO WELB GCLKB SAE RST_B REN VDD VSS gavsa_ctrl_sense
+XSNS ISO WELB GCLK GCLKB IDLE SAE RST_B REN VDD VSS gavsa_ctrl_sense
 .ends gavsa_ctrl
 
-* SAE is a pulse from ISO in reads, ended by ISO delayed; its width does not depend on CLK.
-* REN holds the replica row open while SAE is high, so a short clock high phase can't cut the pulse.
-.subckt gavsa_ctrl_sense ISO RD GCLKB SAE RST_B REN VDD VSS
-* pulse width: three long-channel stages, set for the output latch at ss. The nand ends the
-* pulse state as soon as ISO falls, so the latch reset is off well before the next access.
-XD1 ISO D1 VDD VSS gavsa_ctrl_slow
-XD2 D1 D2 VDD VSS gavsa_ctrl_slow
-XD3 D2 D3 VDD VSS gavsa_ctrl_slow
-XD4 D3 D4 VDD VSS gavsa_ctrl_inv wn=0.3u wp=0.6u
-* small, since D3's edge is slow
-XD5 ISO D4 PENDB VDD VSS gavsa_ctrl_nand2 wn=0.6u wp=0.6u
-* into the prb nor2 and the reset nand (~4 fF)
-XD6 PENDB PEND VDD VSS gavsa_ctrl_inv wn=0.5u wp=1.0u
+* SAE is a pulse from ISO in reads; its width does not depend on CLK. Its end is a state held
+* until the replica row is down, and from it the latch reset, ISO's fall and the precharge start.
+.subckt gavsa_ctrl_sense ISO RD GCLK GCLKB IDLE SAE RST_B REN VDD VSS
+* SAE from ISO until the pulse has ended
+* n 1.0 series into SAE's driver and the end gates (~8 fF)
+XSEB ISO ENDB SAEB VDD VSS gavsa_ctrl_nand2 wn=1.0u wp=0.6u
+* SAE into four tails and output latches and wire (~25 fF)
+XSE SAEB SAE VDD VSS gavsa_ctrl_inv wn=0.8u wp=3.0u
 
-* read and pulse not yet ended, settled off the ISO path
-XRDI RD RDI VDD VSS gavsa_ctrl_inv wn=0.3u wp=0.6u
-* n 0.5: its fall ends the pulse, which has time; p 2.0 series re-arms it in the low phase
-XPRB RDI PEND PRB VDD VSS gavsa_ctrl_nor2 wn=0.5u wp=2.0u
+* pulse width: three long-channel stages, set for the output latch at ss
+XW1 SAE W1 VDD VSS gavsa_ctrl_slow
+XW2 W1 W2 VDD VSS gavsa_ctrl_slow
+XW3 W2 W3 VDD VSS gavsa_ctrl_slow
+* high once SAE has been high for the width, low again when SAE falls
+XWS SAEB W3 SETE VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
 
-* two stages from ISO, so SAE rises while the row is still open
-* n 5.0 series (act as 2.5) into SAE's driver and the reset and replica nands (~28 fF)
-XSEB ISO PRB SAEB VDD VSS gavsa_ctrl_nand2 wn=5.0u wp=2.5u
-* SAE into four tails and output latches and wire (~45 fF)
-XSE SAEB SAE VDD VSS gavsa_ctrl_inv wn=3.0u wp=10.0u
+* end state: set at the width, cleared once the replica row is down
+XE1 IDLE ENDB END VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
+XE2 SETE END ENDB VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
 
 * latch reset once SAE is down, to the end of the access
-* 1.0/1.0 into 12 reset gates and their wire (~30 fF): neither edge is closely timed
-XRST PEND SAEB RST_B VDD VSS gavsa_ctrl_nand2 wn=1.0u wp=1.0u
+* n 2.0 series: its fall starts the latch reset, ISO's fall and the precharge; 12 reset gates,
+* four control gates and wire (~36 fF)
+XRST END SAEB RST_B VDD VSS gavsa_ctrl_nand2 wn=2.0u wp=1.0u
 
-* replica enable: the clock gate or SAE, beside WLEN from GCLKB
+* replica hold: set by the clock in a read, cleared at the pulse's end or outside reads, so a
+* short high phase can't reset the chain before ISO
+XHS GCLK RD HSB VDD VSS gavsa_ctrl_nand2 wn=0.3u wp=0.3u
+XHA HSB HY ACT VDD VSS gavsa_ctrl_nand2 wn=0.3u wp=0.3u
+XHY ACT ENDB RD HY VDD VSS gavsa_ctrl_nand3 wn=0.45u wp=0.3u
+
+* replica enable: the clock gate or the hold, beside WLEN from GCLKB
 * p 3.5 into the replica predecoder's four enables (~22 fF)
-XREN GCLKB SAEB REN VDD VSS gavsa_ctrl_nand2 wn=1.5u wp=3.5u
+XREN GCLKB HY REN VDD VSS gavsa_ctrl_nand2 wn=1.5u wp=3.5u
 .ends gavsa_ctrl_sense
 
 * gates of the control block
@@ -156,6 +157,15 @@ XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={
 .ends gavsa_ctrl_nor2
 
 * Y = NOT((A OR B) AND C)
+.subckt gavsa_ctrl_aoi21 A B C Y VDD VSS wn=0.5u wp=2.0u
+XPA p1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+XPB p1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+XPC Y C p1 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+XNA Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+XNB n1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+XNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+.ends gavsa_ctrl_aoi21
+
 .subckt gavsa_ctrl_oai21 A B C Y VDD VSS wn=2.0u wp=3.0u
 XPA p1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
 XPB Y B p1 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}

@@ -16,6 +16,7 @@ ROWS, COLS, BITS = 16, 4, 4
 C_WIRE_FF_PER_UM = 0.2
 CELL_W_UM, CELL_H_UM = 4.5, 2.8
 EDGE_UM = 20.0
+REPLICA_CELLS = BITS * COLS // 2
 
 
 def ff(x):
@@ -26,16 +27,17 @@ def rowdec():
     wl = " ".join(f"WL{r}" for r in range(ROWS))
     s = [HEAD,
          "* gavsa_rowdec: two 2-to-4 predecoders (A[3:2] gated by WLEN, A[5:4]), 16 wordline drivers,\n"
-         "* and the replica row's path: a third predecoder with its address tied to 3 and WLEN as enable,\n"
-         "* into a 17th wordline driver, so RWL rises with the addressed row. DONE closes the rows\n"
-         "* once sensed; the replica's predecoder takes REN, which holds it open to the end of SAE.\n",
-         f".subckt gavsa_rowdec AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN REN DONE {wl} RWL VDD VSS\n",
+         "* and the replica row's path: a third predecoder with its address tied to 3 and REN as enable,\n"
+         "* into a 17th wordline driver, so RWL rises with the addressed row. The chain starts from the\n"
+         "* replica predecode line (RPB), three stages ahead of RWL, and DONE closes the rows. REN holds\n"
+         "* the replica open to the end of the sense pulse.\n",
+         f".subckt gavsa_rowdec AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN REN DONE {wl} RWL RPB VDD VSS\n",
          "XPA AL2 AL2B AL3 AL3B WLEN PA0B PA1B PA2B PA3B VDD VSS gavsa_predec\n",
          "XPB AL4 AL4B AL5 AL5B VDD PB0B PB1B PB2B PB3B VDD VSS gavsa_predec wn=0.8u wp=0.5u\n",
          "XPR VDD VSS VDD VSS REN RP0B RP1B RP2B RPB VDD VSS gavsa_predec\n"]
     for r in range(ROWS):
-        s.append(f"XW{r} PA{r % 4}B PB{r // 4}B DONE WL{r} VDD VSS gavsa_wldrv\n")
-    s.append("XWR RPB VSS VSS RWL VDD VSS gavsa_wldrv\n")
+        s.append(f"XW{r} PA{r % 4}B PB{r // 4}B DONE WL{r} SEL{r} VDD VSS gavsa_wldrv\n")
+    s.append(f"XWR RPB VSS VSS RWL RSEL VDD VSS gavsa_wldrv k={REPLICA_CELLS / (BITS * COLS):g}\n")
     line_um = ROWS * CELL_H_UM
     c_line = line_um * C_WIRE_FF_PER_UM
     s.append(f"* predecode lines run along the 16 rows ({line_um:.0f} um of wire)\n")
@@ -81,18 +83,19 @@ def macro():
          "+ AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B DL0 DL1 DL2 DL3\n"
          "+ WLEN PRE_B WDEN WSEL0 WSEL1 WSEL2 WSEL3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 SAE RST_B REN RDB\n"
          "+ VDD VSS gavsa_ctrl\n",
-         f"XRD AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN REN DONE {wl} RWL VDD VSS gavsa_rowdec\n",
-         "XCH RWL TRIM0 TRIM1 TRIM2 RDB ISO DONE VDD VSS gavsa_dchain\n"]
+         f"XRD AL2 AL2B AL3 AL3B AL4 AL4B AL5 AL5B WLEN REN DONE {wl} RWL RPB VDD VSS gavsa_rowdec\n",
+         "XCH RPB TRIM0 TRIM1 TRIM2 RDB RST_B ISO DONE VDD VSS gavsa_dchain\n"]
     for b in range(BITS):
         s.append(f"XS{b} {wl} PRE_B RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3\n"
                  f"+ WDEN DL{b} ISO SAE RST_B Q{b} VDD VSS gavsa_slice\n")
-    s.append("* replica row: 16 cells on RWL, the same gate load as a real row. BL is tied to VSS and BLB\n"
-             "* to VDD, so every cell holds Q = 0 and no read current flows while RWL is high (with both\n"
-             "* bitlines at VDD each cell drew its read current for the whole wordline pulse: ~1.4 pJ a read)\n")
-    for c in range(ROWS):
+    s.append("* replica row: half a row, 8 cells on RWL behind a half-size driver, so it falls with the\n"
+             "* addressed row at half its energy. BL is tied to VSS and BLB to VDD, so every cell holds\n"
+             "* Q = 0 and no read current flows while RWL is high (with both bitlines at VDD each cell\n"
+             "* drew its read current for the whole wordline pulse: ~1.4 pJ a read)\n")
+    for c in range(REPLICA_CELLS):
         s.append(f"XRC{c} VSS VDD RWL VDD VSS gavsa_bitcell\n")
-    wl_um = BITS * COLS * CELL_W_UM
-    s.append(f"* replica row wire across 16 cells, {wl_um:.0f} um\n")
+    wl_um = REPLICA_CELLS * CELL_W_UM
+    s.append(f"* replica row wire across {REPLICA_CELLS} cells, {wl_um:.0f} um\n")
     s.append(f"CRWL RWL VSS {ff(wl_um * C_WIRE_FF_PER_UM)}\n")
     s.append(f"* wordlines and control lines from their drivers to the slices' edge, {EDGE_UM:.0f} um each\n")
     for n in [f"WL{r}" for r in range(ROWS)] + ["PRE_B", "WDEN", "ISO", "SAE", "RST_B"] \

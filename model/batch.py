@@ -10,7 +10,7 @@ ROOT = spice.ROOT
 SAMPLES = 30
 CODE_REF = 4           # the offset samples' code; the split samples run at SPLIT_CODES
 SPLIT_CODES = (3, 7)   # the same samples read at two codes, so the spread is known at every code
-T_STOP = 1.4e-9        # the first split samples' transient, at the lower code
+T_STOP = 4.0e-9        # cap of the first split samples' transient, at the lower code
 DV_START = 0.02        # second bitline split of the offset search, V
 DV_LIMIT = 0.8          # largest bitline split the search applies, V
 BRACKET = 5e-3         # widest pair of runs around the trip, bitline split, V
@@ -19,7 +19,7 @@ CLOSE = 2e-3          # probe differential of a run that landed on the trip, V
 PROBE = 80e-12         # latch differential this long after SAE 50 %
 
 
-def body(samples, dv, read, t_stop, code=None):
+def body(samples, dv, read, t_stop, code=None, keep_op=False):
     """The batch deck after its header and cells."""
     lines = ["GAVSA trim batch: one column a sample",
              f".include {ROOT}/benches/chain_copy.sp",
@@ -55,9 +55,20 @@ def body(samples, dv, read, t_stop, code=None):
     for k in range(1, samples + 1):
         vectors += [f"v(x{k}.sat)", f"v(x{k}.sac)", f"v(x{k}.iso)", f"v(x{k}.sae)", f"v(x{k}.rwl)"]
     saved = " ".join(vectors)
-    lines += [".control", "set num_threads=1", f"save {saved}", f"tran 10p {t_stop:.4g}",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata batch.txt {saved}",
-              'echo "batch_code = $&code_c"', ".endc", ".end"]
+    lines += [".csparam half_c = {vdd / 2}", ".control", "set num_threads=1",
+              "save all" if keep_op else f"save {saved}"]
+    if read:
+        # the read pauses once every SAE is up and ends once every SAE is down again, so the
+        # decisions are in; t_stop only caps it
+        rising = " ".join(f"when v(x{k}.sae) > $&half_c" for k in range(1, samples + 1))
+        falling = " ".join(f"when v(x{k}.sae) < $&half_c" for k in range(1, samples + 1))
+        lines += [f"stop {rising}", f"tran 10p {t_stop:.4g}", "delete all", f"stop {falling}", "resume"]
+    else:
+        lines.append(f"tran 10p {t_stop:.4g}")
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata batch.txt {saved}"]
+    if keep_op:
+        lines.append("write batch.raw")
+    lines += ['echo "batch_code = $&code_c"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -82,20 +93,27 @@ def early(w, k, t_at):
     return float(np.interp(t_at, w["time"], w[f"v(x{k}.sat)"] - w[f"v(x{k}.sac)"]))
 
 
-def run_batch(head, netlist, folder, name, dv, read, vdd, t_stop, code=None):
-    log = spice.run(spice.assemble(body(len(dv), dv, read, t_stop, code), head, netlist), folder, name)
+def run_batch(head, netlist, folder, name, dv, read, vdd, t_stop, code=None, guess=None, keep_op=False):
+    """Waveforms and figures of one batch, and its operating point where keep_op asks for it."""
+    text = spice.assemble(body(len(dv), dv, read, t_stop, code, keep_op), head, netlist)
+    log = spice.run(spice.with_guess(text, guess), folder, name)
     if "batch_code" not in log:
         raise RuntimeError(f"{folder}/{name}: the batch deck did not finish")
     w = spice.waves(Path(folder) / "batch.txt")
     (Path(folder) / "batch.txt").rename(Path(folder) / f"{name}.txt")
-    return w, [sample_figures(w, k, vdd) for k in range(1, len(dv) + 1)]
+    op = None
+    if keep_op:
+        raw = Path(folder) / "batch.raw"
+        op = spice.operating_point(raw)
+        raw.unlink()
+    return w, [sample_figures(w, k, vdd) for k in range(1, len(dv) + 1)], op
 
 
-def column_split(head, netlist, folder, vdd, code, t_stop=T_STOP, samples=SAMPLES):
+def column_split(head, netlist, folder, vdd, code, t_stop=T_STOP, samples=SAMPLES, guess=None):
     """Latch split at ISO and RWL-to-ISO delay of every sample reading row 4 (a 0) at one code,
-    the last SAE, and how many samples misread."""
-    _, figures = run_batch(head, netlist, folder, f"split{code}", [0.0] * samples, True, vdd,
-                           t_stop, code)
+    the last SAE, how many samples misread, and the batch's operating point."""
+    _, figures, op = run_batch(head, netlist, folder, f"split{code}", [0.0] * samples, True, vdd,
+                               t_stop, code, guess, keep_op=guess is None)
     bad = [k + 1 for k, f in enumerate(figures) if not f["start_ok"]]
     if bad:
         raise RuntimeError(f"column split: samples {bad} started off their rails")
@@ -103,10 +121,10 @@ def column_split(head, netlist, folder, vdd, code, t_stop=T_STOP, samples=SAMPLE
     misread = sum(f["decision"] > -0.5 * vdd for f in figures)
     last_sae = max(f["t_sae"] for f in figures)
     return ([-f["split_iso"] for f in figures], [f["t_iso"] - f["t_rwl"] for f in figures],
-            last_sae, misread)
+            last_sae, misread, op)
 
 
-def offsets(head, netlist, folder, vdd, t_stop, samples=SAMPLES):
+def offsets(head, netlist, folder, vdd, t_stop, samples=SAMPLES, guess=None):
     """Trip of every sample's amplifier, referred to the latch split at ISO (V).
 
     The latch differential PROBE after SAE is still linear in the split that the latch holds, so
@@ -117,7 +135,10 @@ def offsets(head, netlist, folder, vdd, t_stop, samples=SAMPLES):
     dv = np.zeros(samples)
     records = [[] for _ in range(samples)]   # (dv, early, split_iso, t_iso)
     for step in range(MAX_RUNS):
-        w, figures = run_batch(head, netlist, folder, f"offset{step}", list(dv), False, vdd, t_stop)
+        # the later runs differ from the first in the splits alone: they start from its operating point
+        w, figures, op = run_batch(head, netlist, folder, f"offset{step}", list(dv), False, vdd, t_stop,
+                                   guess=guess, keep_op=step == 0)
+        guess = op or guess
         if step == 0 and not all(f["start_ok"] for f in figures):
             raise RuntimeError("offset search: a latch started off its rail")
         for k, f in enumerate(figures):

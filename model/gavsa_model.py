@@ -1,16 +1,17 @@
-"""GAVSA error-budget model: bitline ramp, latch split at ISO, sense margin and its Cpk.
+"""GAVSA error-budget model: bitline ramp, the row's close and the charge sharing after it, latch
+split at ISO, sense margin and its Cpk.
 
 Times in seconds and voltages in volts inside; the trim command prints ps and mV.
 """
 import math
 
 import numpy as np
+from scipy.optimize import brentq
 from scipy.stats import norm
 
 CELLS = 256          # cells a die, each read through its own column's amplifier
 FIT_LO = 0.05        # bitline differential window of the ramp fit, V
 FIT_HI = 0.25
-FIT_ISO = 50e-12     # span of the fit after ISO, s
 
 
 def crossing(t, v, level, rising=True, after=0.0):
@@ -28,16 +29,20 @@ def crossing(t, v, level, rising=True, after=0.0):
     raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g}")
 
 
-def fit_ramp(t, diff, lo=FIT_LO, hi=FIT_HI):
+def fit_ramp(t, diff, lo=FIT_LO, hi=FIT_HI, until=math.inf):
     """Slope S (V/s) and intercept t0 (s) of the bitline differential's ramp.
 
-    A straight line through the samples where |diff| first climbs from lo to hi; the ramp's
-    intercept with zero, not the wordline's edge, is where the split starts.
+    A straight line through the samples where |diff| first climbs from lo to hi, or from lo to
+    until where the row starts to close first; the ramp's intercept with zero, not the
+    wordline's edge, is where the split starts.
     """
     t = np.asarray(t, float)
     mag = np.abs(np.asarray(diff, float))
     start = crossing(t, mag, lo)
-    stop = crossing(t, mag, hi, after=start)
+    try:
+        stop = min(crossing(t, mag, hi, after=start), until)
+    except ValueError:
+        stop = until
     window = (t >= start) & (t <= stop)
     if window.sum() < 3:
         raise ValueError(f"{int(window.sum())} samples in the fit window, need 3")
@@ -47,44 +52,93 @@ def fit_ramp(t, diff, lo=FIT_LO, hi=FIT_HI):
     return float(slope), float(-intercept / slope)
 
 
-def fit_after(t, diff, t_from, span=FIT_ISO):
-    """Slope (V/s) of the bitline differential over span from t_from.
+def window(t, start, stop):
+    """Sample mask of start <= t <= stop; fewer than three samples is an error."""
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise ValueError(f"window {start!r} to {stop!r} is not usable")
+    mask = (t >= start) & (t <= stop)
+    if mask.sum() < 3:
+        raise ValueError(f"{int(mask.sum())} samples from {start:g} to {stop:g} s, need 3")
+    return mask
 
-    Once ISO takes the latch off the read lines, the selected bitline carries less load and its
-    ramp steepens; SAE lands on that part.
+
+def fit_sharing(t, bitline, latch, start, stop):
+    """Latch side's share r = C_L / (C_B + C_L) and settled split s_inf after the row's close.
+
+    With the row closed the charge C_B s_B + C_L s_L holds, so (1 - r) s_B + r s_L = s_inf:
+    a line s_B = a + b s_L through the samples gives r = b / (b - 1) and s_inf = a / (1 - b).
     """
     t = np.asarray(t, float)
-    mag = np.abs(np.asarray(diff, float))
-    if t.ndim != 1 or t.shape != mag.shape:
-        raise ValueError("fit_after needs two equal 1-d arrays")
-    if not (math.isfinite(t_from) and span > 0):
-        raise ValueError(f"fit_after: start {t_from!r} or span {span!r} is not usable")
-    window = (t >= t_from) & (t <= t_from + span)
-    if window.sum() < 3:
-        raise ValueError(f"{int(window.sum())} samples in the fit after ISO, need 3")
-    slope = np.polyfit(t[window], mag[window], 1)[0]
-    if not slope > 1e6:
-        raise ValueError(f"bitline differential does not grow after ISO (slope {slope:g} V/s)")
-    return float(slope)
+    bitline = np.abs(np.asarray(bitline, float))
+    latch = np.abs(np.asarray(latch, float))
+    if t.ndim != 1 or t.shape != bitline.shape or t.shape != latch.shape:
+        raise ValueError("fit_sharing needs three equal 1-d arrays")
+    mask = window(t, start, stop)
+    if np.ptp(latch[mask]) <= 1e-4:
+        raise ValueError("the latch side does not move after the close: no charge sharing to fit")
+    b, a = np.polyfit(latch[mask], bitline[mask], 1)
+    ratio = b / (b - 1.0)
+    if not 0.0 < ratio < 1.0:
+        raise ValueError(f"latch share {ratio:g} is outside 0 to 1: the two sides do not share charge")
+    return float(ratio), float(a / (1.0 - b))
 
 
-def split_bl(slope, t0, t_sae, t_iso=None, slope_iso=None):
-    """Bitline split at sense enable: the ramp to ISO, then its steeper part after ISO."""
-    if t_iso is None or slope_iso is None:
-        return slope * (t_sae - t0)
-    if t_sae <= t_iso:
-        return slope * (t_sae - t0)
-    return slope * (t_iso - t0) + slope_iso * (t_sae - t_iso)
+def fit_decay(t, gap, start, stop, floor=1e-3):
+    """Time constant (s) of the bitline-to-latch gap's exponential decay after the close."""
+    t = np.asarray(t, float)
+    gap = np.abs(np.asarray(gap, float))
+    if t.ndim != 1 or t.shape != gap.shape:
+        raise ValueError("fit_decay needs two equal 1-d arrays")
+    mask = window(t, start, stop) & (gap > floor)
+    if mask.sum() < 3:
+        raise ValueError(f"{int(mask.sum())} samples of the gap above {floor:g} V, need 3")
+    rate = np.polyfit(t[mask], np.log(gap[mask]), 1)[0]
+    if not rate < 0:
+        raise ValueError(f"the gap does not decay after the close (rate {rate:g} 1/s)")
+    return float(-1.0 / rate)
 
 
-def split_sa(slope, t0, t_iso, tau):
-    """Split that the latch holds when ISO cuts it off the read lines."""
-    return slope * (t_iso - t0 - tau)
+def lag_tau(sharing_tau, ratio):
+    """tau, the read path's lag, from the sharing time constant tau C_B / (C_B + C_L)."""
+    return sharing_tau / (1.0 - ratio)
 
 
-def latch_lag(slope, t0, t_iso, latch_split):
-    """tau: the read path's lag, from the latch split measured at ISO."""
-    return t_iso - t0 - latch_split / slope
+def split_at_close(slope, t0, t_close):
+    """s_BL: the bitline split when the row closes."""
+    return slope * (t_close - t0)
+
+
+def lag_at_close(slope, tau, ramp_time):
+    """L: how far the latch side trails the bitline at the close, ramp_time = t_close - t0."""
+    return slope * tau * (1.0 - math.exp(-ramp_time / tau))
+
+
+def settled_split(split_close, lag, ratio):
+    """s_inf: where bitline and latch side settle once they have shared their charge."""
+    return split_close - lag * ratio
+
+
+def sharing_tau(tau, ratio):
+    """Time constant of the charge sharing after the close, tau C_B / (C_B + C_L)."""
+    return tau * (1.0 - ratio)
+
+
+def latch_split_at_iso(settled, lag, ratio, tau, t_close, t_iso):
+    """s_SA: the latch split when ISO cuts the latch off, t_iso - t_close after the close."""
+    if t_iso < t_close:
+        raise ValueError("ISO before the row's close: the model holds only after the close")
+    return settled - lag * (1.0 - ratio) * math.exp(-(t_iso - t_close) / sharing_tau(tau, ratio))
+
+
+def ramp_time_for(settled, slope, tau, ratio):
+    """t_close - t0 at which the ramp, its lag and the sharing settle at the given split."""
+    def excess(ramp_time):
+        return settled_split(slope * ramp_time, lag_at_close(slope, tau, ramp_time), ratio) - settled
+
+    if not settled > 0:
+        raise ValueError(f"settled split {settled!r} is not positive")
+    high = settled / (slope * (1.0 - ratio)) + 10.0 * tau
+    return float(brentq(excess, 0.0, high))
 
 
 def spread_along(low, high, reach):

@@ -75,10 +75,76 @@ def run(text, folder, name):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise RuntimeError(f"ngspice stopped on {path} (exit {result.returncode}); see {log}")
-    for bad in ("Error:", "ERROR", "Timestep too small", "simulation(s) aborted", "doAnalyses: "):
-        if bad in text:
-            raise RuntimeError(f"ngspice reported '{bad.strip()}' on {path}; see {log}")
+    bad = failure(text)
+    if bad:
+        raise RuntimeError(f"ngspice reported '{bad}' on {path}; see {log}")
     return text
+
+
+def failure(log):
+    """The first sign of a failed run in an ngspice log, or None."""
+    # a stop condition of the deck's own ends the transient through a pause, whose doAnalyses
+    # line may name another reason; only the line right after "condition met" is let through
+    checked = re.sub(r"(condition met:[^\n]*\n)doAnalyses: [^\n]*\n", r"\1", log)
+    for bad in ("Error:", "ERROR", "Timestep too small", "simulation(s) aborted", "doAnalyses:"):
+        if bad in checked:
+            return bad
+    return None
+
+
+def operating_point(path):
+    """Node voltages of a binary rawfile's first point, the transient's operating point."""
+    path = Path(path)
+    names, count = [], None
+    with open(path, "rb") as raw:
+        while True:
+            line = raw.readline()
+            if not line:
+                raise RuntimeError(f"{path}: no binary data")
+            text = line.decode(errors="replace").strip()
+            if text.startswith("Flags:") and "real" not in text:
+                raise RuntimeError(f"{path}: {text}, expected real data")
+            if text.startswith("No. Variables:"):
+                count = int(text.split(":")[1])
+            elif text == "Variables:":
+                names = [raw.readline().decode(errors="replace").split()[1] for _ in range(count or 0)]
+            elif text == "Binary:":
+                break
+        values = np.fromfile(raw, dtype="<f8", count=len(names))
+    if not names or values.size != len(names) or names[0] != "time":
+        raise RuntimeError(f"{path}: no operating point in it")
+    op = {name: float(value) for name, value in zip(names, values)
+          if name.startswith("v(") and "#" not in name}
+    if not op or not all(np.isfinite(list(op.values()))):
+        raise RuntimeError(f"{path}: the operating point holds no finite node voltage")
+    return op
+
+
+def with_guess(text, op):
+    """The deck with op as its .nodeset and the header's noopiter dropped.
+
+    noopiter sends the solve straight to gmin stepping, hundreds of Newton iterations on these
+    decks; from a neighbouring run's operating point a plain Newton solve converges in a few.
+    """
+    if not op:
+        return text
+    lines = [("+ " if k else ".nodeset ") + " ".join(f"{name}={value:.9g}" for name, value in chunk)
+             for k, chunk in enumerate(_chunks(sorted(op.items()), 8))]
+    out, placed = [], False
+    for line in text.splitlines():
+        if line.strip().lower().startswith(".option"):
+            line = " ".join(word for word in line.split() if word.lower() != "noopiter")
+        if not placed and line.strip().lower() == ".control":
+            out += lines
+            placed = True
+        out.append(line)
+    if not placed:
+        raise RuntimeError("the deck has no .control line to put its .nodeset before")
+    return "\n".join(out) + "\n"
+
+
+def _chunks(items, size):
+    return [items[k:k + size] for k in range(0, len(items), size)]
 
 
 def waves(path):

@@ -106,48 +106,97 @@ def test_fit_ramp_no_ramp_fails():
         gm.fit_ramp(t[:1], t[:1])
 
 
-def test_split_and_lag_round_trip():
-    slope, t0 = 1.5e9, 0.8e-9
-    assert gm.split_bl(slope, t0, 0.9e-9) == pytest.approx(0.15)
-    tau = gm.latch_lag(slope, t0, 0.95e-9, 0.06)
-    assert tau == pytest.approx(0.95e-9 - 0.8e-9 - 0.04e-9)
-    assert gm.split_sa(slope, t0, 0.95e-9, tau) == pytest.approx(0.06)
+def test_fit_ramp_stops_at_the_close():
+    # the row closes at 0.9 ns with 0.15 V on the bitlines: a fit past it would flatten the slope
+    t, diff = ramp()
+    diff = np.where(t < 0.9e-9, diff, -0.15)
+    slope, t0 = gm.fit_ramp(t, diff, until=0.9e-9)
+    assert slope == pytest.approx(1.5e9, rel=1e-6)
+    assert t0 == pytest.approx(0.8e-9, abs=1e-15)
+    assert gm.fit_ramp(t, diff, until=1.1e-9)[0] < 1.2e9
 
 
-def bent_ramp(slope=1.5e9, t0=0.8e-9, t_iso=1.0e-9, slope_iso=2.5e9, sign=-1.0):
-    t = np.arange(0.0, 1.4e-9, 1e-12)
-    mag = np.where(t < t_iso, slope * (t - t0), slope * (t_iso - t0) + slope_iso * (t - t_iso))
-    return t, sign * np.clip(mag, 0.0, None)
+# the row's close, the lag and the charge sharing after the close
+
+def test_split_at_close_known():
+    assert gm.split_at_close(1.5e9, 0.8e-9, 0.9e-9) == pytest.approx(0.15)
+    assert gm.split_at_close(1.5e9, 0.8e-9, 0.8e-9) == pytest.approx(0.0)
 
 
-def test_fit_after_iso_known_slope():
-    t, diff = bent_ramp()
-    assert gm.fit_after(t, diff, 1.0e-9) == pytest.approx(2.5e9, rel=1e-6)
-    # before ISO the slope is the ramp's own, so a window there does not read the steeper part
-    assert gm.fit_after(t, diff, 0.9e-9, 50e-12) == pytest.approx(1.5e9, rel=1e-6)
+def test_lag_at_close_known_and_limits():
+    # 1.5 mV/ps x 40 ps x (1 - exp(-2.5)) = 60 mV x 0.917915
+    assert gm.lag_at_close(1.5e9, 40e-12, 100e-12) == pytest.approx(0.0550749, rel=1e-5)
+    # a long ramp lags by S tau, a short one by about S T
+    assert gm.lag_at_close(1.5e9, 40e-12, 2e-9) == pytest.approx(0.06, rel=1e-9)
+    assert gm.lag_at_close(1.5e9, 40e-12, 1e-12) == pytest.approx(1.5e-3, rel=0.02)
+    # tau and T swapped give another answer: 1.5 mV/ps x 100 ps x (1 - exp(-0.4))
+    assert gm.lag_at_close(1.5e9, 100e-12, 40e-12) == pytest.approx(0.0494520, rel=1e-5)
 
 
-def test_fit_after_iso_bad_input_fails():
-    t, diff = bent_ramp()
+def test_settled_split_and_sharing_time_known():
+    assert gm.settled_split(0.15, 0.05, 0.4) == pytest.approx(0.13)
+    assert gm.settled_split(0.15, 0.05, 0.0) == pytest.approx(0.15)
+    assert gm.sharing_tau(40e-12, 0.4) == pytest.approx(24e-12)
+    assert gm.lag_tau(24e-12, 0.4) == pytest.approx(40e-12)
+
+
+def test_latch_split_at_iso_known():
+    # 0.13 - 0.05 x 0.6 x exp(-24 ps / 24 ps) = 0.13 - 0.03 x 0.367879
+    value = gm.latch_split_at_iso(0.13, 0.05, 0.4, 40e-12, 1.0e-9, 1.024e-9)
+    assert value == pytest.approx(0.1189636, rel=1e-6)
+    # at the close the latch side holds s_BL - L = 0.15 - 0.05, long after it the settled split
+    assert gm.latch_split_at_iso(0.13, 0.05, 0.4, 40e-12, 1.0e-9, 1.0e-9) == pytest.approx(0.10)
+    assert gm.latch_split_at_iso(0.13, 0.05, 0.4, 40e-12, 1.0e-9, 2.0e-9) == pytest.approx(0.13)
+
+
+def test_latch_split_before_the_close_fails():
     with pytest.raises(ValueError):
-        gm.fit_after(t, diff, 1.0e-9, 1e-13)
-    with pytest.raises(ValueError):
-        gm.fit_after(t, np.full_like(t, 0.3), 1.0e-9)
-    with pytest.raises(ValueError):
-        gm.fit_after(t, diff[:10], 1.0e-9)
-    with pytest.raises(ValueError):
-        gm.fit_after(t, diff, float("nan"))
+        gm.latch_split_at_iso(0.13, 0.05, 0.4, 40e-12, 1.0e-9, 0.99e-9)
 
 
-def test_split_bl_bends_at_iso():
-    slope, t0, t_iso, slope_iso = 1.5e9, 0.8e-9, 1.0e-9, 2.5e9
-    # 0.3 V at ISO, then 2.5 mV/ps for 100 ps
-    assert gm.split_bl(slope, t0, 1.1e-9, t_iso, slope_iso) == pytest.approx(0.55)
-    # the two slopes swapped give a different answer, so an exchange is caught
-    assert gm.split_bl(slope_iso, t0, 1.1e-9, t_iso, slope) == pytest.approx(0.65)
-    # SAE before ISO stays on the first ramp
-    assert gm.split_bl(slope, t0, 0.9e-9, t_iso, slope_iso) == pytest.approx(0.15)
-    assert gm.split_bl(slope, t0, 1.1e-9) == pytest.approx(0.45)
+def test_ramp_time_for_round_trip():
+    # T = 100 ps: s_BL 0.15, L 0.0550749, s_inf = 0.15 - 0.4 x 0.0550749 = 0.1279700
+    assert gm.ramp_time_for(0.1279700, 1.5e9, 40e-12, 0.4) == pytest.approx(100e-12, rel=1e-4)
+    assert gm.ramp_time_for(0.06, 1.5e9, 40e-12, 0.0) == pytest.approx(40e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        gm.ramp_time_for(-0.01, 1.5e9, 40e-12, 0.4)
+
+
+def shared(settled=0.13, lag=0.05, ratio=0.4, tau_share=24e-12, start=1.0e-9):
+    """Bitline and latch splits of a read of 0 after a close at start, two capacitors sharing."""
+    t = np.arange(0.0, 1.3e-9, 2e-12)
+    decay = np.exp(-np.clip(t - start, 0.0, None) / tau_share)
+    return t, -(settled + lag * ratio * decay), -(settled - lag * (1 - ratio) * decay)
+
+
+def test_fit_sharing_known_ratio_and_split():
+    t, bitline, latch = shared()
+    ratio, settled = gm.fit_sharing(t, bitline, latch, 1.0e-9, 1.06e-9)
+    assert ratio == pytest.approx(0.4, rel=1e-6)
+    assert settled == pytest.approx(0.13, rel=1e-6)
+    # the two sides swapped read the bitline's share instead
+    assert gm.fit_sharing(t, latch, bitline, 1.0e-9, 1.06e-9)[0] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_fit_sharing_without_sharing_fails():
+    t, bitline, _ = shared()
+    with pytest.raises(ValueError):
+        gm.fit_sharing(t, bitline, np.full_like(t, -0.1), 1.0e-9, 1.06e-9)
+    with pytest.raises(ValueError):
+        gm.fit_sharing(t, bitline, bitline[:10], 1.0e-9, 1.06e-9)
+    with pytest.raises(ValueError):
+        gm.fit_sharing(t, bitline, bitline - 0.01, 1.06e-9, 1.0e-9)
+
+
+def test_fit_decay_known_time_constant():
+    t, bitline, latch = shared()
+    assert gm.fit_decay(t, bitline - latch, 1.0e-9, 1.06e-9) == pytest.approx(24e-12, rel=1e-6)
+    # a gap that grows is no decay
+    with pytest.raises(ValueError):
+        gm.fit_decay(t, 1e-3 + 1e6 * t, 1.0e-9, 1.06e-9)
+    # a gap already below the floor has nothing to fit
+    with pytest.raises(ValueError):
+        gm.fit_decay(t, bitline - latch, 1.2e-9, 1.25e-9)
 
 
 def test_crossing_direction_and_missing():

@@ -3,25 +3,29 @@
 GAVSA is the periphery of a 64-word by 4-bit synchronous SRAM on IHP SG13G2 (sg13_lv devices,
 1.08 to 1.32 V, -40 to 105 C), built at transistor level around the project's own logic-rule 6T
 cell, for the lookup and descriptor tables of a network switch. One access a clock: the high phase
-reads or writes, the low phase precharges. A replica wordline starts a current-starved delay chain
-with binary-weighted starving devices. Its starved node raises ISO, which cuts the latch sense
-amplifier off the read lines, and beside it DONE, which closes the row; two stages later SAE fires
-the latch for a self-timed pulse, after which the latch resets itself and, in a read, precharge
-starts. An output latch holds Q through writes and idle cycles. Headline: 3.5 ns read access at ss,
-1.08 V. The trim code of each process corner comes from an error-budget model (model/) that holds
-the sense margin to a Cpk of 2.0 over the supply and temperature range, and a synthesisable BIST
-(rtl/) runs March C- and the checkerboard through the macro's pins.
+reads or writes, the low phase precharges. In a read the replica row's predecode line starts a
+current-starved delay chain whose binary-weighted starving devices set the wordline pulse. DONE,
+from the starved node through one gate, closes the row first, so every bitline split is frozen;
+ISO rises through a rise-only delay about three lags of the read path later, once the sense latch
+has caught up with the frozen split, and cuts the latch off the read lines; SAE then fires the
+latch for a self-timed pulse, at whose end the latch resets itself, ISO falls and precharge starts.
+An output latch holds Q through writes and idle cycles. Headline: 3.5 ns read access at ss,
+1.08 V (the specification's limit; the measured access is in the results below). The trim code of
+each process corner comes from an error-budget model (model/) that holds the settled bitline split
+to 120 mV and the sense margin to a Cpk of 2.0 over the supply and temperature range, and a
+synthesisable BIST (rtl/) runs March C- and the checkerboard through the macro's pins.
 
 ## Block diagram
 
 ```
  A[5:2] -> in latch -> gavsa_predec x2 -> 16 x gavsa_wldrv (NOR3 with DONE, INV, INV) -> WL[15:0]
-                              ^ WLEN    -> replica predecoder on REN -> gavsa_wldrv -> RWL (replica row)
- CLK, CE -> gavsa_ctrl: clock gate GCLK, WLEN beside it, LOPEN = !GCLK & !RWL          |
- WE, A[1:0], D ->  input latches (open while LOPEN), column decode,                   v
-                   precharge off with GCLK, on with LOPEN or the latch reset,  gavsa_dchain(TRIM[2:0])
-                   WDEN/WSEL (writes only), RSEL_B (reads only),               | ISO, DONE (reads)
-                   SAE pulse from ISO, RST_B after it, REN = GCLK or SAE       |
+                              ^ WLEN    -> replica predecoder on REN -> RPB -> half-size gavsa_wldrv -> RWL
+ CLK, CE -> gavsa_ctrl: clock gate GCLK, WLEN beside it,                         |         (half row)
+            LOPEN = !GCLK & !(RWL & RST_B)                                       v
+ WE, A[1:0], D ->  input latches (open while LOPEN), column decode,      gavsa_dchain(TRIM[2:0])
+                   precharge off with GCLK, on after RWL or the latch reset,  DONE (closes the row),
+                   WDEN/WSEL (writes only), RSEL_B (reads only),              ISO (rise-only delay)
+                   SAE pulse from ISO, RST_B at its end, REN held by HY from GCLK to the pulse's end
  4 x gavsa_slice (bit b, drawn): 4 columns x 16 cells, gavsa_pre on every line pair,
      gavsa_colmux (PMOS read onto RDL/RDLB, NMOS write from WDL/WDLB), gavsa_wdrv,
      gavsa_sa (isolation off on ISO, tail on SAE, reset on RST_B) -> gavsa_dout (takes the SA only while SAE is high) -> Q[b]
@@ -114,11 +118,18 @@ commit.
     make typ     # the main job: checkerboard to all 64 words, its inverse to row 2, all 64 read back at 200 MHz, tt
     make test    # the tests: pytest, the drawn slice (make layout) and `signoff run signoff/gavsa.toml`
 
-`make typ` runs `signoff sim signoff/gavsa.toml pattern --corner tt` and prints bits_correct (256 of
-256 is the pass). `make test` runs pytest, draws the slice and signs it off (DRC, LVS, extraction,
-its own rows and planted fault, signoff/slice.toml), then runs the whole sign-off of the macro:
-every bench at every corner with the extracted slice, the trim search, the BIST's bench and flow,
-and every planted fault. Other targets:
+`make typ` draws the slice if build/layout/gavsa_slice.gds is missing (about 1 minute), then runs
+`signoff sim signoff/gavsa.toml pattern --corner tt` and prints bits_correct (256 of 256 is the
+pass). On a fresh clone it takes about 18 minutes of one core and prints nothing between its first
+line and its result; the run's deck, log and waveform land in build/signoff/gavsa.sim.pattern
+(spec/pattern/tt/), beside spec/table.md and spec/values.csv. signoff's notes "met on the schematic"
+and "Schematic of gavsa_ctrl, ..." name the blocks simulated from their schematics: every macro
+bench simulates the periphery as schematic around the drawn slice's extraction (gavsa_bitcell is
+named for the replica row's cells, outside the slice), so a figure met "on the schematic" is met on
+that mixed netlist. `make test` runs pytest, draws the slice and signs
+it off (DRC, LVS, extraction, its own rows and planted fault, signoff/slice.toml), then runs the
+whole sign-off of the macro: every bench at every corner with the extracted slice, the trim search,
+the BIST's bench and flow, and every planted fault. Other targets:
 
 | target | what it runs |
 |---|---|
@@ -145,17 +156,20 @@ The margin of a read is the split that the latch holds when ISO cuts it off the 
 the amplifier's offset (taken before trim, since trim moves only timing). model/trim.py, the trim
 bench, finds it for every code at nine supply and temperature points of a process corner (1.08,
 1.2 and 1.32 V by -40, 27 and 105 C) from simulations that it runs itself through signoff's header
-and cells, then picks the lowest code that holds 120 mV on the bitlines at SAE and a Cpk of 2.0 at
-all nine. model/gavsa_model.py holds the equations:
+and cells, then picks the lowest code that holds 120 mV of settled bitline split and a Cpk of 2.0
+at all nine. The row closes first, so the model follows the bitline ramp to the close and the
+charge sharing after it. model/gavsa_model.py holds the equations:
 
 | quantity | equation | from |
 |---|---|---|
-| S, t0 | straight line through the read column's bitline differential from 50 to 250 mV | a slice read of word 63 (row 15, column 3, a 1, the read bench's worst read) with the row held open (extracted slice, its real row and replica drivers, chain and ISO and SAE drivers), one a point |
-| t_ISO(c), t_SAE(c) | the chain's ISO and SAE times at code c | eight chain copies in the same deck, moved onto the slice's own path at the table's code |
-| tau | t_ISO - t0 - s_latch / S | the latch split at ISO in the same read |
-| S_ISO | straight line through the same differential over the 50 ps after ISO, where the read lines lose the latch's load and the ramp steepens | the same read |
-| s_BL(c) | S (t_ISO(c) - t0) + S_ISO (t_SAE(c) - t_ISO(c)) | |
-| s_SA(c) | S (t_ISO(c) - t0 - tau) | |
+| S, t0 | straight line through the read column's bitline differential from 50 to 250 mV, up to the wordline's fall | a slice read of word 63 (row 15, column 3, a 1, the read bench's worst read), its row closed by the chain at the table's code (extracted slice, its real row and replica drivers, chain and sense drivers), one a point |
+| r = C_L / (C_B + C_L), s_inf | bitline against latch split after the cells stop and before ISO: a straight line, from charge conservation | the same read |
+| tau | from the decay of the bitline-to-latch gap after the close, tau C_B / (C_B + C_L) | the same read |
+| t_close(c), t_ISO(c), t_SAE(c) | the chain's DONE, ISO and SAE at code c, plus the close's tail fitted at the read's code | eight chain copies in the same deck, on the slice's own path |
+| s_BL(c) | S (t_close(c) - t0) | |
+| L(c) | S tau (1 - exp(-(t_close(c) - t0) / tau)), the latch side's lag at the close | |
+| s_inf(c) | s_BL - L r, the settled split that the bitline holds at SAE | |
+| s_SA(c) | s_inf - L (1 - r) exp(-(t_ISO - t_close) / (tau (1 - r))), the latch split at ISO | |
 | sigma_o, mean o | the amplifier's trip, referred to the latch split at ISO | 30 mismatch samples of the column behind its amplifier, the corner's own V and T |
 | sigma_s(c) | the same 30 samples' latch split at codes 3 and 7, each sample moved along its own ramp to code c, relative to the mean | a second set of 30 samples, each reading a 0 from row 4 of its column |
 | sigma_n | rms noise on the latch nodes while they track the read lines, integrated from 1 MHz to 100 GHz | .noise, an estimate (run without KLU) |
@@ -169,35 +183,15 @@ column are lumped by the level behind their pass gates and the other slices' loa
 devices, so the samples' mean split sits above the slice's; only their spread enters the model.
 The offset search needs no bisection: 80 ps after SAE the latch differential is still a linear
 function of the split that it holds less the offset, so two runs and one or two secant steps put
-every sample on its trip. The model's split is then held against the transistors' at the chosen
-code at all nine points (row model_split); the read with the row held open is also the transistor
-read, because SAE comes two stages after ISO, before the row that DONE closes has fallen. Where the search's code differs from the committed
-table, or the table's bits do not time like its code, the bench prints table_ok = 0 (row
-trim_table). `make trim CORNER=ss` runs the bench at one corner and prints the code, its margin and
-Cpk; it fails where no code holds both conditions or where the table differs. `make codes` runs it
-at every corner and writes trim/codes.sp (trim/gen_codes.py).
+every sample on its trip. The model's settled split is held against the transistors' at the
+chosen code at all nine points, and against one more read a code below at the point that sets
+the code, so the fit is checked off its own code (row model_split, the worse of the two). Where
+the search's code differs from the committed table, or the table's bits do not time like its code,
+the bench prints table_ok = 0 (row trim_table). `make trim CORNER=ss` runs the bench at one corner
+and prints the code, its margin and Cpk; it fails where no code holds both conditions or where the
+table differs. `make codes` runs it at every corner and writes trim/codes.sp (trim/gen_codes.py).
 
-The trim bench in the CI run of commit 3bb3b4a (model, with its slice reads on the extracted slice
-and its mismatch samples on the schematic column; every corner's table line equals the search's
-code, row trim_table). The worst point is 1.08 V and -40 C at every corner. The noise is an
-estimate from .noise of the latch nodes while they track the read lines. Failing dies are those
-of 256 cells with at least one misread, 256 x 2 Phi(-3 Cpk).
-
-| corner | code | least bitline split (model) | latch split at the worst point | offset mean, sigma | split spread there | noise (estimate) | Cpk | failing dies | model against transistors |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 284 mV | 72.3 mV (1.08 V, -40 C) | -0.72 mV, 6.69 mV | 6.02 mV | 1.10 mV | 2.634 | 6.96e-07 ppm | 1.12 % |
-| ss | 0 | 276 mV | 67.7 mV (1.08 V, -40 C) | -0.62 mV, 5.11 mV | 6.01 mV | 1.27 mV | 2.799 | 1.19e-08 ppm | 0.74 % |
-| ff | 0 | 285 mV | 77.4 mV (1.08 V, -40 C) | -0.63 mV, 7.44 mV | 5.96 mV | 0.94 mV | 2.670 | 2.94e-07 ppm | 1.51 % |
-| sf | 0 | 244 mV | 68.5 mV (1.08 V, -40 C) | -0.64 mV, 5.99 mV | 6.78 mV | 0.97 mV | 2.485 | 2.29e-05 ppm | 2.32 % |
-| fs | 0 | 328 mV | 75.9 mV (1.08 V, -40 C) | -0.77 mV, 7.17 mV | 5.28 mV | 1.24 mV | 2.784 | 1.7e-08 ppm | 2.78 % |
-
-Every corner's code is now 0, the lowest: with DONE on the starved node and the new sense path the
-chain's shortest delay already gives the latch more than the margin that Cpk 2.0 asks, so no code
-is left below the chosen one. The offset samples give 5.1 to 7.4 mV of sigma at the five corners
-(6.7 mV at tt against 8.45 mV from the offset bench's own 30 seeds, which see the whole column and
-every bench driver). The model's bitline split is within 2.8 % of the transistors' at every corner
-once its ramp steepens after ISO (S_ISO above); with one slope it read 10 to 18 % low, because SAE
-lands after the read lines have lost the latch's load (doc/failures.md).
+@TRIMTABLE
 
 ## BIST
 
@@ -261,28 +255,17 @@ delays (early 0.95, late 1.05). Results from the same CI run (logic, stock flow)
 
 `make energy` runs a copy of the read bench (benches/gen_energy.py writes it from the cells) with
 every block on its own zero-volt supply branch; the slices are extracted as one netlist with one
-supply each, so the four slices are one block. Worst read of three at 250 MHz, tt, code 0 (tt's
-code), `make energy` on commit 3bb3b4a, run build/energy (macro with the extracted slice):
+supply each, so the four slices are one block. Worst read of three at 250 MHz, tt, code @TTCODE
+(tt's code), @ENERGYRUN (macro with the extracted slice):
 
-| block | energy |
-|---|---|
-| control: clock gate (GCLK, GCLKB) | 0.090 pJ |
-| control: precharge (PRE, PRE_B) | 0.202 pJ |
-| control: input latches and their enables | 0.190 pJ |
-| control: access enables (WLEN, WDEN, RDEN, RDB) | 0.084 pJ |
-| control: column decode | 0.019 pJ |
-| control: read and write selects | 0.084 pJ |
-| control: sense pulse (SAE, RST_B, REN and the pulse delay) | 0.358 pJ |
-| row path (predecoders, row drivers, wordline) | 0.191 pJ |
-| replica path (replica predecoder and row, chain, ISO, DONE) | 0.344 pJ |
-| four slices (bitlines, read lines, sense amplifiers, output latches, Q) | 0.657 pJ |
-| total | 2.219 pJ |
+@ENERGYTABLE
 
-The read misses the specification's 2 pJ and the plan's 1.4 pJ (signoff/pending; doc/failures.md
-gives the attempts). Every unselected bitline still falls to ~0.1 V before its row closes, because
-the latch sees 0.49 of the bitline split through the read path and so needs a ~300 ps wordline
-pulse; the twelve unselected bitlines alone take ~0.3 pJ. The write energy at each corner is in the
-datasheet.
+The read meets the specification's 2 pJ and misses the plan's 1.4 pJ (signoff/pending). The
+account by net in doc/energy_account.md (generated by doc/energy_account.py from a read and an
+energy run at tt) gives each switching net's capacitance, its swing and its energy beside each
+block's measured energy: the blocks draw close to the C V^2 of their nets, so what is left is load
+that every read must swing (PRE_B, ISO, DONE, RST_B, SAE, the read selects, the clock and the
+address latches), not short-circuit current. The write energy at each corner is in the datasheet.
 
 ## Mismatch
 
@@ -310,12 +293,12 @@ shorter one left the output latch too little time at ss); the least of the two r
 
 These runs were made before the trim search existed, with the codes of the first trim table. The
 trim bench now draws its own samples at every corner (Error budget and trim, above), and its codes
-replaced that table. They were made on the second cut of the read cycle and were not run
-again on this one; the offset row's own 30 seeds at tt are in the results above.
+replaced that table. They were made on the second cut of the read cycle and were not run again on
+the third or fourth; the offset row's own 30 seeds at tt are in the results above.
 
 ## Crossings
 
-`make crossings` runs each block's shortest benches (read, chain, offset with 2 seeds, write) at
+These runs are of the third cut (commit 3bb3b4a) and were not run again on the fourth. `make crossings` runs each block's shortest benches (read, chain, offset with 2 seeds, write) at
 slow and cold (ss, 1.08 V, -40 C) and at fast and hot at low supply (ff, 1.08 V, 105 C), each with
 its corner's code (0); macro with the extracted slice, commit 3bb3b4a, runs build/crossings/ss_cold
 and build/crossings/ff_hot_low. Nothing stops working there, and no row misses beyond the ones
@@ -339,7 +322,7 @@ already on signoff/pending and iso_close, whose 150 ps is a typical-only budget 
 
 | pin | dir | meaning | setup before CLK rise | hold after CLK rise |
 |---|---|---|---|---|
-| CLK | in | rising edge starts an access; 200 MHz, 50 % duty (the read bench runs at 250 MHz) | | |
+| CLK | in | rising edge starts an access; up to 250 MHz. High at least 1.0 ns in a read and 1.4 ns in a write; low at least 1.2 ns after a read and 1.6 ns after a write (ss, 1.08 V, -40 C; the first three are rows read_high_short, write_high_short and read_low_short, the last a development run) | | |
 | CE | in | 1: the edge accesses; 0: no access and Q holds. The input latches stay open, so WE, A and D inputs that move still toggle them and the lines they drive | 0.3 ns | 0.5 ns |
 | WE | in | 1 write, 0 read | 0.3 ns | 0.5 ns |
 | A[5:0] | in | A[5:2] row, A[1:0] column | 0.3 ns | 0.5 ns |

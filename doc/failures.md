@@ -260,10 +260,64 @@ the extracted slice, at the corner's supply and temperature unless stated.
   from 0.6 to 0.25 um, DONE's load, the SAE taper, the reset devices, the latch drivers and the
   A[5:4] predecoder took it to 2.221 pJ at code 0 (CI run of 3bb3b4a). By block (make energy on
   3bb3b4a, tt, code 0): control 1.03 pJ (sense pulse 0.36, precharge 0.20, latches 0.19, clock 0.09,
-  enables 0.08, selects 0.08), replica path 0.34, row path 0.19, slices 0.66. Cause: the C V^2 of today's loads
-  is ~1.95 pJ, because every unselected bitline still falls to 0.08 to 0.16 V: the latch needs a
-  wordline pulse of ~300 ps behind a read path that passes it 0.49 of the bitline split, and the
-  remaining 0.1 to 0.3 pJ is crowbar current. Still open, on signoff/pending with its figure.
+  enables 0.08, selects 0.08), replica path 0.34, row path 0.19, slices 0.66. Cause: the
+  periphery's own loads, not the bitlines (review K1): closing the row 0.15 ns earlier raised the
+  unselected bitlines' low from 0.11 to 0.23 V and saved 0.02 pJ. Met in the fourth cut (below).
+
+## Read cycle, fourth cut
+
+Figures in this section come from development runs of the read, chain and energy benches on the
+macro with the extracted slice (the chain bench is schematic), at the corner's supply and
+temperature unless stated.
+
+- **The third cut's energy cause was wrong.** Its entry gave the 2.221 pJ read to every unselected
+  bitline falling to ~0.1 V (corrected above). Closing the row 0.15 ns before ISO
+  raised those bitlines' low from 0.11 to 0.23 V and saved only 0.02 pJ (review K1). The account by
+  net (doc/energy_account.md) puts the energy in the periphery's own loads, drawn as C V^2 with little
+  short-circuit current: PRE_B (82 fF), ISO, DONE, the read selects, RST_B and SAE (50 to 57 fF
+  each), the clock and the address latches, the sense latch nodes and the output latch; the bitlines
+  of the open row hold about a tenth. Fix: loads cut where the design chooses them (below), not
+  the bitlines' swing.
+- **The chain barely moved with its code when it started from the replica's select.** The select is
+  the replica NOR3's output, whose rise through three series PMOS took 150 ps, and the starved
+  stage's precharge PMOS shared that input, so the starved node fell only once the select was nearly
+  at VDD: IN to DONE was 180 ps at code 0 and 234 ps at code 7 (range 1.30, chain bench, tt). Fix:
+  the chain starts from the replica predecode line (RPB), three stages ahead of RWL, through one
+  inverter that trips early on its fall.
+- **Codes 3 and 4 gave the same delay.** The trim decode inverters (p 0.3, n 0.15) were too weak for
+  the long starving gates: as the starved node fell, TB2 dipped to 0.77 V through the gates' overlap,
+  so group 4 starved less (DONE 288.9 and 288.0 ps at codes 3 and 4, chain bench, tt). Fix: the
+  decode inverters are p 1.0 and n 0.5; steps 7 to 92 ps at tt.
+- **A 1.2 ns low phase after a read lost the next read at ss, -40 C (review M4).** The input
+  latches reopened only when RWL fell, 0.79 ns after CLK fell, and then took 0.5 ns to pass the new
+  address, so row 15's predecode lines settled 0.4 ns after the edge and DONE closed the row before
+  it rose (8 of 12 reads, read bench at ss, 1.08 V, -40 C, CLK high 2.8 ns). Fix: in a read the
+  latches open at GCLK's fall once the sense pulse has ended (LOPEN = NOR(GCLK, RWL and RST_B)), long
+  after DONE closed the row; the pulse's end state clears on NOR(GCLK, RWL), so LOPEN does not
+  glitch. The precharge and read-enable gates take RST_B directly (PRDB and its inverter are gone).
+  12 of 12, read_rest 4.9 mV.
+- **Code 0 opened the row only partly (review M1).** With the chain from RPB and the first unit
+  sizes, DONE rose before the row was fully up: WL peaked at 0.37 to 0.54 of VDD at ss, -40 C, and
+  the bitline split was 3 to 5 mV. Fix: longer starving units and a faster close path; at code 0 the
+  row now peaks at 96 to 101 % of VDD at ss, tt and ff, 1.08 V, -40 C (new row row_full at ff).
+- **The code range was first too narrow, then too long at code 0.** With a base of two units the
+  delay runs as 1/(9 - code), so the low codes were 8 to 10 ps apart and tt's code came out 5 to 6
+  by the model; longer units lengthened code 0 as well, so ff's code 0 froze 115 to 122 mV at 1.08 V,
+  -40 C against the ~96 mV (0.8 x 120 mV) that the plan allows. Fix: one base unit (range 8:1 on the
+  starved part), units 0.15/1.4 um, and a faster close path (the row driver's DONE NMOS 0.6, first
+  inverter's PMOS 3.0, last inverter's NMOS 4.5). At 1.08 V, -40 C code 0 freezes 95 mV at ff and 50
+  mV at ss, and tt needs code 4 (131 mV; code 3 gives 112 mV).
+- **Halving the SA tail saved nothing.** The slices' energy fell from 0.557 to 0.550 pJ: the latch
+  nodes fell more slowly, and the output latch's detectors drew that much more while they crossed
+  (per-device supplies on a scratch copy of the energy deck, tt, code 3).
+- **The energy row, three attempts at the plan's 1.4 pJ.** (1) SA tail, output latch SAE devices and
+  SAE's driver cut for a frozen split: 2.121 to 2.058 pJ at code 3. (2) Isolation 2.0 to 1.0 um,
+  read pass PMOS 2.0 to 1.4 um, detectors, the output latch's reset PMOS, PRE_B's NMOS, GCLKB's nand,
+  the read-select nor2s, the predecoders' address and enable devices, the DONE devices of the row
+  drivers and the DONE driver: 2.120 to 1.979 pJ at code 4. (3) The replica row at half length with a
+  half-size driver (8 cells, k = 0.5), which still falls with or after the addressed row: 2.086 to
+  2.020 pJ at code 4 (with part of (2)). The energy row (2 pJ) is met; the 1.4 pJ budget is not:
+  what is left is the C V^2 of nets that every read must swing, listed in doc/energy_account.md.
 
 ## Error budget, trim search and BIST
 
