@@ -36,9 +36,9 @@ CRW RWL VSS 11.2f
 XCH IN T0 T1 T2 RDB RST_B ISO DONE VDD VSS gavsa_dchain
 XSNS ISO RD GCLK GCLKB LOPEN SAE RST_B REN VDD VSS gavsa_ctrl_sense
 
-* isolation gates of four slices; ISO, SAE and RST_B wires run to the slices' edge and across
+* isolation gates of four slices; ISO and SAE wires run to the slices' edge and across
 * the four slices (their extraction)
-XISL VDD ISO VDD VDD sg13_lv_pmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XISL VDD ISO VDD VDD sg13_lv_pmos w=12.8u l=0.13u as=4.352p ad=4.352p ps=26.28u pd=26.28u
 CISO ISO VSS 25.6f
 
 * four tails and four output latches' SAE gates
@@ -46,11 +46,10 @@ XTAL VSS SAE VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u p
 XDOL VSS SAE VSS VSS sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 CSAE SAE VSS 26.3f
 
-* twelve reset gates, their latch nodes at VDD, and the control's precharge, read-enable and
-* latch-open gates
-XRSL VDD RST_B VDD VDD sg13_lv_pmos w=11.0u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u
+* the control's precharge, read-enable and latch-open gates
+XRSL VDD RST_B VDD VDD sg13_lv_pmos w=5.6u l=0.13u as=1.904p ad=1.904p ps=11.88u pd=11.88u
 XRSN VSS RST_B VSS VSS sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
-CRST RST_B VSS 21.9f
+CRST RST_B VSS 4f
 
 * DONE into the 16 row drivers' nor3; four rows share the addressed PB line, their stacks at VDD
 XDNA VDD DONE VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u

@@ -52,7 +52,7 @@ XDT2 trim2_in trim2 vdd 0 bench_driver
 * slice, row 4 addressed
 XS wl_idle wl_idle wl_idle wl_idle wl4 wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
 + wl_idle wl_idle wl_idle wl_idle pre_b rsel_b0 rsel_b1 rsel_off rsel_off wsel wsel wsel wsel
-+ wden data iso sae rst_b q vdd 0 gavsa_slice
++ wden data iso sae pre_b q vdd 0 gavsa_slice
 CQ q 0 10f
 
 * four cells whose bitlines hold them at 0 and draw no read current, as on the replica row
@@ -99,9 +99,9 @@ XRDB rd rdb vdd 0 gavsa_ctrl_inv wn=0.5u wp=1.0u
 XCH rpb trim0 trim1 trim2 rdb rst_b iso done vdd 0 gavsa_dchain
 XSNS iso rd gclk gclkb lopen sae rst_b ren vdd 0 gavsa_ctrl_sense
 CRDB rdb 0 4f
-XSA1 vdd vdd sat1 sac1 iso sae rst_b vdd 0 gavsa_sa
-XSA2 vdd vdd sat2 sac2 iso sae rst_b vdd 0 gavsa_sa
-XSA3 vdd vdd sat3 sac3 iso sae rst_b vdd 0 gavsa_sa
+XSA1 vdd vdd sat1 sac1 iso sae pre_b vdd 0 gavsa_sa
+XSA2 vdd vdd sat2 sac2 iso sae pre_b vdd 0 gavsa_sa
+XSA3 vdd vdd sat3 sac3 iso sae pre_b vdd 0 gavsa_sa
 XDO1 sat1 sac1 sae q1 vdd 0 gavsa_dout
 XDO2 sat2 sac2 sae q2 vdd 0 gavsa_dout
 XDO3 sat3 sac3 sae q3 vdd 0 gavsa_dout
@@ -111,7 +111,7 @@ CQ3 q3 0 10f
 * wires of the other three slices and to the slices' edge, from the extraction and the macro
 CISO iso 0 21.2f
 CSAE sae 0 20.7f
-CRST rst_b 0 17.4f
+CRST rst_b 0 4f
 * done into the other 15 row drivers' nor3; the three rows beside row 4 on its PB line have
 * their p stacks at vdd
 XLDA vdd done vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u

@@ -91,7 +91,7 @@ CRDLB rdlb 0 4.6f
 CWDL wdl 0 4.6f
 CWDLB wdlb 0 4.6f
 
-XSA rdl rdlb sat sac iso sae rst_b vdd 0 gavsa_sa
+XSA rdl rdlb sat sac iso sae pre_b vdd 0 gavsa_sa
 XDO sat sac sae q vdd 0 gavsa_dout
 CQ q 0 10f
 
@@ -115,9 +115,9 @@ XRDB rd rdb vdd 0 gavsa_ctrl_inv wn=0.5u wp=1.0u
 XCH rpb trim0 trim1 trim2 rdb rst_b iso done vdd 0 gavsa_dchain
 XSNS iso rd gclk gclkb lopen sae rst_b ren vdd 0 gavsa_ctrl_sense
 CRDB rdb 0 4f
-XSA1 vdd vdd sat1 sac1 iso sae rst_b vdd 0 gavsa_sa
-XSA2 vdd vdd sat2 sac2 iso sae rst_b vdd 0 gavsa_sa
-XSA3 vdd vdd sat3 sac3 iso sae rst_b vdd 0 gavsa_sa
+XSA1 vdd vdd sat1 sac1 iso sae pre_b vdd 0 gavsa_sa
+XSA2 vdd vdd sat2 sac2 iso sae pre_b vdd 0 gavsa_sa
+XSA3 vdd vdd sat3 sac3 iso sae pre_b vdd 0 gavsa_sa
 XDO1 sat1 sac1 sae q1 vdd 0 gavsa_dout
 XDO2 sat2 sac2 sae q2 vdd 0 gavsa_dout
 XDO3 sat3 sac3 sae q3 vdd 0 gavsa_dout
@@ -127,7 +127,7 @@ CQ3 q3 0 10f
 * wires of four slices and to their edge, from the extraction and the macro
 CISO iso 0 25.6f
 CSAE sae 0 26.3f
-CRST rst_b 0 21.9f
+CRST rst_b 0 4f
 * done into the 16 row drivers' nor3; the four rows on the addressed PB line have their p stacks
 * at vdd
 XLDA vdd done vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u

@@ -34,7 +34,7 @@ XMUX BL0 BLB0 VDD VDD VDD VDD VDD VDD RDL RDLB VDD VDD
 CRDL RDL VSS 4.6f
 CRDLB RDLB VSS 4.6f
 
-XSA RDL RDLB SAT SAC ISO SAE RST_B VDD VSS gavsa_sa
+XSA RDL RDLB SAT SAC ISO SAE PRE_B VDD VSS gavsa_sa
 XDO SAT SAC SAE Q VDD VSS gavsa_dout
 CQ Q VSS 10f
 
@@ -67,15 +67,15 @@ CRDB RDB VSS 4f
 
 * the other three slices' isolation gates, tails, output-latch enables and reset gates, and the
 * wires of four slices, from the extraction, and to their edge
-XISL VDD ISO VDD VDD sg13_lv_pmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XISL VDD ISO VDD VDD sg13_lv_pmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 XTAL VSS SAE VSS VSS sg13_lv_nmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XDOL VSS SAE VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 * and the control's precharge, read-enable and latch-open gates on RST_B
-XRSL VDD RST_B VDD VDD sg13_lv_pmos w=9.65u l=0.13u as=3.281p ad=3.281p ps=19.98u pd=19.98u
+XRSL VDD RST_B VDD VDD sg13_lv_pmos w=5.6u l=0.13u as=1.904p ad=1.904p ps=11.88u pd=11.88u
 XRSN VSS RST_B VSS VSS sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 CISO ISO VSS 25.6f
 CSAE SAE VSS 26.3f
-CRST RST_B VSS 21.9f
+CRST RST_B VSS 4f
 
 * DONE into the other 15 row drivers' nor3; the three rows beside row 4 on its PB line have
 * their p stacks at VDD

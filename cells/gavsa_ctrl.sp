@@ -18,7 +18,9 @@ XWL GCLKB WLEN VDD VSS gavsa_ctrl_inv wn=1.5u wp=4.5u
 * latch's reset has begun, so SAE is low first
 * n 1.5 under PRE_B's driver (~12 fF); its fall releases precharge two stages after GCLK
 XPRE GCLK RWL RST_B PRE VDD VSS gavsa_ctrl_oai21 wn=1.5u wp=2.4u
-* PRE_B into 72 precharge gates and wire (~45 fF); n 1.0, its fall is not closely timed
+* PRE_B into 72 precharge gates, the 12 sense latch reset gates and wire (~51 fF); n 1.0, its
+* fall is not closely timed. The latch reset rides on it: on from the pulse's end through the idle
+* time, so the latch nodes are held at VDD at the next edge, and off before the row opens
 XPRB PRE PRE_B VDD VSS gavsa_ctrl_inv wn=1.0u wp=5.0u
 
 * input latches, open while the clock gate is low and the row is closed: the replica row is down,
@@ -105,10 +107,10 @@ XWS SAEB W3 SETE VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
 XE1 IDLE ENDB END VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
 XE2 SETE END ENDB VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
 
-* latch reset once SAE is down, to the end of the access
-* n 2.0 series: its fall starts the latch reset, ISO's fall and the precharge; 12 reset gates,
-* four control gates and wire (~36 fF)
-XRST END SAEB RST_B VDD VSS gavsa_ctrl_nand2 wn=2.0u wp=1.0u
+* once SAE is down, to the end of the access
+* n 1.2 series: its fall starts ISO's fall and the precharge with the latch reset; four control
+* gates, the chain's ISO gate and wire (~15 fF)
+XRST END SAEB RST_B VDD VSS gavsa_ctrl_nand2 wn=1.2u wp=0.6u
 
 * replica hold: set by the clock in a read, cleared at the pulse's end or outside reads, so a
 * short high phase can't reset the chain before ISO

@@ -1,9 +1,9 @@
 * gavsa_sa
 .subckt gavsa_sa RDL RDLB SAT SAC ISO SAE RST_B VDD VSS
-* isolation 1.0/0.13: the latch follows the frozen split after the row's close, so it need not
-* keep up with the ramp; smaller keeps ISO's load down
-XIT RDL  ISO SAT VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIC RDLB ISO SAC VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* isolation 1.6/0.13: the latch catches up with the frozen split after the row's close; at fs,
+* where the pmos is slow and the split largest, 1.0 held 0.79 of it at ISO
+XIT RDL  ISO SAT VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XIC RDLB ISO SAC VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * nmos pair 1.5/0.26, two devices: sets the offset (W L = 0.39 um2)
 XNT SAT SAC TAIL VSS sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -87,7 +87,7 @@ def macro():
          "XCH RPB TRIM0 TRIM1 TRIM2 RDB RST_B ISO DONE VDD VSS gavsa_dchain\n"]
     for b in range(BITS):
         s.append(f"XS{b} {wl} PRE_B RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3\n"
-                 f"+ WDEN DL{b} ISO SAE RST_B Q{b} VDD VSS gavsa_slice\n")
+                 f"+ WDEN DL{b} ISO SAE PRE_B Q{b} VDD VSS gavsa_slice\n")
     s.append("* replica row: half a row, 8 cells on RWL behind a half-size driver, so it falls with the\n"
              "* addressed row at half its energy. BL is tied to VSS and BLB to VDD, so every cell holds\n"
              "* Q = 0 and no read current flows while RWL is high (with both bitlines at VDD each cell\n"
@@ -98,11 +98,11 @@ def macro():
     s.append(f"* replica row wire across {REPLICA_CELLS} cells, {wl_um:.0f} um\n")
     s.append(f"CRWL RWL VSS {ff(wl_um * C_WIRE_FF_PER_UM)}\n")
     s.append(f"* wordlines and control lines from their drivers to the slices' edge, {EDGE_UM:.0f} um each\n")
-    for n in [f"WL{r}" for r in range(ROWS)] + ["PRE_B", "WDEN", "ISO", "SAE", "RST_B"] \
+    for n in [f"WL{r}" for r in range(ROWS)] + ["PRE_B", "WDEN", "ISO", "SAE"] \
             + [f"WSEL{c}" for c in range(COLS)] + [f"RSEL_B{c}" for c in range(COLS)]:
         s.append(f"CE_{n} {n} VSS {ff(EDGE_UM * C_WIRE_FF_PER_UM)}\n")
     s.append("* nets between blocks: control to row decoder and to the slices, chain to control\n")
-    nets = {"WLEN": 30, "RWL": 20, "ISO": 20, "DONE": ROWS * CELL_H_UM + 10, "REN": 30, "RDB": 20}
+    nets = {"WLEN": 30, "RWL": 20, "ISO": 20, "DONE": ROWS * CELL_H_UM + 10, "REN": 30, "RDB": 20, "RST_B": 20}
     nets.update({f"AL{i}": 30 for i in range(2, 6)})
     nets.update({f"AL{i}B": 30 for i in range(2, 6)})
     nets.update({f"DL{b}": wl_um for b in range(BITS)})

@@ -8,7 +8,8 @@ current-starved delay chain whose binary-weighted starving devices set the wordl
 from the starved node through one gate, closes the row first, so every bitline split is frozen;
 ISO rises through a rise-only delay about three lags of the read path later, once the sense latch
 has caught up with the frozen split, and cuts the latch off the read lines; SAE then fires the
-latch for a self-timed pulse, at whose end the latch resets itself, ISO falls and precharge starts.
+latch for a self-timed pulse, at whose end ISO falls and precharge starts; the latch reset rides on
+the precharge line, so it holds the latch at VDD through the idle time.
 An output latch holds Q through writes and idle cycles. Headline: 3.5 ns read access at ss,
 1.08 V (the specification's limit; the measured access is in the results below). The trim code of
 each process corner comes from an error-budget model (model/) that holds the settled bitline split
@@ -28,7 +29,7 @@ synthesisable BIST (rtl/) runs March C- and the checkerboard through the macro's
                    SAE pulse from ISO, RST_B at its end, REN held by HY from GCLK to the pulse's end
  4 x gavsa_slice (bit b, drawn): 4 columns x 16 cells, gavsa_pre on every line pair,
      gavsa_colmux (PMOS read onto RDL/RDLB, NMOS write from WDL/WDLB), gavsa_wdrv,
-     gavsa_sa (isolation off on ISO, tail on SAE, reset on RST_B) -> gavsa_dout (takes the SA only while SAE is high) -> Q[b]
+     gavsa_sa (isolation off on ISO, tail on SAE, reset on PRE_B) -> gavsa_dout (takes the SA only while SAE is high) -> Q[b]
 ```
 
 Bit b lives in slice b, physical column 4b + A[1:0], row A[5:2]. Every block is one file in

@@ -318,6 +318,23 @@ temperature unless stated.
   half-size driver (8 cells, k = 0.5), which still falls with or after the addressed row: 2.086 to
   2.020 pJ at code 4 (with part of (2)). The energy row (2 pJ) is met; the 1.4 pJ budget is not:
   what is left is the C V^2 of nets that every read must swing, listed in doc/energy_account.md.
+- **The latch held 0.79 of the split at ISO at fs.** With the final codes the fs read (1.32 V,
+  105 C, code 5) froze 534 mV at the row's close, and the latch, behind the slow PMOS of the read
+  pass and isolation gates, held 353 mV of the bitlines' 448 mV at ISO (split_ratio 0.787; read
+  bench, all corners). Trials on a copy of the fs run: isolation 1.6 um 0.832, read pass 2.0 um
+  0.821, ISO's delay 60 ps longer 0.836 (access +56 ps at fs, more at ss). Fix: isolation PMOS 1.6
+  um (tt energy +9 fJ).
+- **The latch nodes sat 11 mV above VDD at the next edge at ss, 105 C (read_rest 11.21 mV).** The
+  latch reset ended when the replica row was down (RST_B from the end state, cleared on NOR(GCLK,
+  RWL)); RST_B's rise kicked both latch nodes and the read lines about 10 mV above VDD through the
+  reset gates, and at ss, 105 C the kick came 0.3 ns before the edge and had not leaked away (at tt
+  it came 1.3 ns before and was gone; read bench, all corners). Tried: (1) RST_B held low to the
+  next access by one OAI: 1.16 mV, but precharge release and the read selects moved two stages
+  later, the split fell a third at tt and ff and ss access grew 36 ps; (2) a separate latch reset
+  net from an OAI on END, IDLE and SAEB: 2.0 mV, but the OAI loaded SAEB and the extra net cost
+  energy (2.007 pJ at tt, over the 2 pJ row; access_stretch 2.516 ns). Fix: the latch reset gates
+  ride on PRE_B, whose logic is the same (on in the idle time and from the pulse's end, off two
+  stages after GCLK): read_rest 2.19 mV at ss, energy 1.953 pJ at tt, access 2.460 ns at ss, 105 C.
 
 ## Error budget, trim search and BIST
 
