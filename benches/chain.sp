@@ -35,7 +35,7 @@ set num_threads=1
 save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(intc)
 + v(iso0) v(iso1) v(iso2) v(iso3) v(iso4) v(iso5) v(iso6) v(iso7) v(isotc)
 + v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(saetc)
-+ v(done0) v(done1) v(done2) v(done3) v(done4) v(done5) v(done6) v(done7)
++ v(done0) v(done1) v(done2) v(done3) v(done4) v(done5) v(done6) v(done7) v(donetc)
 run
 echo "trim_code = $&trim_code_c"
 
