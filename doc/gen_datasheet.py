@@ -336,8 +336,11 @@ def corner_reads(run, corners):
 
 def bench_folder(run, bench, corner):
     base = Path(run) / "spec" / bench
+    # a run with its own clock high phase (thigh) judges a short-phase row; the datasheet reads
+    # the corner's run at the nominal clock
     folders = [path for path in sorted(base.glob(f"{corner}*"))
-               if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))]
+               if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))
+               and "_thigh_" not in path.name]
     if len(folders) != 1:
         raise DatasheetError(f"the {bench} bench has {len(folders)} runs at {corner} in {shown(base)}, expected one")
     return folders[0]
@@ -710,9 +713,11 @@ def write_datasheet(run, vt_run, out, config_path=CONFIG, pending=PENDING, pinca
 GAVSA is a synchronous SRAM macro of 64 words by 4 bits on IHP SG13G2, with its periphery at
 transistor level in sg13_lv devices around a logic-rule 6T cell. It runs from 1.08 to 1.32 V and
 from -40 to 105 C and makes one access a clock. The high phase of CLK reads or writes, and the low
-phase precharges. A replica wordline starts a current-starved delay chain whose binary-weighted
-starving devices are set by TRIM[2:0]. The chain raises ISO, which cuts the latch sense amplifier
-off the read lines, and then SAE fires the latch. An output latch holds Q through writes and
+phase precharges. The replica row's predecode line starts a current-starved delay chain whose
+binary-weighted starving devices are set by TRIM[2:0], so the code sets the wordline pulse. The
+chain's DONE closes the row first, freezing the bitline split; ISO rises through a rise-only delay
+once the latch sense amplifier has caught up with it and cuts the latch off the read lines, and
+then SAE fires the latch for a self-timed pulse. An output latch holds Q through writes and
 through cycles with CE low.
 
 Figures come from the sign-off run {label} unless a caption names another run. Each figure names

@@ -35,7 +35,7 @@ synthesisable BIST (rtl/) runs March C- and the checkerboard through the macro's
 Bit b lives in slice b, physical column 4b + A[1:0], row A[5:2]. Every block is one file in
 cells/ (hand-written SPICE, the reason for each size beside the device); cells/levels.py writes the
 levels above (gavsa_rowdec, gavsa_slice, gavsa). The column slice is drawn (layout/slice.tcl,
-18.0 x 86.7 um, 64 cells in mirrored rows with the periphery pitch-matched below them) and every
+18.0 x 85.9 um, 64 cells in mirrored rows with the periphery pitch-matched below them) and every
 macro bench simulates its extraction; the rest of the macro is schematic with estimated wires on
 the nets between blocks.
 
@@ -43,31 +43,33 @@ the nets between blocks.
 
 ## Results
 
-From the CI run of commit 3bb3b4a (`.ci/run` on a clean clone with an empty HOME, 2026-12-25;
+From the CI run of commit ea0f0a2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26;
 `signoff run signoff/gavsa.toml -j 8`, verdict SIGNOFF OPEN: everything that failed is on
 signoff/pending). Every macro bench simulates the drawn slice's extraction (C only) inside the
 schematic periphery with estimated wires; the read bench runs at 250 MHz and the pattern bench at
-200 MHz; the offset and chain benches are schematic; cpk, model_split, trim_table and trim_seeds
-come from the trim bench's model, whose slice reads are on the extracted slice; the bist and flow
-rows are logic. "figure" is the worst over the row's corners with each corner's trim code (code 0
-at every corner), "where" the corner it occurs at. Rows access to flow_slack_fast are the
-specification's (locked), the rest the project's own (design review findings). The table is
-printed by `python3 doc/gen_datasheet.py RUN --results-only`, the same function that writes the
-datasheet's.
+200 MHz; the offset and chain benches are schematic; cpk, model_split, trim_table, trim_seeds and
+the trim code rows come from the trim bench's model, whose slice reads are on the extracted slice;
+the bist and flow rows are logic. "figure" is the worst over the row's corners with each corner's
+trim code (tt 4, ss 5, ff 3, sf 4, fs 5), "where" the corner it occurs at. Rows access to
+flow_slack_fast are the specification's (locked), the rest the project's own (design review
+findings). The table is printed by `python3 doc/gen_datasheet.py RUN --results-only`, the same
+function that writes the datasheet's. With the row closed before ISO and SAE, row_close,
+row_close_all, iso_close and iso_close_all fall below zero, as the plan expects; their limits are
+unchanged.
 
 | row | limit | figure (worst) | where | source | status |
 |---|---|---|---|---|---|
-| access | <= 3.5 ns | 1.5054 | ss temp=105 | transistors, extracted slice | met |
+| access | <= 3.5 ns | 2.46 | ss temp=105 | transistors, extracted slice | met |
 | pattern | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
 | typ | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
-| split | >= 100 mV | 245.08 | sf | transistors, extracted slice | met |
-| offset | <= 15 mV | 8.4539 | tt, sigma of 30 samples | transistors, schematic | met |
-| cpk | >= 2 | 2.485 | sf | model | met |
-| model_split | <= 15 % | 2.78 | fs | model | met |
-| write | <= 0.8 ns | 0.6846 | ss vdd=1.08 | transistors, extracted slice | met |
-| energy | <= 2 pJ | 2.2206 | tt | transistors, extracted slice | unmet, pending |
-| access_stretch | <= 2.5 ns (stretch) | 1.5054 | ss temp=105 | transistors, extracted slice | met |
-| trim_monotonic | >= 1 ps (stretch) | 2.2137 | ff | transistors, schematic | met |
+| split | >= 100 mV | 139.02 | sf | transistors, extracted slice | met |
+| offset | <= 15 mV | 8.3742 | tt, sigma of 30 samples | transistors, schematic | met |
+| cpk | >= 2 | 3.446 | ff | model | met |
+| model_split | <= 15 % | 4.64 | fs | model | met |
+| write | <= 0.8 ns | 0.5611 | ss vdd=1.08 | transistors, extracted slice | met |
+| energy | <= 2 pJ | 1.9527 | tt | transistors, extracted slice | met |
+| access_stretch | <= 2.5 ns (stretch) | 2.46 | ss temp=105 | transistors, extracted slice | met |
+| trim_monotonic | >= 1 ps (stretch) | 6.692 | ff | transistors, schematic | met |
 | bist_bench | <= 0 | 0 | tt | logic | met |
 | bist_reset | <= 0 | 0 | tt | logic | met |
 | flow_routed | <= 0 | 0 | tt | logic | met |
@@ -75,43 +77,56 @@ datasheet's.
 | flow_slack_fast | >= 0 ns | 0.1218 | tt | logic | met |
 | read_start | >= 4 of 4 | 4 | tt | transistors, extracted slice | met |
 | read_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
-| split_ratio | >= 0.8 | 0.462 | fs | transistors, extracted slice | unmet, pending |
-| iso_first | >= 0 ps | 38.21 | ff | transistors, extracted slice | met |
-| row_close | <= 200 ps | 40.33 | tt | transistors, extracted slice | met |
-| row_close_all | <= 400 ps | 66.31 | ss | transistors, extracted slice | met |
-| iso_close | <= 150 ps | 129.93 | tt | transistors, extracted slice | met |
-| iso_close_all | <= 250 ps | 208.24 | ss | transistors, extracted slice | met |
-| read_rest | <= 10 mV | 1.62 | ss | transistors, extracted slice | met |
-| energy_budget | <= 1.4 pJ | 2.2206 | tt | transistors, extracted slice | unmet, pending |
+| split_ratio | >= 0.8 | 0.8537 | fs | transistors, extracted slice | met |
+| iso_first | >= 0 ps | 68.53 | ff | transistors, extracted slice | met |
+| row_close | <= 200 ps | -372.2 | tt | transistors, extracted slice | met |
+| row_close_all | <= 400 ps | -257.13 | ff | transistors, extracted slice | met |
+| iso_close | <= 150 ps | -212.81 | tt | transistors, extracted slice | met |
+| iso_close_all | <= 250 ps | -149.79 | ff | transistors, extracted slice | met |
+| read_rest | <= 10 mV | 2.19 | ss | transistors, extracted slice | met |
+| energy_budget | <= 1.4 pJ | 1.9527 | tt | transistors, extracted slice | unmet, pending |
 | pattern_start | >= 1 | 1 | tt period_ns=5 | transistors, extracted slice | met |
 | write_start | >= 16 of 16 | 16 | tt vdd=1.08 | transistors, extracted slice | met |
 | write_readback | >= 1 | 1 | tt vdd=1.08 | transistors, extracted slice | met |
-| q_hold | <= 10 % of VDD | 0.098 | ff | transistors, extracted slice | met |
-| read_lines_shut | <= 10 % of VDD | 4.896 | ff | transistors, extracted slice | met |
-| wl_unaddressed | <= 10 % of VDD | 0.441 | ff | transistors, extracted slice | met |
+| q_hold | <= 10 % of VDD | 0.054 | ff | transistors, extracted slice | met |
+| read_lines_shut | <= 10 % of VDD | 3.319 | fs | transistors, extracted slice | met |
+| wl_unaddressed | <= 10 % of VDD | 0.232 | ff | transistors, extracted slice | met |
 | hold_reads | >= 12 of 12 | 12 | tt | transistors, extracted slice | met |
-| sense_after_wl | >= 40 ps | 173.45 | ff code_sel=0 | transistors, extracted slice | met |
+| sense_after_wl | >= 40 ps | 370 | ff code_sel=0 | transistors, extracted slice | met |
+| row_first | >= 140 ps | 149.79 | ff | transistors, extracted slice | met |
+| row_full | >= 90 % of VDD | 100.3 | ff code_sel=0 | transistors, extracted slice | met |
+| read_high_short | >= 12 of 12 | 12 | ss temp=-40 thigh=1n vdd=1.08 | transistors, extracted slice | met |
+| read_high_short_rest | <= 10 mV | 0.21 | ss temp=-40 thigh=1n vdd=1.08 | transistors, extracted slice | met |
+| read_low_short | >= 12 of 12 | 12 | ss temp=-40 thigh=2.8n vdd=1.08 | transistors, extracted slice | met |
+| read_low_short_rest | <= 10 mV | 0.2 | ss temp=-40 thigh=2.8n vdd=1.08 | transistors, extracted slice | met |
+| write_high_short | <= 0.8 ns | 0.561 | ss thigh=1.4n vdd=1.08 | transistors, extracted slice | met |
+| chain_range | >= 1.6 | 2.4571 | tt | transistors, schematic | met |
+| trim_code_typical | >= 2, <= 5 | 4 | tt | model | met |
+| trim_code_top | <= 6 | 5 | ss | model | met |
 | trim_table | >= 1 | 1 | tt | model | met |
 | trim_seeds | >= 2 | 30 | tt | model | met |
 | chain_code | >= 1 | 1 | tt | transistors, schematic | met |
 
 The drawn slice alone (signoff/slice.toml, same CI run, SIGNOFF PASS): DRC clean, LVS match,
-18.0 x 86.7 um, 1563 um2; slice_reads 2 of 2 at every corner, lu_b 7.26 um (at most 20),
+18.0 x 85.9 um, 1545 um2; slice_reads 2 of 2 at every corner, lu_b 7.26 um (at most 20),
 wide_space 0 violations, pitch 18.0 um; the planted fault slice_tie_far (substrate ties removed) is
 caught.
 
-Planted faults of the macro (same CI run): read_q_preset, hold_rsel_ungated, chain_from_gclk,
-row_done_tied (row iso_close), offset_sa_minpair, trim_mismatch_dropped (row trim_seeds),
-sa_minpair_cpk (through `make trim CORNER=sf`, which stops on a Cpk below 2.0) and
-bist_march_slip are caught. write_pu_strong, write_wdrv_quarter and read_pass_minwidth are not,
-and codes_sf_fs_swapped and trim_bits_reversed can't be while every corner's code is 0; all five
-stay in signoff/gavsa.toml but are planted only at a release (release = true), and
-signoff/pending lists them with their reasons.
+Planted faults of the macro (same CI run, 11 of 11 caught): read_q_preset (row access),
+hold_rsel_ungated (read_lines_shut), chain_from_gclk (sense_after_wl), row_done_tied (iso_close),
+iso_beside_done (row_first: ISO taken from the starved node beside DONE), offset_sa_minpair
+(offset), trim_mismatch_dropped (trim_seeds), trim_bits_reversed (chain_code), codes_sf_fs_swapped
+and sa_minpair_cpk (both through `make trim CORNER=sf`, which stops where the committed table
+differs from the search: the swapped table gives sf the fs code, and the least-size pair needs
+code 5 at sf where the table holds 4) and bist_march_slip. write_pu_strong, write_wdrv_quarter and
+read_pass_minwidth stay in signoff/gavsa.toml but are planted only at a release (release = true),
+and signoff/pending lists them with their reasons; read_pass_minwidth is caught on development
+runs (split_ratio 0.609 at tt and 0.745 at ff) but its runs do not fit CI's CPU-minutes.
 
 The datasheet (doc/datasheet.md, with its plots) is built from this same run by `make datasheet
-RUN=build/ci_3bb3b4a VT_RUN=build/access_vt`, where build/ci_3bb3b4a is the run's
+RUN=build/ci_ea0f0a2 VT_RUN=build/access_vt`, where build/ci_ea0f0a2 is the run's
 build/signoff/gavsa folder copied from the clean clone; its access plot over V and T comes from
-the `make access_vt` run on 3bb3b4a, and its pin capacitances from `make pincap` on the same
+the `make access_vt` run on ea0f0a2, and its pin capacitances from `make pincap` on the same
 commit.
 
 ## Commands
@@ -192,7 +207,25 @@ the bench prints table_ok = 0 (row trim_table). `make trim CORNER=ss` runs the b
 and prints the code, its margin and Cpk; it fails where no code holds both conditions or where the
 table differs. `make codes` runs it at every corner and writes trim/codes.sp (trim/gen_codes.py).
 
-@TRIMTABLE
+From the CI run of ea0f0a2 (trim bench at every corner; model on the extracted slice's reads; the search
+returned the committed table at every corner, row trim_table). "least" is the worst of the nine
+supply and temperature points at the chosen code:
+
+| corner | code (search) | table code | least settled bitline split (model) | least margin | offset mean, sigma | noise (estimate) | Cpk | failing dies | model against transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 4 | 122 mV (1.08 V, -40 C) | 118 mV | -3.31 mV, 7.37 mV | 1.15 mV | 3.97 | 3.2e-24 ppm | 2.3 % |
+| ss | 5 | 5 | 160 mV (1.08 V, -40 C) | 158 mV | -1.05 mV, 2.23 mV | 1.31 mV | 6.73 | 3e-82 ppm | 4.1 % |
+| ff | 3 | 3 | 124 mV (1.08 V, -40 C) | 120 mV | -4.05 mV, 9.43 mV | 0.98 mV | 3.45 | 1.2e-16 ppm | 2.6 % |
+| sf | 4 | 4 | 135 mV (1.08 V, -40 C) | 132 mV | -2.05 mV, 4.56 mV | 1.01 mV | 4.48 | 7.4e-33 ppm | 2.5 % |
+| fs | 5 | 5 | 156 mV (1.08 V, -40 C) | 152 mV | -3.72 mV, 8.46 mV | 1.29 mV | 5.37 | 5.8e-50 ppm | 4.6 % |
+
+tt's code is 4 (in the range 2 to 5 that the plan asks) and every corner leaves at least one code
+above its own (trim_code_top 5 at most). Each corner's code is set at 1.08 V, -40 C, where the
+cells are slowest against the chain; the Cpk is far above 2.0 there, so the settled split's 120 mV,
+not the offset, picks the code. At ss the search counts one (CI run) or two (make codes run)
+of its 30 code-7 column samples as misread (split_misreads_high): in the make codes run both had
+their SAE 40 to 80 ps before the run's stop and were still deciding; only their split at ISO,
+taken before, enters the model.
 
 ## BIST
 
@@ -228,7 +261,7 @@ unknown output bits: good memory at 3.5 ns and 0.65 ns access (the first with tw
 and stuck-at-1 bits at words 5, 42, 63 and 10, two stuck bits in word 27, a single flipped bit in
 the last read, and a reset in the middle of a run.
 
-In the CI run of commit 3bb3b4a the bench (benches/bist.sh, command bench bist) gave 0 mismatches
+In the CI run of commit ea0f0a2 the bench (benches/bist.sh, command bench bist) gave 0 mismatches
 and 0 unknown output bits over its nine cases, and the planted slip bist_march_slip (both down
 elements of March C- run upwards) gave 2570 mismatches. The BIST synthesises to 182 cells with
 yosys (45 flops, 10 of them on the falling edge).
@@ -238,9 +271,11 @@ ihp-sg13g2, its SystemVerilog front end) with the slow (1.08 V, 125 C) and fast 
 Liberty as CORNERS, the Liberty fanout limit of 8 on the clock tree, tracks of 0.48 x 0.42 um on
 Metal1 to Metal5 and fill cells without decap. The constraints (rtl/flow/constraint.sdc) give the
 macro's pins their 0.3 ns setup and 0.5 ns hold as output delays, and Q 3.5 ns of input delay at
-most and 0.6 ns at least (the fast corner's access is 0.63 to 0.69 ns at code 0, read bench at ff). After the flow, OpenSTA times the
+most and 0.6 ns at least (the fast corner's access is 0.955 ns at its code 3 and 0.933 ns at code 0,
+read bench at ff, CI run of ea0f0a2). After the flow, OpenSTA times the
 routed block with its extracted parasitics at each corner alone, with a 5 % derate on cell and net
-delays (early 0.95, late 1.05). Results from the same CI run (logic, stock flow):
+delays (early 0.95, late 1.05). Results (logic, stock flow): route violations and slacks from the CI
+run of ea0f0a2, die and cell count from that of 3bb3b4a on the same RTL:
 
 | figure | value |
 |---|---|
@@ -256,17 +291,31 @@ delays (early 0.95, late 1.05). Results from the same CI run (logic, stock flow)
 
 `make energy` runs a copy of the read bench (benches/gen_energy.py writes it from the cells) with
 every block on its own zero-volt supply branch; the slices are extracted as one netlist with one
-supply each, so the four slices are one block. Worst read of three at 250 MHz, tt, code @TTCODE
-(tt's code), @ENERGYRUN (macro with the extracted slice):
+supply each, so the four slices are one block. Worst read of three at 250 MHz, tt, code 4
+(tt's code), `make energy` on commit ea0f0a2, run build/energy (macro with the extracted slice):
 
-@ENERGYTABLE
+| block | energy | third cut (3bb3b4a) | plan's guidance |
+|---|---|---|---|
+| control: clock gate (GCLK, GCLKB) | 0.095 pJ | 0.090 pJ | |
+| control: precharge (PRE, PRE_B, and the latch reset on it) | 0.194 pJ | 0.202 pJ | |
+| control: input latches and their enables | 0.188 pJ | 0.190 pJ | |
+| control: access enables (WLEN, WDEN, RDEN, RDB) | 0.073 pJ | 0.084 pJ | |
+| control: column decode | 0.019 pJ | 0.019 pJ | |
+| control: read and write selects | 0.078 pJ | 0.084 pJ | |
+| control: sense pulse (SAE, RST_B, REN and the pulse delay) | 0.235 pJ | 0.358 pJ | |
+| control, all | 0.881 pJ | 1.027 pJ | 0.70 pJ |
+| row path (predecoders, row drivers, wordline) | 0.192 pJ | 0.191 pJ | 0.14 pJ |
+| replica path (replica predecoder and row, chain, ISO, DONE) | 0.319 pJ | 0.344 pJ | 0.20 pJ |
+| four slices (bitlines, read lines, sense amplifiers, output latches, Q) | 0.559 pJ | 0.657 pJ | 0.36 pJ |
+| total | 1.951 pJ | 2.219 pJ | 1.4 pJ |
 
 The read meets the specification's 2 pJ and misses the plan's 1.4 pJ (signoff/pending). The
-account by net in doc/energy_account.md (generated by doc/energy_account.py from a read and an
-energy run at tt) gives each switching net's capacitance, its swing and its energy beside each
-block's measured energy: the blocks draw close to the C V^2 of their nets, so what is left is load
-that every read must swing (PRE_B, ISO, DONE, RST_B, SAE, the read selects, the clock and the
-address latches), not short-circuit current. The write energy at each corner is in the datasheet.
+account by net in doc/energy_account.md (generated by doc/energy_account.py from the read bench at tt
+of the CI run of ea0f0a2 and the energy run above) gives each switching net's capacitance, its
+swing and its energy beside each block's measured energy: the blocks draw 0.77 to 1.21 times the
+C V^2 of their nets (1.951 pJ against 2.075 pJ in all), so what is left is load that every read must
+swing (the largest: PRE_B with the latch reset 155 fJ, ISO 73 fJ, SAE 70 fJ, the addressed read
+select 70 fJ, DONE 65 fJ; then the clock and the address latches), not short-circuit current. The write energy at each corner is in the datasheet.
 
 ## Mismatch
 
@@ -354,43 +403,59 @@ it read 256 of 256 bits at every corner with its settings in the CI run below.
 
 ## Bench run times
 
-From the CI run of commit 3bb3b4a (`.ci/run` on a clean clone with an empty HOME, 8 cores): the
-whole run took 36 min 35 s of wall time and 188.9 CPU-minutes (user 11265 s, system 71 s, all child
-processes), within the 200 CPU-minutes that a 2-core machine allows in 100 minutes; a `make typ`
-on a second clone shared the machine during the first 21 minutes. The run of 8fb295b before this
-cut took 167.3 CPU-minutes. Earlier runs of the same work have differed by up to 19 % in CPU time
-on this machine. The tables give minutes from each run's first file to its last (one ngspice
-thread a run, up to eight at a time, so a run may also have waited for a core); a fault's minutes
-span its runs, which run side by side.
+From the CI run of commit ea0f0a2 (`.ci/run` on a clean clone with an empty HOME, 8 cores, the
+machine to itself): the whole run took 34 min 26 s of wall time and 196.1 CPU-minutes (user 11674 s,
+system 92 s, all child processes), within the 200 CPU-minutes that a 2-core machine allows in 100
+minutes, by 3.9. The run of 3bb3b4a before this cut took 188.9 CPU-minutes with a `make typ` on a
+second clone sharing the machine for its first 21 minutes; earlier runs of the same work have
+differed by up to 19 % in CPU time on this machine. The tables give minutes from each run's first
+file to its last (one ngspice thread a run, up to eight at a time, so a run may also have waited
+for a core); a fault's minutes span its runs, which run side by side. The 3bb3b4a figures are in
+brackets.
 
 | bench | tt | ss | ff | sf | fs | other runs |
 |---|---|---|---|---|---|---|
-| read | 1.6 | 1.5 | 1.8 | 1.7 | 1.7 | ff code_sel 0 1.5, ss -40 C 1.4, ss 105 C 1.4 |
-| pattern | 20.3 | 17.3 | 20.8 | 20.0 | 20.4 |  |
-| write | 1.4 | 1.4 | 1.4 | 1.3 | 1.3 |  |
-| hold | 2.5 | 2.2 | 2.5 | 2.4 | 2.4 |  |
-| chain | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 |  |
-| offset |  |  |  |  |  | 30 samples at tt, 0.3 to 0.6 each |
-| trim | 5.9 | 6.0 | 5.9 | 5.9 | 5.8 |  |
-| bist | 0.0 |  |  |  |  |  |
-| flow | 2.0 |  |  |  |  |  |
+| read | 1.2 (1.6) | 1.1 (1.5) | 1.2 (1.8) | 1.1 (1.7) | 1.1 (1.7) | ff code_sel 0 1.2 (1.5), ss -40 C 1.1 (1.4), ss 105 C 1.1 (1.4); new: ss -40 C CLK high 1.0 ns 1.0, ss -40 C CLK low 1.2 ns 1.0 |
+| pattern | 15.5 (20.3) | 13.1 (17.3) | 16.6 (20.8) | 14.4 (20.0) | 15.5 (20.4) |  |
+| write | 1.0 (1.4) | 1.0 (1.4) | 1.0 (1.4) | 1.0 (1.3) | 1.0 (1.3) | new: ss CLK high 1.4 ns 1.0 |
+| hold | 2.0 (2.5) | 1.8 (2.2) | 2.1 (2.5) | 1.9 (2.4) | 2.1 (2.4) |  |
+| chain | 0.4 (0.3) | 0.4 (0.3) | 0.4 (0.3) | 0.4 (0.3) | 0.4 (0.3) |  |
+| offset |  |  |  |  |  | 30 samples at tt, 0.2 to 0.3 each (0.3 to 0.6) |
+| trim | 5.7 (5.9) | 6.3 (6.0) | 5.8 (5.9) | 6.3 (5.9) | 5.5 (5.8) |  |
+| bist | 0.0 (0.0) |  |  |  |  |  |
+| flow | 1.5 (2.0) |  |  |  |  |  |
 
 | planted fault | minutes |
 |---|---|
-| bist_march_slip | 0.0 |
-| chain_from_gclk | 1.5 |
-| hold_rsel_ungated | 4.6 |
-| offset_sa_minpair | 9.5 |
-| read_q_preset | 2.5 |
-| row_done_tied | 1.5 |
-| sa_minpair_cpk | 7.7 |
-| trim_mismatch_dropped | 3.3 |
+| bist_march_slip | 0.0 (0.0) |
+| chain_from_gclk | 1.1 (1.5) |
+| codes_sf_fs_swapped | 8.1, new (back in CI) |
+| hold_rsel_ungated | 4.4 (4.6) |
+| iso_beside_done | 5.7, new |
+| offset_sa_minpair | 8.5 (9.5) |
+| read_q_preset | 2.2 (2.5) |
+| row_done_tied | 1.1 (1.5) |
+| sa_minpair_cpk | 7.9 (7.7) |
+| trim_bits_reversed | 2.1, new (back in CI) |
+| trim_mismatch_dropped | 4.0 (3.3) |
+
+The new rows and faults of this cut took 18.9 minutes of the run: read_high_short and its rest row
+1.0 (one read run), read_low_short and its rest row 1.0, write_high_short 1.0, iso_beside_done 5.7
+(row_first's five read runs on the patched copy), trim_bits_reversed 2.1 (the chain at five
+corners) and codes_sf_fs_swapped 8.1 (one trim search at sf; its clean run is sa_minpair_cpk's).
+row_first, row_full, chain_range, trim_code_typical and trim_code_top add no run: they read the
+read, chain and trim runs that other rows already make. No bench or fault was cut to pay for them.
+The macro benches ran 20 to 35 % quicker a run than in the 3bb3b4a run (pattern 75.1 against 98.8
+minutes over five corners, read 1.0 to 1.2 against 1.4 to 1.8 a run, hold 9.9 against 12.0), while
+the trim bench, whose decks are the same size, took the same 29.6 minutes; that difference paid for
+the new rows. How much of it is this cut's smaller netlist (half the replica row, fewer control
+gates) and how much the shared machine of the earlier run was not measured, so the 3.9 minutes of
+margin are all that is sure.
 
 The drawn slice's own sign-off (make layout: Magic, DRC, LVS, extraction, its rows and its fault)
-took under 2 minutes. The longer runs are outside CI: make codes took 28 to 35 CPU-minutes on this
-cut (the trim search at five corners, 7 min 10 s to 7 min 27 s on 5 cores; four runs, after which the
-CI run's search returns the committed table unchanged, row trim_table), make typ 17.9 CPU-minutes on a fresh clone. The sweep
-and make mc were not run again on this cut.
+took under 2 minutes. The longer runs are outside CI: make codes took 6.5 to 7.4 minutes a corner,
+34 CPU-minutes in all, on 5 cores on this cut (the trim search at five corners; its last run,
+on the final cells, returned the committed table at every corner, row trim_table). The sweep was not run again on this cut.
 
 ## Tree
 
