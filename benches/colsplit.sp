@@ -3,7 +3,11 @@ GAVSA column-split bench: one slice read twice, a 0 in column 0 and a 1 in colum
 .include $ROOT/trim/codes.sp
 .csparam vdd_c = {vdd}
 .csparam trim_code_c = {trim_code}
-.param t_first = 0.2n t_second = 5.2n t_high = 2.5n t_edge = 50p t_stop = 7.7n
+.param t_first = 0.2n t_edge = 50p
+* ss's access (2.46 ns) outlasts a 2.5 ns window: there a 3.5 ns window in a 7 ns cycle
+.param t_high = {corner_index == 1 ? 3.5n : 2.5n}
+.param t_second = {corner_index == 1 ? 7.2n : 5.2n}
+.param t_stop = {corner_index == 1 ? 11.2n : 7.7n}
 .csparam t_first_c = {t_first}
 .csparam t_second_c = {t_second}
 .csparam t_high_c = {t_high}
@@ -137,8 +141,7 @@ XLRN 0 rst_b 0 0 sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.0
 + v(xs.xc13_3_q)=0 v(xs.xc14_0_q)=0 v(xs.xc14_1_q)={vdd} v(xs.xc14_2_q)=0 v(xs.xc14_3_q)={vdd}
 + v(xs.xc15_0_q)={vdd} v(xs.xc15_1_q)=0 v(xs.xc15_2_q)={vdd} v(xs.xc15_3_q)=0 v(xrr0.xc0.q)=0
 + v(xrr0.xc1.q)=0 v(xrr0.xc2.q)=0 v(xrr0.xc3.q)=0 v(xrr1.xc0.q)=0 v(xrr1.xc1.q)=0 v(xrr1.xc2.q)=0
-+ v(xrr1.xc3.q)=0 v(xrr2.xc0.q)=0 v(xrr2.xc1.q)=0 v(xrr2.xc2.q)=0 v(xrr2.xc3.q)=0 v(xrr3.xc0.q)=0
-+ v(xrr3.xc1.q)=0 v(xrr3.xc2.q)=0 v(xrr3.xc3.q)=0 v(xrl0.xc0.q)=0 v(xrl0.xc1.q)=0 v(xrl0.xc2.q)=0
++ v(xrr1.xc3.q)=0 v(xrl0.xc0.q)=0 v(xrl0.xc1.q)=0 v(xrl0.xc2.q)=0
 + v(xrl0.xc3.q)=0 v(xrl1.xc0.q)=0 v(xrl1.xc1.q)=0 v(xrl1.xc2.q)=0 v(xrl1.xc3.q)=0 v(xrl2.xc0.q)=0
 + v(xrl2.xc1.q)=0 v(xrl2.xc2.q)=0 v(xrl2.xc3.q)=0 v(xs.xdo_x)={vdd} v(xdo1.x)={vdd} v(xdo2.x)={vdd}
 + v(xdo3.x)={vdd}

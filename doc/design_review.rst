@@ -196,7 +196,7 @@ results table names; "pending" marks an item on signoff/pending.
      - medium
      - WLEN from GCLKB beside GCLK, the row address decoded in the low phase; the output latch's set and reset both drive XB, which drives Q through one inverter.
      - rows access and access_stretch; the read bench prints t_clk_wl_ps and t_sae_q_ps
-     - CLK to WL 662 to 673 ps at ss (budget 0.7 ns, met); SAE to Q 420 to 430 ps at ss (budget 0.35 ns, missed); access 1.505 ns at ss (stretch 2.5 ns met) (read bench, extracted slice, CI run of 3bb3b4a)
+     - CLK to WL 824 to 842 ps at ss (budget 0.7 ns, missed again: 662 to 673 ps in the CI run of 3bb3b4a, lost to the fourth cut's smaller predecoders and row drivers, doc/failures.md); SAE to Q 528 to 552 ps at ss (budget 0.35 ns, missed; 420 to 430 ps in the third cut); access 2.460 ns at ss (limit 3.5 ns and stretch 2.5 ns met) (read bench, extracted slice, CI run of ea0f0a2)
    * - G10
      - make typ stopped on a fresh clone: no drawn slice.
      - medium
@@ -256,7 +256,7 @@ results table names; "pending" marks an item on signoff/pending.
      - low
      - The output latch rebuilt (set and reset drive XB, one inverter to Q); the rest is the amplifier's losing node, which must pass the detectors' low trip point.
      - the read bench's t_sae_q_ps
-     - SAE to Q 420 to 430 ps at ss, over the 0.35 ns budget; recorded in doc/failures.md (CI run of 3bb3b4a)
+     - SAE to Q 528 to 552 ps at ss (426 ps at sf, 326 ps at tt), over the 0.35 ns budget; 420 to 430 ps in the CI run of 3bb3b4a; recorded in doc/failures.md (CI run of ea0f0a2)
    * - J6
      - SAE lasted 0.9 to 1.0 ns at ss and precharge began ~0.1 ns before SAE fell.
      - low
@@ -316,7 +316,7 @@ results table names; "pending" marks an item on signoff/pending.
      - low
      - The README gives make typ's run time, where its results land and what the notes mean.
      - make typ on a fresh clone
-     - typ 256 of 256 at tt on the clean clone of the CI run of ea0f0a2 (pattern bench at tt, 15.5 minutes of one core); the README's Commands give the run time, where the results land and what "met on the schematic" means
+     - typ 256 of 256 at tt on the clean clone of the CI run of ea0f0a2 (pattern bench at tt, 15.5 minutes of one core), and make typ itself on a fresh clone of ea0f0a2 with an empty HOME: 256 of 256 in 15 min 50 s; the README's Commands give the run time, where the results land and what "met on the schematic" means
    * - K9
      - CI was 13 CPU-minutes from its 200 cap.
      - medium

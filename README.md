@@ -107,6 +107,10 @@ unchanged.
 | trim_seeds | >= 2 | 30 | tt | model | met |
 | chain_code | >= 1 | 1 | tt | transistors, schematic | met |
 
+Two of the plan's budgets are printed by the read bench but judged by no row, and both are missed
+in this run: CLK to WL 0.82 to 0.84 ns at ss (budget 0.7 ns; 0.66 ns in the third cut) and SAE to
+Q 0.53 to 0.55 ns at ss (budget 0.35 ns); doc/failures.md gives the cause.
+
 The drawn slice alone (signoff/slice.toml, same CI run, SIGNOFF PASS): DRC clean, LVS match,
 18.0 x 85.9 um, 1545 um2; slice_reads 2 of 2 at every corner, lu_b 7.26 um (at most 20),
 wide_space 0 violations, pitch 18.0 um; the planted fault slice_tie_far (substrate ties removed) is
@@ -136,8 +140,9 @@ commit.
 
 `make typ` draws the slice if build/layout/gavsa_slice.gds is missing (about 1 minute), then runs
 `signoff sim signoff/gavsa.toml pattern --corner tt` and prints bits_correct (256 of 256 is the
-pass). On a fresh clone it takes about 18 minutes of one core and prints nothing between its first
-line and its result; the run's deck, log and waveform land in build/signoff/gavsa.sim.pattern
+pass). On a fresh clone it takes about 16 minutes of one core (15 min 50 s wall, 15.7 CPU-minutes
+and 256 of 256: make typ on a fresh clone of ea0f0a2 with an empty HOME, 2026-12-26) and prints
+nothing between its first line and its result; the run's deck, log and waveform land in build/signoff/gavsa.sim.pattern
 (spec/pattern/tt/), beside spec/table.md and spec/values.csv. signoff's notes "met on the schematic"
 and "Schematic of gavsa_ctrl, ..." name the blocks simulated from their schematics: every macro
 bench simulates the periphery as schematic around the drawn slice's extraction (gavsa_bitcell is
@@ -320,53 +325,53 @@ select 70 fJ, DONE 65 fJ; then the clock and the address latches), not short-cir
 ## Mismatch
 
 `make mc`, 30 fixed seeds a corner (macro blocks as transistors, extracted slice in the column
-split bench; runs build/mc/offset_CORNER and build/mc/colsplit_CORNER of 2026-12-25). The offset is
-the latch split at ISO at which the decision flips (offset bench: the amplifier behind its column,
-one bitline precharged from a supply at VDD - dv, dv found by bisection in one run a seed; these
-runs bisected ten times with a 5 ps print step, the bench now bisects eight times with a 10 ps
-print step, and the CI run's offset row gives its figure). The
-column split is the latch split at ISO of a slice read with the corner's code (cell, mux, chain
-and sense driver mismatch).
+split bench), on the cells of ea0f0a2 with the column split deck's start states mended (next
+commit; doc/failures.md), runs build/mc/offset_CORNER and build/mc/colsplit_CORNER of 2026-12-26.
+The offset is the latch split at ISO at which the decision flips (offset bench: the amplifier
+behind its column, one bitline precharged from a supply at VDD - dv, dv found by bisection in one
+run a seed); every seed converged. The column split is the latch split at ISO of a slice read
+with the corner's code (cell, mux, chain and sense driver mismatch); both reads of every seed
+returned their data with the right sign.
 
 | corner | code | offset mean | offset sigma | column split at ISO, mean | its sigma | WL to ISO, mean | its sigma |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | -0.62 mV | 8.68 mV | 81.6 mV | 11.35 mV | 132 ps | 9.6 ps |
-| ss | 6 | -0.53 mV | 8.42 mV | 85.9 mV | 10.46 mV | 246 ps | 16.3 ps |
-| ff | 4 | -0.68 mV | 8.98 mV | 84.7 mV | 12.03 mV | 81 ps | 6.1 ps |
-| sf | 6 | -0.57 mV | 8.12 mV | 79.2 mV | 11.69 mV | 183 ps | 14.9 ps |
-| fs | 3 | -0.72 mV | 9.62 mV | 78.7 mV | 10.72 mV | 104 ps | 7.4 ps |
+| tt | 4 | -0.42 mV | 8.37 mV | 273.7 mV | 16.12 mV | 460 ps | 9.4 ps |
+| ss | 5 | -0.41 mV | 8.07 mV | 327.0 mV | 14.30 mV | 858 ps | 17.1 ps |
+| ff | 3 | -0.38 mV | 8.48 mV | 262.8 mV | 13.93 mV | 293 ps | 5.5 ps |
+| sf | 4 | -0.38 mV | 8.00 mV | 184.1 mV | 15.41 mV | 511 ps | 12.1 ps |
+| fs | 5 | -0.38 mV | 8.87 mV | 435.0 mV | 10.26 mV | 533 ps | 11.0 ps |
 
-The offset row (sigma at most 15 mV at tt) is met. The column split bench lumps the other slices'
-loads, so its mean split sits above the macro's (54 mV at tt); only its spread feeds the model. Its
-runs at tt, ff and fs used a 2.7 ns second read, those at ss and sf the macro's 5 ns cycle (the
-shorter one left the output latch too little time at ss); the least of the two reads is taken.
-
-These runs were made before the trim search existed, with the codes of the first trim table. The
-trim bench now draws its own samples at every corner (Error budget and trim, above), and its codes
-replaced that table. They were made on the second cut of the read cycle and were not run again on
-the third or fourth; the offset row's own 30 seeds at tt are in the results above.
+The offset row (sigma at most 15 mV at tt) is met, and the sigma is 8.0 to 8.9 mV at every corner.
+The column split bench lumps the other slices' loads, so its mean split sits above the macro's
+(204 mV of latch split at tt in the read bench); only its spread feeds the model. At ss a 2.5 ns
+access window ends before the output latch has decided (access 2.46 ns at ss): with it every ss
+seed reported no split (run build/mc/colsplit_ss). The deck now gives ss a 3.5 ns window in a 7 ns
+cycle; the ss row above ran with that window set by `--at t_high=3.5n --at t_second=7.2n --at
+t_stop=11.2n` (run build/mc/colsplit_ss_long), and two seeds with the deck's new default gave the
+same splits (332.8 and 336.5 mV). The trim bench draws its own samples at every corner (Error
+budget and trim, above); these runs are a check beside it.
 
 ## Crossings
 
-These runs are of the third cut (commit 3bb3b4a) and were not run again on the fourth. `make crossings` runs each block's shortest benches (read, chain, offset with 2 seeds, write) at
+`make crossings` runs each block's shortest benches (read, chain, offset with 2 seeds, write) at
 slow and cold (ss, 1.08 V, -40 C) and at fast and hot at low supply (ff, 1.08 V, 105 C), each with
-its corner's code (0); macro with the extracted slice, commit 3bb3b4a, runs build/crossings/ss_cold
-and build/crossings/ff_hot_low. Nothing stops working there, and no row misses beyond the ones
-already on signoff/pending and iso_close, whose 150 ps is a typical-only budget (ss, -40 C gives
-205 ps against iso_close_all's 250 ps):
+its corner's code (5 and 3); macro with the extracted slice, commit ea0f0a2, runs
+build/crossings/ss_cold and build/crossings/ff_hot_low of 2026-12-26. Nothing stops working there,
+and no row misses beyond energy_budget, which is on signoff/pending (make crossings exits 1 on it):
 
 | figure | ss, 1.08 V, -40 C | ff, 1.08 V, 105 C |
 |---|---|---|
-| access | 1.497 ns | 0.947 ns |
-| bitline split at SAE | 284 mV | 284 mV |
-| reads correct | 12 of 12 | 12 of 12 |
-| write flip | 0.677 ns (0.70 to 0.73 ns over 2 mismatch seeds) | 0.442 ns |
-| iso_first | 113 ps | 70 ps |
-| row close after ISO | 205 ps | 132 ps |
-| SAE after WL at code 0 | 404 ps | 266 ps |
-| read energy | 1.744 pJ | 1.856 pJ |
-| latch split over bitline split at ISO | 0.48 | 0.52 |
-| latch and read lines at the next read's edge | 3.82 mV from VDD | 0.34 mV from VDD |
+| access | 2.310 ns | 1.524 ns |
+| CLK to WL | 0.842 ns | 0.526 ns |
+| settled bitline split at SAE | 165 mV | 209 mV |
+| reads correct | 12 of 12 (also with CLK high 1.0 ns and low 1.2 ns) | 12 of 12 (also with CLK high 1.0 ns and low 1.2 ns) |
+| write flip | 0.548 ns (0.565 and 0.594 ns over 2 mismatch seeds) | 0.361 ns (0.372 and 0.385 ns) |
+| iso_first | 205 ps | 125 ps |
+| WL fall to ISO (row_first) | 296 ps | 238 ps |
+| code 0: WL peak, settled split | 96.5 % of VDD, 48 mV | 100.8 % of VDD, 158 mV |
+| read energy | 1.521 pJ | 1.657 pJ |
+| latch split over bitline split at ISO | 0.958 | 0.962 |
+| latch and read lines at the next read's edge | 0.21 mV from VDD | 0.08 mV from VDD |
 
 ## Pins
 

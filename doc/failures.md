@@ -335,6 +335,24 @@ temperature unless stated.
   energy (2.007 pJ at tt, over the 2 pJ row; access_stretch 2.516 ns). Fix: the latch reset gates
   ride on PRE_B, whose logic is the same (on in the idle time and from the pulse's end, off two
   stages after GCLK): read_rest 2.19 mV at ss, energy 1.953 pJ at tt, access 2.460 ns at ss, 105 C.
+- **CLK to WL grew from 0.66 to 0.82-0.84 ns at ss, over the plan's 0.7 ns, and SAE to Q from
+  0.43 to 0.53-0.55 ns (CI run of ea0f0a2, read bench at ss).** Not a row, so nothing stopped it;
+  found in the final run's figures. Cause: the energy attempts above cut the wordline's rise path
+  (predecoder EN NMOS 2.5 to 2.0 um, address NMOS 1.5 to 1.0, PMOS 1.0 to 0.8; the row driver's
+  DONE PMOS 0.8 to 0.6 in the NOR3's series pull-up, and its first inverter's PMOS 2.0 to 3.0, a
+  larger load on SEL, for a faster close) and the sense latch's output path (tail, detectors,
+  output latch); which change costs what was not measured. Access is 2.46 ns at ss against the
+  3.5 ns limit and the 2.5 ns stretch. Not fixed in this cut: CI ran once, at the end, on these
+  cells.
+- **make mc stopped: 30 of 30 column split runs failed (make mc on ea0f0a2).** The column split deck
+  still set start states on the cells of replica row copies 2 and 3, which the half-length replica
+  row no longer has, and signoff counts ngspice's "IC on non-existent node" as a failed run. Fix:
+  those start states removed from benches/colsplit.sp. benches/trim_read.sp carries the same stale
+  lines; its runs go through model/trim.py, which does not stop on the warning, and ngspice ignores
+  the lines, so the CI run's trim figures stand; the lines are left for the next change to the trim
+  decks, since CI ran once, on ea0f0a2. Then the ss column split gave no split for any seed: the
+  deck's 2.5 ns window closed before the output latch decided (access 2.46 ns at ss). Fix: the deck
+  gives ss a 3.5 ns window in a 7 ns cycle.
 
 ## Error budget, trim search and BIST
 
