@@ -320,7 +320,7 @@ results table names; "pending" marks an item on signoff/pending.
    * - K9
      - CI was 13 CPU-minutes from its 200 cap.
      - medium
-     - New rows paid for by savings; the README's run-time table gives each new row's minutes and the saving.
+     - The README's run-time table gives each new row's minutes (18.9 in all). No bench or fault was cut for them: the macro benches ran 20 to 35 % quicker a run than in the 3bb3b4a run, for a cause not measured, and that paid for them; the margin is thin.
      - .ci/run under time
      - 196.1 CPU-minutes (user 11674 s, system 92 s; 34 min 26 s on 8 cores) in the CI run of ea0f0a2, 3.9 under the cap; the new rows and faults took 18.9 of them (README, Bench run times)
    * - L1
@@ -350,7 +350,7 @@ results table names; "pending" marks an item on signoff/pending.
    * - L5
      - The compute did not close: 211 to 233 CPU-minutes planned against 200.
      - medium
-     - Each new row's minutes and its saving in the README's run-time table; the trim faults share runs.
+     - Each new row's minutes in the README's run-time table; the two trim faults share one clean run, and the new read and write rows take one run each; no run was cut.
      - .ci/run under time
      - 196.1 CPU-minutes (user 11674 s, system 92 s; 34 min 26 s on 8 cores) in the CI run of ea0f0a2, 3.9 under the cap; the new rows and faults took 18.9 of them (README, Bench run times)
    * - M1
