@@ -24,7 +24,7 @@ synthesisable BIST (rtl/) runs March C- and the checkerboard through the macro's
  CLK, CE -> gavsa_ctrl: clock gate GCLK, WLEN beside it,                         |         (half row)
             LOPEN = !GCLK & !(RWL & RST_B)                                       v
  WE, A[1:0], D ->  input latches (open while LOPEN), column decode,      gavsa_dchain(TRIM[2:0])
-                   precharge off with GCLK, on after RWL or the latch reset,  DONE (closes the row),
+                   precharge off with GCLK, on after RWL or the pulse end,   DONE (closes the row),
                    WDEN/WSEL (writes only), RSEL_B (reads only),              ISO (rise-only delay)
                    SAE pulse from ISO, RST_B at its end, REN held by HY from GCLK to the pulse's end
  4 x gavsa_slice (bit b, drawn): 4 columns x 16 cells, gavsa_pre on every line pair,
