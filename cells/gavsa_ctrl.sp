@@ -25,7 +25,7 @@ XPRB PRE PRE_B VDD VSS gavsa_ctrl_inv wn=1.0u wp=5.0u
 
 * input latches, open while the clock gate is low and the row is closed: the replica row is down,
 * or in a read the sense pulse has ended (RST_B low), long after DONE closed the row
-* IDLE clears the pulse's end state once the replica row is down
+* IDLE clears the pulse's end state once the replica row is down; small, into one nor2
 XID GCLK RWL IDLE VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=1.2u
 * n 0.5, p 2.0 series: LOPEN drives only LOPENB's inverter
 XLO RWL RST_B GCLK LOPEN VDD VSS gavsa_ctrl_aoi21 wn=0.5u wp=2.0u
@@ -100,20 +100,21 @@ XSE SAEB SAE VDD VSS gavsa_ctrl_inv wn=0.8u wp=3.0u
 XW1 SAE W1 VDD VSS gavsa_ctrl_slow
 XW2 W1 W2 VDD VSS gavsa_ctrl_slow
 XW3 W2 W3 VDD VSS gavsa_ctrl_slow
-* high once SAE has been high for the width, low again when SAE falls
+* high once SAE has been high for the width, low again when SAE falls; small, into one nor2
 XWS SAEB W3 SETE VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
 
-* end state: set at the width, cleared once the replica row is down
+* end state: set at the width, cleared once the replica row is down; small, each into
+* two or three gates
 XE1 IDLE ENDB END VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
 XE2 SETE END ENDB VDD VSS gavsa_ctrl_nor2 wn=0.3u wp=0.6u
 
 * once SAE is down, to the end of the access
-* n 1.2 series: its fall starts ISO's fall and the precharge with the latch reset; four control
+* n 1.2 series: its fall starts ISO's fall and the precharge with the latch reset; three control
 * gates, the chain's ISO gate and wire (~15 fF)
 XRST END SAEB RST_B VDD VSS gavsa_ctrl_nand2 wn=1.2u wp=0.6u
 
 * replica hold: set by the clock in a read, cleared at the pulse's end or outside reads, so a
-* short high phase can't reset the chain before ISO
+* short high phase can't reset the chain before ISO; small, none is closely timed
 XHS GCLK RD HSB VDD VSS gavsa_ctrl_nand2 wn=0.3u wp=0.3u
 XHA HSB HY ACT VDD VSS gavsa_ctrl_nand2 wn=0.3u wp=0.3u
 XHY ACT ENDB RD HY VDD VSS gavsa_ctrl_nand3 wn=0.45u wp=0.3u

@@ -45,12 +45,14 @@ XDN DONE X VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2
 * first gate small, the only other load on X; its trip point is high, like DONE's
 XYP Y X VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XYN Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* two stages l 0.3 um
+* two stages at l 0.3 um and least width: with Y they place ISO about three lags of the read
+* path after the row's close
 XL1P L1 Y VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XL1N L1 Y VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XL2P L2 L1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XL2N L2 L1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* nand3 of Y, its delayed copy and RST_B: ISO falls with Y or when the latch reset starts
+* nand3 of Y, its delayed copy and RST_B: ISO falls with Y or at the pulse's end; n 0.9 series,
+* p 0.6, and 0.8 on RST_B, whose fall ends ISO at the pulse's end; into the ISO driver (~7 fF)
 XIPA ISOB Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIPB ISOB L2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIPC ISOB RST_B VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u

@@ -1,7 +1,7 @@
 * gavsa_sa
 .subckt gavsa_sa RDL RDLB SAT SAC ISO SAE RST_B VDD VSS
-* isolation 1.6/0.13: the latch catches up with the frozen split after the row's close; at fs,
-* where the pmos is slow and the split largest, 1.0 held 0.79 of it at ISO
+* isolation 1.6/0.13: the latch catches up with the frozen split after the row's close, also at
+* fs, where the pmos is slow and the split largest
 XIT RDL  ISO SAT VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XIC RDLB ISO SAC VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
@@ -16,8 +16,8 @@ XPC SAC SAT VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=
 * tail 1.2/0.13: the split is frozen at 120 mV or more before SAE, so it need not race it
 XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* reset 0.45/0.13 after the pulse: the low node is near VDD before ISO falls and joins it to the
-* read line
+* reset 0.45/0.13, on PRE_B from the pulse's end through the idle time: the latch nodes and,
+* through isolation, the read lines are back at VDD by the next edge
 XRT SAT RST_B VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XRC SAC RST_B VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XRE SAT RST_B SAC VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
