@@ -8,11 +8,12 @@ the first value read. Nodes inside a slice carry the extracted slice's flat name
 macro benches run the drawn slice, and a --schematic run of them stops on these lines. Run from the project root:
 python3 benches/gen_ic.py
 """
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-ROWS, COLS, BITS = 16, 4, 4
-REPLICA_CELLS = BITS * COLS // 2
+sys.path.insert(0, str(HERE.parent / "cells"))
+from levels import BITS, COLS, REPLICA_CELLS, ROWS  # noqa: E402  the macro's own sizes
 
 
 def word_addr(r, c):
