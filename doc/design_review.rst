@@ -413,3 +413,9 @@ results table names; "pending" marks an item on signoff/pending.
      - None needed: the read bench and the trim read use word 63.
      - row split
      - split, the settled bitline split at SAE, 139 mV (sf) to 390 mV (fs) against 100 mV (CI run of ea0f0a2); the read bench prints split_close_mv beside it
+   * - N1
+     - Documents overstated the read margin (outer bitlines only, a low ss and sf offset) and named no input activity for the read energy.
+     - medium
+     - Documents narrowed, no circuit changed.
+     - none (documents only)
+     - not simulated

@@ -41,6 +41,21 @@ EXTRACTED = re.compile(r"(?m)^\* gavsa_slice, extracted by ")
 # command benches that simulate no transistors
 COMMAND_SOURCES = {"trim": "model", "bist": "logic", "flow": "logic"}
 
+# conditions that a figure holds under, printed beside it in the results table
+FIGURE_NOTES = {
+    "read.split_mv": "on BL0 and BLB3, which the read bench pulls down (the six inner bitlines "
+                     "couple to the next column's lines and split less)",
+    "read.e_read_pj": "with D and WE held and A changing on every read (a D input that moves in a "
+                      "read adds the energy of the input latches that it toggles)",
+    "trim.split_error_pct": "against the read of word 63 (BLB3), and the inner bitlines split less "
+                            "than the model",
+}
+
+# offset bench sigma where the trim bench's 80 ps probe reads well below it (make mc on commit
+# ea0f0a2, runs build/mc/offset_ss and build/mc/offset_sf, schematic)
+PROBE_LOW_MV = {"ss": 8.07, "sf": 8.00}
+PROBE_LOW_RUN = "make mc on commit ea0f0a2, runs build/mc/offset_ss and build/mc/offset_sf, schematic"
+
 VT_SUPPLIES = (1.08, 1.2, 1.32)
 VT_TEMPERATURES = (-40.0, 27.0, 105.0)
 CODES = list(range(8))
@@ -259,6 +274,7 @@ def spec_rows(run, config=CONFIG, pending=PENDING):
         held = any(fnmatch.fnmatchcase(f"{config['name']}:spec:{name}", key) for key in keys)
         rows.append({"name": name, "low": low, "high": high, "unit": row["Unit"], "stretch": bool(stretch),
                      "word": word, "worst": row["Worst"], "where": row["Where"], "values": own,
+                     "figure": entry.get("figure", ""),
                      "source": run_source(run, bench) if bench else "no figure", "pending": held})
     return rows
 
@@ -282,10 +298,17 @@ def results_table(run, config=CONFIG, pending=PENDING):
     return results_markdown(spec_rows(run, config, pending))
 
 
+def figure_text(row):
+    if not row["worst"]:
+        return "not measured"
+    note = FIGURE_NOTES.get(row.get("figure", ""))
+    return f"{row['worst']}, {note}" if note else row["worst"]
+
+
 def results_markdown(rows):
     lines = ["| row | limit | figure (worst) | where | source | status |", "|---|---|---|---|---|---|"]
     for row in rows:
-        cells = [row["name"], limit_text(row), row["worst"] or "not measured", row["where"], row["source"], status_text(row)]
+        cells = [row["name"], limit_text(row), figure_text(row), row["where"], row["source"], status_text(row)]
         lines.append("| " + " | ".join(cell.replace("|", r"\|") for cell in cells) + " |")
     return "\n".join(lines) + "\n"
 
@@ -643,6 +666,25 @@ the {access['high']:g} ns limit{goal}.*
     return text, limits
 
 
+def listed(words):
+    return ", ".join(words[:-1]) + f" and {words[-1]}" if len(words) > 1 else words[0]
+
+
+def probe_words(trims, label):
+    low = [name for name in trims if name in PROBE_LOW_MV]
+    if not low:
+        return ""
+    trim_sigmas = listed([f"{trims[name]['sigma_o_mv']:.2f}" for name in low])
+    bench_sigmas = listed([f"{PROBE_LOW_MV[name]:.2f}" for name in low])
+    return f"""
+The trim bench takes each sample's offset where the latch differential 80 ps after SAE crosses
+zero, which stands in for the trip only where the latch has begun to regenerate by then. At
+{listed(low)} the trim bench's offset sigma ({trim_sigmas} mV, run {label}) lies well below
+the offset bench's ({bench_sigmas} mV, {PROBE_LOW_RUN}),
+so the Cpk and failing dies there are optimistic.
+"""
+
+
 def points_words(trims):
     points = [point for trim in trims.values() for point in trim["points"]]
     supplies = sorted({point["vdd"] for point in points})
@@ -700,9 +742,12 @@ def write_datasheet(run, vt_run, out, config_path=CONFIG, pending=PENDING, pinca
                   f"{hold['idle']:.3f} pJ"] for hold in holds]
     pincap_rows = [[bus, f"{max(farads[pin] for pin in pins):.2f} fF"] for bus, pins in PIN_BUSES.items()]
     tt = corners["tt"]
+    optimistic = {name: " (optimistic)" * (name in PROBE_LOW_MV) for name in trims}
     trim_rows = [[name, trim["code"], trim["table_code"], f"{trim['split_mv']:.0f} mV", f"{trim['margin_mv']:.1f} mV",
-                  f"{trim['cpk']:.2f}", f"{trim['fail_ppm']:.3g}", f"{trim['split_error_pct']:.1f} %"]
+                  f"{trim['cpk']:.2f}{optimistic[name]}", f"{trim['fail_ppm']:.3g}{optimistic[name]}",
+                  f"{trim['split_error_pct']:.1f} %"]
                  for name, trim in trims.items()]
+    probe_text = probe_words(trims, label)
     model_rows = [[name, f"{trim['mean_o_mv']:.2f} mV", f"{trim['sigma_o_mv']:.2f} mV", f"{trim['sigma_n_mv']:.2f} mV",
                    f"{trim['sigma_s_rel'] * 100:.1f} %"] for name, trim in trims.items()]
     slice_path = Path(os.path.relpath(SLICE_PNG, out.resolve())).as_posix()
@@ -750,14 +795,19 @@ columns of slice 0 that they use.
 ## Read access, split and energy at each corner
 
 Each corner was simulated at its own supply and temperature with its trim code ({read_kind}, run
-{label}). The bitline split is taken at SAE and the latch split at ISO, both the least over slices
-and reads. The energy is drawn from VDD over one whole read cycle, the worst of three reads. The
-energy per write is the worse of two whole write cycles on the write bench, which runs every
-corner at {write_vdd:g} V and the corner's temperature ({write_kind}, run {label}).
+{label}). The bitline split is taken at SAE and the latch split at ISO, both the least over the
+four slices and the reads of BL0 and BLB3, the two bitlines that the read bench pulls down. The six
+inner bitlines couple to the next column's lines, so their bitline and latch splits are smaller,
+and no bench here measures them. The energy is drawn from VDD over one whole read cycle, the worst
+of three reads. The read bench holds D and WE low while every A bit changes on each read, so the
+energy per read is taken with D and WE held. A D input that moves during a read adds the energy
+of the input latches that it toggles. The energy per write is the worse of two whole write cycles
+on the write bench, which runs every corner at {write_vdd:g} V and the corner's temperature ({write_kind}, run
+{label}).
 
 {markdown_table(["corner", "supply", "temperature", "code", "access", "bitline split", "latch split", "energy per read", f"energy per write at {write_vdd:g} V"], read_rows)}
 The specification's limit on the energy per read is {energy['high']:g} pJ. The worst read of the
-energy row takes {energy['worst']} pJ at {energy['where']} ({status_text(energy)}).
+energy row takes {energy['worst']} pJ at {energy['where']} with D and WE held ({status_text(energy)}).
 
 ## Standby and idle cycles
 
@@ -778,15 +828,24 @@ split less the offset, and failures are counted per die of 256 cells. The trim t
 the code that trim/codes.sp holds, which the benches apply. Every figure in the table is from the
 model (run {label}).
 
-{markdown_table(["corner", "model's code", "trim table code", "least split", "least margin", "Cpk", "failing dies (ppm)", "model against transistors"], trim_rows)}
+{markdown_table(["corner", "model's code", "trim table code", "least split", "least margin", "Cpk", "failing dies (ppm)", "model against the read of word 63 (BLB3)"], trim_rows)}
+The model is fitted to a slice read of word 63 and held against it, so its agreement with the
+transistors is that of BLB3's read. The six inner bitlines split less than the model.
+{probe_text}
 The model's inputs at each corner (model, run {label}):
 
-{markdown_table(["corner", "offset mean", "offset sigma", "noise sigma", "slope sigma"], model_rows)}
+{markdown_table(["corner", "offset mean", "offset sigma", "noise sigma", "split spread at code 7"], model_rows)}
+The split spread is the relative spread of 30 column samples' latch split at code 7, simulated
+at the corner's own supply and temperature and scaled with the split to the other eight points.
+The model moves each sample along its own ramp to the code in question. The relative spread falls
+as the code rises, so at a table code below 7 it is larger than this column shows. The Cpk has not
+been held against the whole macro's own mismatch reads.
+
 ![bitline split against code](split_code.png)
 
 *Bitline split at SAE against the trim code at each corner. Lines are the model at each point,
-crosses the transistor read at its read code ({tran_kind}). The shaded code is the model's, and the
-solid black line is the {split['low']:g} mV limit. Model, run {label}.*
+crosses the transistor read of word 63 (BLB3) at its read code ({tran_kind}). The shaded code is the
+model's, and the solid black line is the {split['low']:g} mV limit. Model, run {label}.*
 
 ## Results
 

@@ -322,3 +322,22 @@ def test_pin_capacitance_needs_the_tt_run(tmp_path):
 
 def test_pin_buses_hold_every_pin_once():
     assert sorted(pin for pins in datasheet.PIN_BUSES.values() for pin in pins) == sorted(datasheet.INPUT_PINS)
+
+
+def test_split_and_energy_figures_carry_their_conditions():
+    split = {"worst": "139.02", "figure": "read.split_mv"}
+    energy = {"worst": "1.9527", "figure": "read.e_read_pj"}
+    access = {"worst": "2.46", "figure": "read.t_access_ns"}
+    assert datasheet.figure_text(split).startswith("139.02, on BL0 and BLB3")
+    assert "D and WE held" in datasheet.figure_text(energy)
+    assert datasheet.figure_text(access) == "2.46"
+    assert datasheet.figure_text({"worst": "", "figure": "read.split_mv"}) == "not measured"
+
+
+def test_probe_note_names_only_the_low_corners():
+    trims = {name: trim_example(name) for name in ("tt", "ss", "ff", "sf", "fs")}
+    trims["ss"]["sigma_o_mv"], trims["sf"]["sigma_o_mv"] = 2.23, 4.56
+    text = datasheet.probe_words(trims, "build/run")
+    assert "At\nss and sf the trim bench's offset sigma (2.23 and 4.56 mV, run build/run)" in text
+    assert "(8.07 and 8.00 mV," in text
+    assert datasheet.probe_words({"tt": trims["tt"], "ff": trims["ff"]}, "build/run") == ""

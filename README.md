@@ -62,12 +62,12 @@ unchanged.
 | access | <= 3.5 ns | 2.46 | ss temp=105 | transistors, extracted slice | met |
 | pattern | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
 | typ | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
-| split | >= 100 mV | 139.02 | sf | transistors, extracted slice | met |
+| split | >= 100 mV | 139.02, on BL0 and BLB3, which the read bench pulls down (the six inner bitlines couple to the next column's lines and split less) | sf | transistors, extracted slice | met |
 | offset | <= 15 mV | 8.3742 | tt, sigma of 30 samples | transistors, schematic | met |
 | cpk | >= 2 | 3.446 | ff | model | met |
-| model_split | <= 15 % | 4.64 | fs | model | met |
+| model_split | <= 15 % | 4.64, against the read of word 63 (BLB3), and the inner bitlines split less than the model | fs | model | met |
 | write | <= 0.8 ns | 0.5611 | ss vdd=1.08 | transistors, extracted slice | met |
-| energy | <= 2 pJ | 1.9527 | tt | transistors, extracted slice | met |
+| energy | <= 2 pJ | 1.9527, with D and WE held and A changing on every read (a D input that moves in a read adds the energy of the input latches that it toggles) | tt | transistors, extracted slice | met |
 | access_stretch | <= 2.5 ns (stretch) | 2.46 | ss temp=105 | transistors, extracted slice | met |
 | trim_monotonic | >= 1 ps (stretch) | 6.692 | ff | transistors, schematic | met |
 | bist_bench | <= 0 | 0 | tt | logic | met |
@@ -84,7 +84,7 @@ unchanged.
 | iso_close | <= 150 ps | -212.81 | tt | transistors, extracted slice | met |
 | iso_close_all | <= 250 ps | -149.79 | ff | transistors, extracted slice | met |
 | read_rest | <= 10 mV | 2.19 | ss | transistors, extracted slice | met |
-| energy_budget | <= 1.4 pJ | 1.9527 | tt | transistors, extracted slice | unmet, pending |
+| energy_budget | <= 1.4 pJ | 1.9527, with D and WE held and A changing on every read (a D input that moves in a read adds the energy of the input latches that it toggles) | tt | transistors, extracted slice | unmet, pending |
 | pattern_start | >= 1 | 1 | tt period_ns=5 | transistors, extracted slice | met |
 | write_start | >= 16 of 16 | 16 | tt vdd=1.08 | transistors, extracted slice | met |
 | write_readback | >= 1 | 1 | tt vdd=1.08 | transistors, extracted slice | met |
@@ -183,7 +183,7 @@ charge sharing after it. model/gavsa_model.py holds the equations:
 
 | quantity | equation | from |
 |---|---|---|
-| S, t0 | straight line through the read column's bitline differential from 50 to 250 mV, up to the wordline's fall | a slice read of word 63 (row 15, column 3, a 1, the read bench's worst read), its row closed by the chain at the table's code (extracted slice, its real row and replica drivers, chain and sense drivers), one a point |
+| S, t0 | straight line through the read column's bitline differential from 50 to 250 mV, up to the wordline's fall | a slice read of word 63 (row 15, column 3, a 1, so BLB3 falls), its row closed by the chain at the table's code (extracted slice, its real row and replica drivers, chain and sense drivers), one a point |
 | r = C_L / (C_B + C_L), s_inf | bitline against latch split after the cells stop and before ISO: a straight line, from charge conservation | the same read |
 | tau | from the decay of the bitline-to-latch gap after the close, tau C_B / (C_B + C_L) | the same read |
 | t_close(c), t_ISO(c), t_SAE(c) | the chain's DONE, ISO and SAE at code c, plus the close's tail fitted at the read's code | eight chain copies in the same deck, on the slice's own path |
@@ -192,7 +192,7 @@ charge sharing after it. model/gavsa_model.py holds the equations:
 | s_inf(c) | s_BL - L r, the settled split that the bitline holds at SAE | |
 | s_SA(c) | s_inf - L (1 - r) exp(-(t_ISO - t_close) / (tau (1 - r))), the latch split at ISO | |
 | sigma_o, mean o | the amplifier's trip, referred to the latch split at ISO | 30 mismatch samples of the column behind its amplifier, the corner's own V and T |
-| sigma_s(c) | the same 30 samples' latch split at codes 3 and 7, each sample moved along its own ramp to code c, relative to the mean | a second set of 30 samples, each reading a 0 from row 4 of its column |
+| sigma_s(c) | the same 30 samples' latch split at codes 3 and 7, each sample moved along its own ramp to code c, relative to the mean | a second set of 30 samples, each reading a 0 from row 4 of its column, the corner's own V and T, scaled with the split to the other eight points |
 | sigma_n | rms noise on the latch nodes while they track the read lines, integrated from 1 MHz to 100 GHz | .noise, an estimate (run without KLU) |
 | Cpk | (s_SA - abs(mean o)) / (3 sqrt(sigma_o^2 + sigma_n^2 + sigma_s^2)), least of the nine points | |
 | failure | 2 Phi(-3 Cpk) a cell, 256 times that a die | |
@@ -202,35 +202,45 @@ drawn from a header whose MOS sections are swapped for their _mismatch twins wit
 the bench fails when every sample gives one figure (row trim_seeds). The 15 idle cells of the
 column are lumped by the level behind their pass gates and the other slices' loads are lumped
 devices, so the samples' mean split sits above the slice's; only their spread enters the model.
-The offset search needs no bisection: 80 ps after SAE the latch differential is still a linear
-function of the split that it holds less the offset, so two runs and one or two secant steps put
-every sample on its trip. The model's settled split is held against the transistors' at the
-chosen code at all nine points, and against one more read a code below at the point that sets
-the code, so the fit is checked off its own code (row model_split, the worse of the two). Where
-the search's code differs from the committed table, or the table's bits do not time like its code,
-the bench prints table_ok = 0 (row trim_table). `make trim CORNER=ss` runs the bench at one corner
-and prints the code, its margin and Cpk; it fails where no code holds both conditions or where the
-table differs. `make codes` runs it at every corner and writes trim/codes.sp (trim/gen_codes.py).
+The offset search takes each sample's trip where the latch differential 80 ps after SAE crosses
+zero, after two runs and one or two secant steps. This stands in for the trip only where the latch
+has begun to regenerate 80 ps after SAE, so that the differential is a linear function of the split
+less the offset. It holds at tt, ff and fs, where the trim bench's offset sigma lies within 12 % of
+the offset bench's (make mc, Mismatch below), and not at ss and sf (the table below). The model's
+settled split is held against the transistors' read of word 63 at the chosen code at all nine
+points, and against one more read a code below at the point that sets the code, so the fit is
+checked off its own code (row model_split, the worse of the two). Where the search's code differs
+from the committed table, or the table's bits do not time like its code, the bench prints
+table_ok = 0 (row trim_table). `make trim CORNER=ss` runs the bench at one corner and prints the
+code, its margin and Cpk; it fails where no code holds both conditions or where the table differs.
+`make codes` runs it at every corner and writes trim/codes.sp (trim/gen_codes.py).
 
 From the CI run of ea0f0a2 (trim bench at every corner; model on the extracted slice's reads; the search
 returned the committed table at every corner, row trim_table). "least" is the worst of the nine
 supply and temperature points at the chosen code:
 
-| corner | code (search) | table code | least settled bitline split (model) | least margin | offset mean, sigma | noise (estimate) | Cpk | failing dies | model against transistors |
+| corner | code (search) | table code | least settled bitline split (model) | least margin | offset mean, sigma | noise (estimate) | Cpk | failing dies | model against the read of word 63 (BLB3) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 4 | 4 | 122 mV (1.08 V, -40 C) | 118 mV | -3.31 mV, 7.37 mV | 1.15 mV | 3.97 | 3.2e-24 ppm | 2.3 % |
-| ss | 5 | 5 | 160 mV (1.08 V, -40 C) | 158 mV | -1.05 mV, 2.23 mV | 1.31 mV | 6.73 | 3e-82 ppm | 4.1 % |
+| ss | 5 | 5 | 160 mV (1.08 V, -40 C) | 158 mV | -1.05 mV, 2.23 mV (offset bench 8.07 mV) | 1.31 mV | 6.73 (optimistic) | 3e-82 ppm (optimistic) | 4.1 % |
 | ff | 3 | 3 | 124 mV (1.08 V, -40 C) | 120 mV | -4.05 mV, 9.43 mV | 0.98 mV | 3.45 | 1.2e-16 ppm | 2.6 % |
-| sf | 4 | 4 | 135 mV (1.08 V, -40 C) | 132 mV | -2.05 mV, 4.56 mV | 1.01 mV | 4.48 | 7.4e-33 ppm | 2.5 % |
+| sf | 4 | 4 | 135 mV (1.08 V, -40 C) | 132 mV | -2.05 mV, 4.56 mV (offset bench 8.00 mV) | 1.01 mV | 4.48 (optimistic) | 7.4e-33 ppm (optimistic) | 2.5 % |
 | fs | 5 | 5 | 156 mV (1.08 V, -40 C) | 152 mV | -3.72 mV, 8.46 mV | 1.29 mV | 5.37 | 5.8e-50 ppm | 4.6 % |
 
+At ss and sf the trim bench's offset sigma lies well below the offset bench's (make mc), so the Cpk
+and failing dies there are optimistic. The split spread is taken from samples at the corner's own
+supply and temperature and scaled with the split to the other eight points, and the Cpk has not been
+held against the whole macro's own mismatch reads. The model is fitted to and held against the read
+of word 63, so its agreement with the transistors is that of BLB3's read. The six inner bitlines
+split less than the model, and no bench here measures their split.
+
 tt's code is 4 (in the range 2 to 5 that the plan asks) and every corner leaves at least one code
-above its own (trim_code_top 5 at most). Each corner's code is set at 1.08 V, -40 C, where the
-cells are slowest against the chain; the Cpk is far above 2.0 there, so the settled split's 120 mV,
-not the offset, picks the code. At ss the search counts one (CI run) or two (make codes run)
-of its 30 code-7 column samples as misread (split_misreads_high): in the make codes run both had
-their SAE 40 to 80 ps before the run's stop and were still deciding; only their split at ISO,
-taken before, enters the model.
+above its own (trim_code_top 5 at most). Each corner's code is set at 1.08 V, -40 C, where the cells
+are slowest against the chain; the model's Cpk is above 2.0 there, so the settled split's 120 mV,
+not the offset, picks the code. At ss the search counts one (CI run) or two (make codes run) of its
+30 code-7 column samples as misread (split_misreads_high): in the make codes run both had their SAE
+40 to 80 ps before the run's stop and were still deciding; only their split at ISO, taken before,
+enters the model.
 
 ## BIST
 
@@ -296,8 +306,9 @@ run of ea0f0a2, die and cell count from that of 3bb3b4a on the same RTL:
 
 `make energy` runs a copy of the read bench (benches/gen_energy.py writes it from the cells) with
 every block on its own zero-volt supply branch; the slices are extracted as one netlist with one
-supply each, so the four slices are one block. Worst read of three at 250 MHz, tt, code 4
-(tt's code), `make energy` on commit ea0f0a2, run build/energy (macro with the extracted slice):
+supply each, so the four slices are one block. Worst read of three at 250 MHz with D and WE held,
+tt, code 4 (tt's code), `make energy` on commit ea0f0a2, run build/energy (macro with the extracted
+slice):
 
 | block | energy | third cut (3bb3b4a) | plan's guidance |
 |---|---|---|---|
@@ -343,7 +354,8 @@ returned their data with the right sign.
 
 The offset row (sigma at most 15 mV at tt) is met, and the sigma is 8.0 to 8.9 mV at every corner.
 The column split bench lumps the other slices' loads, so its mean split sits above the macro's
-(204 mV of latch split at tt in the read bench); only its spread feeds the model. At ss a 2.5 ns
+(204 mV of latch split at tt in the read bench's reads of BL0 and BLB3); only its spread feeds the
+model. At ss a 2.5 ns
 access window ends before the output latch has decided (access 2.46 ns at ss): with it every ss
 seed reported no split (run build/mc/colsplit_ss). The deck now gives ss a 3.5 ns window in a 7 ns
 cycle; the ss row above ran with that window set by `--at t_high=3.5n --at t_second=7.2n --at
@@ -363,15 +375,18 @@ and no row misses beyond energy_budget, which is on signoff/pending (make crossi
 |---|---|---|
 | access | 2.310 ns | 1.524 ns |
 | CLK to WL | 0.842 ns | 0.526 ns |
-| settled bitline split at SAE | 165 mV | 209 mV |
+| settled bitline split at SAE, BL0 and BLB3 | 165 mV | 209 mV |
 | reads correct | 12 of 12 (also with CLK high 1.0 ns and low 1.2 ns) | 12 of 12 (also with CLK high 1.0 ns and low 1.2 ns) |
 | write flip | 0.548 ns (0.565 and 0.594 ns over 2 mismatch seeds) | 0.361 ns (0.372 and 0.385 ns) |
 | iso_first | 205 ps | 125 ps |
 | WL fall to ISO (row_first) | 296 ps | 238 ps |
 | code 0: WL peak, settled split | 96.5 % of VDD, 48 mV | 100.8 % of VDD, 158 mV |
 | read energy | 1.521 pJ | 1.657 pJ |
-| latch split over bitline split at ISO | 0.958 | 0.962 |
+| latch split over bitline split at ISO, BL0 and BLB3 | 0.958 | 0.962 |
 | latch and read lines at the next read's edge | 0.21 mV from VDD | 0.08 mV from VDD |
+
+Every split in the table is of BL0 and BLB3, the two bitlines that the read bench pulls down. The
+six inner bitlines couple to the next column's lines and split less.
 
 ## Pins
 

@@ -106,10 +106,15 @@ columns of slice 0 that they use.
 ## Read access, split and energy at each corner
 
 Each corner was simulated at its own supply and temperature with its trim code (extracted slice, run
-build/ci_ea0f0a2). The bitline split is taken at SAE and the latch split at ISO, both the least over slices
-and reads. The energy is drawn from VDD over one whole read cycle, the worst of three reads. The
-energy per write is the worse of two whole write cycles on the write bench, which runs every
-corner at 1.08 V and the corner's temperature (extracted slice, run build/ci_ea0f0a2).
+build/ci_ea0f0a2). The bitline split is taken at SAE and the latch split at ISO, both the least over the
+four slices and the reads of BL0 and BLB3, the two bitlines that the read bench pulls down. The six
+inner bitlines couple to the next column's lines, so their bitline and latch splits are smaller,
+and no bench here measures them. The energy is drawn from VDD over one whole read cycle, the worst
+of three reads. The read bench holds D and WE low while every A bit changes on each read, so the
+energy per read is taken with D and WE held. A D input that moves during a read adds the energy
+of the input latches that it toggles. The energy per write is the worse of two whole write cycles
+on the write bench, which runs every corner at 1.08 V and the corner's temperature (extracted slice, run
+build/ci_ea0f0a2).
 
 | corner | supply | temperature | code | access | bitline split | latch split | energy per read | energy per write at 1.08 V |
 |---|---|---|---|---|---|---|---|---|
@@ -120,7 +125,7 @@ corner at 1.08 V and the corner's temperature (extracted slice, run build/ci_ea0
 | fs | 1.32 V | 105 C | 5 | 1.397 ns | 390 mV | 358.3 mV | 2.522 pJ | 1.294 pJ |
 
 The specification's limit on the energy per read is 2 pJ. The worst read of the
-energy row takes 1.9527 pJ at tt (met).
+energy row takes 1.9527 pJ at tt with D and WE held (met).
 
 ## Standby and idle cycles
 
@@ -148,17 +153,26 @@ split less the offset, and failures are counted per die of 256 cells. The trim t
 the code that trim/codes.sp holds, which the benches apply. Every figure in the table is from the
 model (run build/ci_ea0f0a2).
 
-| corner | model's code | trim table code | least split | least margin | Cpk | failing dies (ppm) | model against transistors |
+| corner | model's code | trim table code | least split | least margin | Cpk | failing dies (ppm) | model against the read of word 63 (BLB3) |
 |---|---|---|---|---|---|---|---|
 | tt | 4 | 4 | 122 mV | 118.2 mV | 3.97 | 3.2e-24 | 2.3 % |
-| ss | 5 | 5 | 160 mV | 158.4 mV | 6.73 | 3.04e-82 | 4.1 % |
+| ss | 5 | 5 | 160 mV | 158.4 mV | 6.73 (optimistic) | 3.04e-82 (optimistic) | 4.1 % |
 | ff | 3 | 3 | 124 mV | 119.9 mV | 3.45 | 1.2e-16 | 2.6 % |
-| sf | 4 | 4 | 135 mV | 132.3 mV | 4.48 | 7.41e-33 | 2.5 % |
+| sf | 4 | 4 | 135 mV | 132.3 mV | 4.48 (optimistic) | 7.41e-33 (optimistic) | 2.5 % |
 | fs | 5 | 5 | 156 mV | 152.5 mV | 5.37 | 5.82e-50 | 4.6 % |
+
+The model is fitted to a slice read of word 63 and held against it, so its agreement with the
+transistors is that of BLB3's read. The six inner bitlines split less than the model.
+
+The trim bench takes each sample's offset where the latch differential 80 ps after SAE crosses
+zero, which stands in for the trip only where the latch has begun to regenerate by then. At
+ss and sf the trim bench's offset sigma (2.23 and 4.56 mV, run build/ci_ea0f0a2) lies well below
+the offset bench's (8.07 and 8.00 mV, make mc on commit ea0f0a2, runs build/mc/offset_ss and build/mc/offset_sf, schematic),
+so the Cpk and failing dies there are optimistic.
 
 The model's inputs at each corner (model, run build/ci_ea0f0a2):
 
-| corner | offset mean | offset sigma | noise sigma | slope sigma |
+| corner | offset mean | offset sigma | noise sigma | split spread at code 7 |
 |---|---|---|---|---|
 | tt | -3.31 mV | 7.37 mV | 1.15 mV | 1.0 % |
 | ss | -1.05 mV | 2.23 mV | 1.31 mV | 1.2 % |
@@ -166,11 +180,17 @@ The model's inputs at each corner (model, run build/ci_ea0f0a2):
 | sf | -2.05 mV | 4.56 mV | 1.01 mV | 0.8 % |
 | fs | -3.72 mV | 8.46 mV | 1.29 mV | 0.8 % |
 
+The split spread is the relative spread of 30 column samples' latch split at code 7, simulated
+at the corner's own supply and temperature and scaled with the split to the other eight points.
+The model moves each sample along its own ramp to the code in question. The relative spread falls
+as the code rises, so at a table code below 7 it is larger than this column shows. The Cpk has not
+been held against the whole macro's own mismatch reads.
+
 ![bitline split against code](split_code.png)
 
 *Bitline split at SAE against the trim code at each corner. Lines are the model at each point,
-crosses the transistor read at its read code (extracted slice). The shaded code is the model's, and the
-solid black line is the 100 mV limit. Model, run build/ci_ea0f0a2.*
+crosses the transistor read of word 63 (BLB3) at its read code (extracted slice). The shaded code is the
+model's, and the solid black line is the 100 mV limit. Model, run build/ci_ea0f0a2.*
 
 ## Results
 
@@ -183,12 +203,12 @@ list are marked pending.
 | access | <= 3.5 ns | 2.46 | ss temp=105 | transistors, extracted slice | met |
 | pattern | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
 | typ | >= 256 bits | 256 | tt period_ns=5 | transistors, extracted slice | met |
-| split | >= 100 mV | 139.02 | sf | transistors, extracted slice | met |
+| split | >= 100 mV | 139.02, on BL0 and BLB3, which the read bench pulls down (the six inner bitlines couple to the next column's lines and split less) | sf | transistors, extracted slice | met |
 | offset | <= 15 mV | 8.3742 | tt, sigma of 30 samples | transistors, schematic | met |
 | cpk | >= 2 | 3.446 | ff | model | met |
-| model_split | <= 15 % | 4.64 | fs | model | met |
+| model_split | <= 15 % | 4.64, against the read of word 63 (BLB3), and the inner bitlines split less than the model | fs | model | met |
 | write | <= 0.8 ns | 0.5611 | ss vdd=1.08 | transistors, extracted slice | met |
-| energy | <= 2 pJ | 1.9527 | tt | transistors, extracted slice | met |
+| energy | <= 2 pJ | 1.9527, with D and WE held and A changing on every read (a D input that moves in a read adds the energy of the input latches that it toggles) | tt | transistors, extracted slice | met |
 | access_stretch | <= 2.5 ns (stretch) | 2.46 | ss temp=105 | transistors, extracted slice | met |
 | trim_monotonic | >= 1 ps (stretch) | 6.692 | ff | transistors, schematic | met |
 | bist_bench | <= 0 | 0 | tt | logic | met |
@@ -205,7 +225,7 @@ list are marked pending.
 | iso_close | <= 150 ps | -212.81 | tt | transistors, extracted slice | met |
 | iso_close_all | <= 250 ps | -149.79 | ff | transistors, extracted slice | met |
 | read_rest | <= 10 mV | 2.19 | ss | transistors, extracted slice | met |
-| energy_budget | <= 1.4 pJ | 1.9527 | tt | transistors, extracted slice | unmet, pending |
+| energy_budget | <= 1.4 pJ | 1.9527, with D and WE held and A changing on every read (a D input that moves in a read adds the energy of the input latches that it toggles) | tt | transistors, extracted slice | unmet, pending |
 | pattern_start | >= 1 | 1 | tt period_ns=5 | transistors, extracted slice | met |
 | write_start | >= 16 of 16 | 16 | tt vdd=1.08 | transistors, extracted slice | met |
 | write_readback | >= 1 | 1 | tt vdd=1.08 | transistors, extracted slice | met |

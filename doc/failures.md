@@ -417,3 +417,22 @@ temperature unless stated.
   fitted to the trim read, was 22 to 32 % above the macro's worst read. Fix: the trim read reads
   word 63; the search then moved ff from code 5 to 6, sf from 6 to 7 and fs from 5 to 6 (make codes,
   logs build/t7/codes6.log and codes7.log).
+
+## Documents
+
+- **The documents overstated the read margin.** The split and latch split given as the least over
+  slices and reads were those of BL0 and BLB3, the two outer bitlines that the read bench pulls
+  down, and the model's agreement with the transistors (2.3 to 4.6 %) was that with word 63's read
+  on BLB3. The six inner bitlines carry the next column's coupling and split less, and no bench
+  here measures their split. The trim bench takes its offsets from the latch differential 80 ps
+  after SAE, which stands in for the trip only where the latch has begun to regenerate by then; at
+  ss and sf its offset sigma (2.23 and 4.56 mV, CI run of ea0f0a2) lay well below the offset
+  bench's (8.07 and 8.00 mV, make mc), so the Cpk and failing dies there were optimistic. The
+  datasheet's "slope sigma" was the split spread at code 7, not at the table code, and the Cpk has
+  not been held against the whole macro's own mismatch reads. Fix: the README and the datasheet
+  name the bitlines, the read and the code that these figures hold for, and mark the ss and sf Cpk
+  as optimistic. No circuit, bench, model or limit changed, and no new run was made.
+- **The energy per read named no input activity.** The read bench holds D and WE low while every A
+  bit changes, so its 1.953 pJ at tt (CI run of ea0f0a2) is met with D held. A D input that moves
+  during a read cycle toggles the input latches, which open in every low phase, and adds their
+  energy. Fix: the results tables and the datasheet's energy caption say so.
