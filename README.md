@@ -469,8 +469,11 @@ The macro benches ran 20 to 35 % quicker a run than in the 3bb3b4a run (pattern 
 minutes over five corners, read 1.0 to 1.2 against 1.4 to 1.8 a run, hold 9.9 against 12.0), while
 the trim bench, whose decks are the same size, took the same 29.6 minutes; that difference paid for
 the new rows. How much of it is this cut's smaller netlist (half the replica row, fewer control
-gates) and how much the shared machine of the earlier run was not measured, so the 3.9 minutes of
-margin are all that is sure.
+gates) and how much the shared machine of the earlier run was not measured. The next CI run, of
+commit 01dce68 (documents and the datasheet generator changed, every bench and figure the same),
+took 239.4 CPU-minutes and 41 min 20 s of wall time on the same 8 cores, its runs 8 to 33 % slower
+each (read 1.3 to 1.6 minutes, trim 6.9 to 8.0), so CI does not fit the 200 CPU-minutes on this
+machine with any certainty.
 
 The drawn slice's own sign-off (make layout: Magic, DRC, LVS, extraction, its rows and its fault)
 took under 2 minutes. The longer runs are outside CI: make codes took 6.5 to 7.4 minutes a corner,
