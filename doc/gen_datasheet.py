@@ -301,7 +301,7 @@ def results_table(run, config=CONFIG, pending=PENDING):
 def figure_text(row):
     if not row["worst"]:
         return "not measured"
-    note = FIGURE_NOTES.get(row.get("figure", ""))
+    note = FIGURE_NOTES.get(row["figure"])
     return f"{row['worst']}, {note}" if note else row["worst"]
 
 
@@ -689,9 +689,7 @@ def points_words(trims):
     points = [point for trim in trims.values() for point in trim["points"]]
     supplies = sorted({point["vdd"] for point in points})
     temperatures = sorted({point["temp"] for point in points})
-    listed = [", ".join(f"{value:g}" for value in values[:-1]) + f" and {values[-1]:g}" if len(values) > 1 else f"{values[0]:g}"
-              for values in (supplies, temperatures)]
-    return f"{listed[0]} V at {listed[1]} C"
+    return f"{listed([f'{vdd:g}' for vdd in supplies])} V at {listed([f'{temp:g}' for temp in temperatures])} C"
 
 
 def write_datasheet(run, vt_run, out, config_path=CONFIG, pending=PENDING, pincap_run=PINCAP_RUN):
