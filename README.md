@@ -140,8 +140,9 @@ commit.
 
 `make typ` draws the slice if build/layout/gavsa_slice.gds is missing (about 1 minute), then runs
 `signoff sim signoff/gavsa.toml pattern --corner tt` and prints bits_correct (256 of 256 is the
-pass). On a fresh clone it takes about 16 minutes of one core (15 min 50 s wall, 15.7 CPU-minutes
-and 256 of 256: make typ on a fresh clone of ea0f0a2 with an empty HOME, 2026-12-26) and prints
+pass). On a fresh clone it takes 16 to 25 minutes of one core (15 min 50 s wall, 15.7 CPU-minutes
+and 256 of 256 on a fresh clone of ea0f0a2; 25 min 10 s, 24.9 CPU-minutes and 256 of 256 on a fresh
+clone of a958b22, the same cells, while the machine ran slower; both with an empty HOME) and prints
 nothing between its first line and its result; the run's deck, log and waveform land in build/signoff/gavsa.sim.pattern
 (spec/pattern/tt/), beside spec/table.md and spec/values.csv. signoff's notes "met on the schematic"
 and "Schematic of gavsa_ctrl, ..." name the blocks simulated from their schematics: every macro
